@@ -1,0 +1,44 @@
+DESIGN ?= designs/vcro.toml
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ALYTUNE = target/release/alytune
+SOURCES = $(wildcard src/*.rs) Cargo.toml Cargo.lock
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+	@$(ALYTUNE) table $(DESIGN)
+
+$(ALYTUNE): $(SOURCES)
+	cargo build --release --locked
+
+# NETLISTS
+netlist: build/spice/vcro_stage.spice
+
+build/spice/vcro_stage.spice build/spice/vcro_tune.spice &: $(DESIGN) $(ALYTUNE)
+	$(ALYTUNE) netlist $(DESIGN) --out build/spice
+
+# LAYOUT
+layout: build/gds/vcro_stage.gds
+
+build/layout/params.tcl: $(DESIGN) $(ALYTUNE)
+	$(ALYTUNE) params $(DESIGN) --out $@
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/params.tcl
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@grep -E '^$*:' build/layout/$*.log
+
+# TESTS AND SIGN-OFF
+# The order follows CI: tests, every view from source, then the whole sign-off run.
+test: $(ALYTUNE)
+	cargo test --release --locked
+	$(MAKE) all
+	$(MAKE) signoff
+
+signoff: netlist layout
+	signoff run signoff/vcro.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

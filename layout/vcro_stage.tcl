@@ -1,0 +1,249 @@
+source build/layout/params.tcl
+source layout/draw.tcl
+
+foreach {a b} {input_p enable_p input_n enable_n nand_data_p nand_reset_p nand_data_n nand_reset_n} {
+    if {[set ${a}_w] != [set ${b}_w]} {
+        error "vcro_stage: $a and $b share one diffusion and must be equally wide"
+    }
+}
+foreach device {input_p enable_p input_n enable_n tune_n tune_p nand_data_p nand_reset_p nand_data_n nand_reset_n latch_inv_p latch_inv_n} {
+    if {[set ${device}_nf] != 1 || [set ${device}_m] != 1} {
+        error "vcro_stage: $device is drawn as one finger"
+    }
+}
+
+load vcro_stage
+cellname delete vcro_stage
+load vcro_stage
+
+# FLOORPLAN
+# Half P (INP to OUTN) sits on the left, half N mirrored on the right and
+# the latch between them. Columns are on a 0.44 um gate pitch.
+set cell_width 8.6
+set input_x 0.6
+set enable_x 1.04
+set rail_contact_x 0.38
+set node_contact_x 1.26
+set tune_x 2.1
+set tune_a_x 1.88
+set tune_y_x 2.32
+set tune_via_x 2.85
+
+set n_bottom 1.1
+set n_top [expr {$n_bottom + max($input_n_w, $tune_n_w, $nand_data_n_w, $latch_inv_n_w)}]
+set well_bottom [expr {$n_top + 0.35}]
+set p_bottom [expr {$n_top + 0.7}]
+set p_top [expr {$p_bottom + max($input_p_w, $tune_p_w, $nand_data_p_w, $latch_inv_p_w)}]
+set stack_n_top [expr {$n_bottom + $input_n_w}]
+set stack_p_top [expr {$p_bottom + $input_p_w}]
+set tune_p_top [expr {$p_bottom + $tune_p_w}]
+
+# RAILS AND TRACKS
+set vss_tap_y 0.24
+set en_y [expr {$n_bottom - 0.3}]
+set tune_track_y [expr {$en_y + 0.46}]
+set reset_track_y [expr {$tune_track_y + 0.46}]
+set enb_y [expr {$stack_p_top + 0.32}]
+set vdd_tap_y [expr {$p_top + 0.88}]
+set cell_height [expr {$p_top + 1.28}]
+set input_gate_y [expr {round(($stack_n_top + $p_bottom) / 2.0 * 200.0) / 200.0}]
+set pin_bottom [expr {$n_top - 0.6}]
+set pin_top [expr {$enb_y - 0.3}]
+
+proc mirror {side x} {
+    global cell_width
+    if {$side eq "P"} { return $x }
+    return [expr {$cell_width - $x}]
+}
+
+rect metal1 0 0 $cell_width 0.48
+rect psubdiff 0.18 [expr {$vss_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vss_tap_y + 0.205}]
+rect li 0 [expr {$vss_tap_y - 0.085}] $cell_width [expr {$vss_tap_y + 0.085}]
+rect psubdiffcont 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
+rect mcon 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
+
+rect nwell 0 $well_bottom $cell_width $cell_height
+rect metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}]
+rect nsubdiff 0.18 [expr {$vdd_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vdd_tap_y + 0.205}]
+rect li 0 [expr {$vdd_tap_y - 0.085}] $cell_width [expr {$vdd_tap_y + 0.085}]
+rect nsubdiffcont 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
+rect mcon 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
+
+foreach {track y} [list EN $en_y TUNE $tune_track_y R $reset_track_y ENB $enb_y] {
+    pin $track metal2 0 [expr {$y - 0.16}] $cell_width [expr {$y + 0.16}] $ports_vcro_stage
+}
+pin VSS metal1 0 0 $cell_width 0.48 $ports_vcro_stage
+pin VDD metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}] $ports_vcro_stage
+
+# CLOCKED INVERTER AND TUNE ELEMENT, ONE HALF
+proc half {side input output node} {
+    foreach name {input_n enable_n input_p enable_p tune_n tune_p cell_width input_x enable_x
+                  rail_contact_x node_contact_x tune_x tune_a_x tune_y_x tune_via_x n_bottom p_bottom
+                  stack_n_top stack_p_top tune_p_top en_y tune_track_y enb_y vss_tap_y vdd_tap_y
+                  input_gate_y pin_bottom pin_top ports_vcro_stage} {
+        global $name ${name}_w ${name}_l
+    }
+    set xi [mirror $side $input_x]
+    set xe [mirror $side $enable_x]
+    set xr [mirror $side $rail_contact_x]
+    set xn [mirror $side $node_contact_x]
+    set xt [mirror $side $tune_x]
+    set xa [mirror $side $tune_a_x]
+    set xy [mirror $side $tune_y_x]
+    set xv [mirror $side $tune_via_x]
+    set stack_n_y [expr {$n_bottom + $input_n_w / 2.0}]
+    set stack_p_y [expr {$p_bottom + $input_p_w / 2.0}]
+
+    # Input and enable devices share one diffusion, the middle contact
+    # being the node between them
+    device input_n_$side nfet_01v8 $input_n_w $input_n_l $xi $stack_n_y
+    device enable_n_$side nfet_01v8 $enable_n_w $enable_n_l $xe $stack_n_y
+    device input_p_$side pfet_01v8 $input_p_w $input_p_l $xi $stack_p_y
+    device enable_p_$side pfet_01v8 $enable_p_w $enable_p_l $xe $stack_p_y
+    device tune_n_$side nfet_01v8 $tune_n_w $tune_n_l $xt [expr {$n_bottom + $tune_n_w / 2.0}]
+    device tune_p_$side pfet_01v8 $tune_p_w $tune_p_l $xt [expr {$p_bottom + $tune_p_w / 2.0}]
+
+    # input gate, poly joined across the well edge
+    rect poly [expr {$xi - 0.075}] $stack_n_top [expr {$xi + 0.075}] $p_bottom
+    poly_contact $xi $input_gate_y y
+    li_via $xi $input_gate_y
+    m1_via $xi $input_gate_y
+    pin $input metal2 [expr {$xi - 0.13}] $pin_bottom [expr {$xi + 0.13}] $pin_top $ports_vcro_stage
+
+    # EN below the nfet stack, ENB above the pfet stack
+    rect poly [expr {$xe - 0.075}] $en_y [expr {$xe + 0.075}] $n_bottom
+    poly_contact $xe $en_y x
+    li_via $xe $en_y
+    m1_via $xe $en_y
+    rect poly [expr {$xe - 0.075}] $stack_p_top [expr {$xe + 0.075}] $enb_y
+    poly_contact $xe $enb_y x
+    li_via $xe $enb_y
+    m1_via $xe $enb_y
+
+    # rail contacts
+    rect li [expr {$xr - 0.085}] [expr {$vss_tap_y}] [expr {$xr + 0.085}] [expr {$n_bottom + 0.1}]
+    rect li [expr {$xr - 0.085}] [expr {$stack_p_top - 0.1}] [expr {$xr + 0.085}] $vdd_tap_y
+
+    # inverter output node: one li strip over both rows, bridged to the
+    # tune element in each row
+    rect li [expr {$xn - 0.085}] [expr {$n_bottom - 0.02}] [expr {$xn + 0.085}] [expr {$stack_p_top + 0.02}]
+    set bridge_n [expr {$n_bottom + min($input_n_w, $tune_n_w) / 2.0}]
+    set bridge_p [expr {$p_bottom + min($input_p_w, $tune_p_w) / 2.0}]
+    foreach y [list $bridge_n $bridge_p] {
+        rect li [expr {min($xn, $xa) - 0.085}] [expr {$y - 0.085}] [expr {max($xn, $xa) + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # TUNE gate, taken sideways to its own via stack clear of the output
+    rect poly [expr {$xt - 0.075}] $en_y [expr {$xt + 0.075}] $n_bottom
+    poly_contact $xt $en_y x
+    rect li [expr {min($xt, $xv) - 0.085}] [expr {$en_y - 0.085}] [expr {max($xt, $xv) + 0.085}] [expr {$en_y + 0.085}]
+    li_via $xv $en_y
+    rect metal1 [expr {$xv - 0.16}] [expr {$en_y - 0.16}] [expr {$xv + 0.16}] [expr {$tune_track_y + 0.16}]
+    m1_via $xv $tune_track_y
+
+    # tune pfet gate tied to VSS by a metal1 strap down to the rail
+    set tie_y [expr {$tune_p_top + 0.32}]
+    rect poly [expr {$xt - 0.075}] $tune_p_top [expr {$xt + 0.075}] $tie_y
+    poly_contact $xt $tie_y x
+    rect li [expr {min($xt, $xa) - 0.085}] [expr {$tie_y - 0.085}] [expr {max($xt, $xa) + 0.085}] [expr {$tie_y + 0.085}]
+    li_via $xa $tie_y
+    rect metal1 [expr {$xa - 0.115}] 0 [expr {$xa + 0.115}] [expr {$tie_y + 0.145}]
+
+    # cell output, tune nfet and pfet joined on metal1
+    rect mcon [expr {$xy - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xy + 0.085}] [expr {$n_bottom + $tune_n_w - 0.06}]
+    rect mcon [expr {$xy - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xy + 0.085}] [expr {$tune_p_top - 0.06}]
+    rect metal1 [expr {$xy - 0.115}] $n_bottom [expr {$xy + 0.115}] $tune_p_top
+    set pin_via_y [expr {$p_bottom - 0.5}]
+    m1_via $xy $pin_via_y
+    pin $output metal2 [expr {$xy - 0.13}] $pin_bottom [expr {$xy + 0.13}] $pin_top $ports_vcro_stage
+}
+
+half P INP OUTN AP
+half N INN OUTP AN
+
+# LATCH
+# NAND2 (OUTP, R) driving OUTN and the inverter driving OUTP. The NAND
+# devices share one diffusion in each row, the inverter has its own.
+set data_x 3.6
+set reset_x 4.04
+set inverter_x 5.04
+set latch_n_top [expr {$n_bottom + $nand_data_n_w}]
+set latch_n_y [expr {$n_bottom + $nand_data_n_w / 2.0}]
+set latch_p_y [expr {$p_bottom + $nand_data_p_w / 2.0}]
+set inverter_n_y [expr {$n_bottom + $latch_inv_n_w / 2.0}]
+set inverter_p_y [expr {$p_bottom + $latch_inv_p_w / 2.0}]
+device nand_data_n nfet_01v8 $nand_data_n_w $nand_data_n_l $data_x $latch_n_y
+device nand_reset_n nfet_01v8 $nand_reset_n_w $nand_reset_n_l $reset_x $latch_n_y
+device latch_inv_n nfet_01v8 $latch_inv_n_w $latch_inv_n_l $inverter_x $inverter_n_y
+device nand_data_p pfet_01v8 $nand_data_p_w $nand_data_p_l $data_x $latch_p_y
+device nand_reset_p pfet_01v8 $nand_reset_p_w $nand_reset_p_l $reset_x $latch_p_y
+device latch_inv_p pfet_01v8 $latch_inv_p_w $latch_inv_p_l $inverter_x $inverter_p_y
+
+foreach x [list $data_x $reset_x $inverter_x] {
+    rect poly [expr {$x - 0.075}] $n_bottom [expr {$x + 0.075}] $p_bottom
+}
+set reset_gate_y [expr {$latch_n_top + 0.68}]
+set inverter_gate_y [expr {$reset_gate_y + 0.6}]
+set data_gate_y [expr {$reset_gate_y + 1.1}]
+if {$data_gate_y > $p_bottom - 0.32} {
+    error "vcro_stage: latch gate contacts do not fit between the rows"
+}
+set outn_x [expr {$data_x - 0.22}]
+set vdd_x [expr {$data_x + 0.22}]
+set vss_x [expr {$reset_x + 0.22}]
+set inverter_rail_x [expr {$inverter_x - 0.22}]
+set outp_x [expr {$inverter_x + 0.22}]
+
+# R to its track
+poly_contact $reset_x $reset_gate_y y
+li_via $reset_x $reset_gate_y
+rect metal1 [expr {$reset_x - 0.145}] [expr {$reset_track_y - 0.16}] [expr {$reset_x + 0.145}] [expr {$reset_gate_y + 0.115}]
+m1_via $reset_x $reset_track_y
+
+# OUTN: NAND drains and the inverter gate
+set contact_n_y [expr {$n_bottom + 0.21}]
+set contact_p_y [expr {$p_bottom + 0.21}]
+li_via $outn_x $contact_n_y
+li_via $outn_x $contact_p_y
+rect metal1 [expr {$outn_x - 0.115}] [expr {$contact_n_y - 0.145}] [expr {$outn_x + 0.115}] [expr {$contact_p_y + 0.145}]
+rect metal1 [expr {$tune_y_x - 0.115}] [expr {$data_gate_y - 0.115}] [expr {$outn_x + 0.115}] [expr {$data_gate_y + 0.115}]
+set bridge_y [expr {$p_bottom + $nand_data_p_w + 0.28}]
+rect li [expr {$outn_x - 0.085}] [expr {$p_bottom + $nand_data_p_w}] [expr {$outn_x + 0.085}] [expr {$bridge_y + 0.085}]
+rect li [expr {$vss_x - 0.085}] [expr {$p_bottom + $nand_data_p_w}] [expr {$vss_x + 0.085}] [expr {$bridge_y + 0.085}]
+rect li [expr {$outn_x - 0.085}] [expr {$bridge_y - 0.085}] [expr {$vss_x + 0.085}] [expr {$bridge_y + 0.085}]
+poly_contact $inverter_x $inverter_gate_y x
+rect li [expr {$vss_x - 0.085}] [expr {$inverter_gate_y - 0.085}] [expr {$inverter_x + 0.085}] [expr {$inverter_gate_y + 0.085}]
+rect li [expr {$vss_x - 0.085}] [expr {$inverter_gate_y - 0.085}] [expr {$vss_x + 0.085}] [expr {$p_bottom + 0.02}]
+
+# OUTP: inverter drains and the NAND data gate
+poly_contact $data_x $data_gate_y x
+rect li [expr {$data_x - 0.085}] [expr {$data_gate_y - 0.085}] [expr {$vdd_x + 0.085}] [expr {$data_gate_y + 0.085}]
+li_via $vdd_x $data_gate_y
+li_via $outp_x $contact_n_y
+li_via $outp_x $contact_p_y
+rect metal1 [expr {$outp_x - 0.115}] [expr {$contact_n_y - 0.145}] [expr {$outp_x + 0.115}] [expr {$contact_p_y + 0.145}]
+rect metal1 [expr {$vdd_x - 0.115}] [expr {$data_gate_y - 0.115}] [expr {$cell_width - $tune_y_x + 0.115}] [expr {$data_gate_y + 0.115}]
+
+# latch rails
+li_via $vdd_x $contact_p_y
+rect metal1 [expr {$vdd_x - 0.115}] [expr {$contact_p_y - 0.115}] [expr {$vdd_x + 0.115}] $vdd_tap_y
+rect li [expr {$vss_x - 0.085}] $vss_tap_y [expr {$vss_x + 0.085}] [expr {$n_bottom + 0.1}]
+rect li [expr {$inverter_rail_x - 0.085}] $vss_tap_y [expr {$inverter_rail_x + 0.085}] [expr {$n_bottom + 0.1}]
+rect li [expr {$inverter_rail_x - 0.085}] [expr {$p_bottom + $latch_inv_p_w - 0.1}] [expr {$inverter_rail_x + 0.085}] $vdd_tap_y
+
+# OUTPUT
+select top cell
+puts "vcro_stage: [expr {$cell_width}] x [expr {$cell_height}] um"
+drc style drc(full)
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    incr errors [llength $boxes]
+    puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+}
+puts "vcro_stage: $errors magic DRC errors"
+
+file mkdir build/gds
+gds write build/gds/vcro_stage.gds
+quit -noprompt

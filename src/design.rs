@@ -1,0 +1,952 @@
+use std::fmt;
+use std::fs;
+use std::path::Path;
+
+use toml::{Table, Value};
+
+// KITS
+#[derive(Debug)]
+pub struct Kit {
+    pub name: &'static str,
+    pub min_w: f64, // um, per finger
+    pub min_l: f64, // um
+    pub nfet: &'static str,
+    pub pfet: &'static str,
+}
+
+pub const SKY130: Kit = Kit {
+    name: "sky130",
+    min_w: 0.42,
+    min_l: 0.15,
+    nfet: "sky130_fd_pr__nfet_01v8",
+    pfet: "sky130_fd_pr__pfet_01v8",
+};
+
+pub const KITS: [&Kit; 1] = [&SKY130];
+
+pub fn find_kit(name: &str) -> Option<&'static Kit> {
+    KITS.iter().copied().find(|kit| kit.name == name)
+}
+
+// DESIGN RULES
+pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
+pub const STAGE_PORTS: [&str; 10] = [
+    "INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS",
+];
+
+pub const TUNE_PORTS: [&str; 5] = ["A", "Y", "TUNE", "VDD", "VSS"];
+
+pub const DEVICES: [&str; 12] = [
+    "input_p",
+    "enable_p",
+    "input_n",
+    "enable_n",
+    "tune_n",
+    "tune_p",
+    "nand_data_p",
+    "nand_reset_p",
+    "nand_data_n",
+    "nand_reset_n",
+    "latch_inv_p",
+    "latch_inv_n",
+];
+
+pub const MIN_STAGES: i64 = 2;
+
+const TOP_KEYS: [&str; 6] = [
+    "kit",
+    "stages",
+    "phase_load_ff",
+    "corners",
+    "ports",
+    "device",
+];
+const PORT_KEYS: [&str; 2] = ["vcro_stage", "vcro_tune"];
+const DEVICE_KEYS: [&str; 5] = ["kind", "w", "l", "nf", "m"];
+
+// A sliver that keeps w = 3 * 0.42 from failing the finger check through rounding.
+const WIDTH_SLACK: f64 = 1e-9;
+
+// ERRORS
+#[derive(Debug, Clone, PartialEq)]
+pub struct Error {
+    pub path: String,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        if self.key.is_empty() {
+            write!(f, "{}: {}", self.path, self.message)
+        } else {
+            write!(f, "{}: {}: {}", self.path, self.key, self.message)
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+// DESIGN
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Nfet01v8,
+    Pfet01v8,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Nfet01v8 => "nfet_01v8",
+            Kind::Pfet01v8 => "pfet_01v8",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Kind> {
+        match name {
+            "nfet_01v8" => Some(Kind::Nfet01v8),
+            "pfet_01v8" => Some(Kind::Pfet01v8),
+            _ => None,
+        }
+    }
+
+    pub fn subckt(self, kit: &Kit) -> &'static str {
+        match self {
+            Kind::Nfet01v8 => kit.nfet,
+            Kind::Pfet01v8 => kit.pfet,
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub w: f64, // um, total over all fingers
+    pub l: f64, // um
+    pub nf: u32,
+    pub m: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ports {
+    pub vcro_stage: Vec<String>,
+    pub vcro_tune: Vec<String>,
+}
+
+#[derive(Debug)]
+pub struct Design {
+    pub path: String,
+    pub kit: &'static Kit,
+    pub stages: u32,
+    pub phase_load_ff: f64,
+    pub corners: Vec<String>,
+    pub ports: Ports,
+    pub devices: Vec<Device>, // in DEVICES order
+}
+
+impl Design {
+    pub fn load(path: &Path) -> Result<Design, Error> {
+        let shown = path.display().to_string();
+        let text = fs::read_to_string(path).map_err(|error| Error {
+            path: shown.clone(),
+            key: String::new(),
+            message: format!("cannot read the design: {error}"),
+        })?;
+        Design::parse(&text, &shown)
+    }
+
+    pub fn parse(text: &str, path: &str) -> Result<Design, Error> {
+        let table: Table = text.parse().map_err(|error: toml::de::Error| {
+            let place = match error.span() {
+                Some(span) => {
+                    let (line, column) = line_and_column(text, span.start);
+                    format!("line {line}, column {column}: ")
+                }
+                None => String::new(),
+            };
+            Error {
+                path: path.to_string(),
+                key: String::new(),
+                message: format!("not valid TOML: {place}{}", error.message().trim_end()),
+            }
+        })?;
+        Design::from_table(&table, path)
+    }
+
+    pub fn from_table(table: &Table, path: &str) -> Result<Design, Error> {
+        Checker { path }.design(table)
+    }
+
+    /// Markdown table of every device, with its count in one delay cell
+    pub fn table(&self) -> String {
+        let mut text = format!(
+            "{}: {} stages, {} fF wiring allowance per phase\n\n",
+            self.path, self.stages, self.phase_load_ff
+        );
+        text.push_str("| Device | Kind | W (um) | L (um) | nf | m | Per cell |\n");
+        text.push_str("| --- | --- | --- | --- | --- | --- | --- |\n");
+        for device in &self.devices {
+            let per_cell = if device.name.starts_with("nand_") || device.name.starts_with("latch_")
+            {
+                1
+            } else {
+                2
+            };
+            text.push_str(&format!(
+                "| {} | {} | {} | {} | {} | {} | {} |\n",
+                device.name,
+                device.kind.name(),
+                device.w,
+                device.l,
+                device.nf,
+                device.m,
+                per_cell
+            ));
+        }
+        text
+    }
+
+    pub fn device(&self, name: &str) -> &Device {
+        self.devices
+            .iter()
+            .find(|device| device.name == name)
+            .unwrap_or_else(|| panic!("device {name} is not part of the design"))
+    }
+}
+
+fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
+    let before = text.get(..offset).unwrap_or(text);
+    let line = before.matches('\n').count() + 1;
+    let column = before.chars().rev().take_while(|&c| c != '\n').count() + 1;
+    (line, column)
+}
+
+// CHECKS
+struct Checker<'a> {
+    path: &'a str,
+}
+
+impl Checker<'_> {
+    fn error(&self, key: &str, message: String) -> Error {
+        Error {
+            path: self.path.to_string(),
+            key: key.to_string(),
+            message,
+        }
+    }
+
+    fn design(&self, table: &Table) -> Result<Design, Error> {
+        self.known_keys(table, "", &TOP_KEYS)?;
+
+        let kit_name = self.string(self.required(table, "", "kit")?, "kit")?;
+        let kit = find_kit(kit_name).ok_or_else(|| {
+            let known: Vec<&str> = KITS.iter().map(|kit| kit.name).collect();
+            self.error(
+                "kit",
+                format!(
+                    "unknown kit {kit_name}, known kits are {}",
+                    known.join(", ")
+                ),
+            )
+        })?;
+
+        let stages = self.integer(self.required(table, "", "stages")?, "stages")?;
+        if stages < MIN_STAGES {
+            return Err(self.error(
+                "stages",
+                format!("{stages} is under the minimum of {MIN_STAGES}"),
+            ));
+        }
+        let stages = u32::try_from(stages)
+            .map_err(|_| self.error("stages", format!("{stages} is too large")))?;
+
+        let phase_load_ff =
+            self.number(self.required(table, "", "phase_load_ff")?, "phase_load_ff")?;
+        if phase_load_ff < 0.0 {
+            return Err(self.error("phase_load_ff", format!("{phase_load_ff} fF is negative")));
+        }
+
+        let corners = self.corners(self.required(table, "", "corners")?)?;
+        let ports = self.ports(self.required(table, "", "ports")?)?;
+        let devices = self.devices(self.required(table, "", "device")?, kit)?;
+
+        Ok(Design {
+            path: self.path.to_string(),
+            kit,
+            stages,
+            phase_load_ff,
+            corners,
+            ports,
+            devices,
+        })
+    }
+
+    fn corners(&self, value: &Value) -> Result<Vec<String>, Error> {
+        let names = self.string_list(value, "corners")?;
+        if names.is_empty() {
+            return Err(self.error("corners", "the list is empty".to_string()));
+        }
+        for (index, name) in names.iter().enumerate() {
+            if !CORNERS.contains(&name.as_str()) {
+                return Err(self.error(
+                    "corners",
+                    format!(
+                        "unknown corner {name}, expected one of {}",
+                        CORNERS.join(" ")
+                    ),
+                ));
+            }
+            if names[..index].contains(name) {
+                return Err(self.error("corners", format!("corner {name} is listed twice")));
+            }
+        }
+        Ok(names)
+    }
+
+    fn ports(&self, value: &Value) -> Result<Ports, Error> {
+        let table = self.table(value, "ports")?;
+        self.known_keys(table, "ports", &PORT_KEYS)?;
+        let vcro_stage = self.port_list(
+            self.required(table, "ports", "vcro_stage")?,
+            "ports.vcro_stage",
+            &STAGE_PORTS,
+        )?;
+        let vcro_tune = self.port_list(
+            self.required(table, "ports", "vcro_tune")?,
+            "ports.vcro_tune",
+            &TUNE_PORTS,
+        )?;
+        Ok(Ports {
+            vcro_stage,
+            vcro_tune,
+        })
+    }
+
+    fn port_list(&self, value: &Value, key: &str, expected: &[&str]) -> Result<Vec<String>, Error> {
+        let names = self.string_list(value, key)?;
+        for (index, name) in names.iter().enumerate() {
+            if !expected.contains(&name.as_str()) {
+                return Err(self.error(key, format!("unknown port {name}")));
+            }
+            if names[..index].contains(name) {
+                return Err(self.error(key, format!("port {name} is listed twice")));
+            }
+        }
+        if let Some(missing) = expected
+            .iter()
+            .find(|port| !names.iter().any(|name| name == *port))
+        {
+            return Err(self.error(key, format!("missing port {missing}")));
+        }
+        Ok(names)
+    }
+
+    fn devices(&self, value: &Value, kit: &Kit) -> Result<Vec<Device>, Error> {
+        let table = self.table(value, "device")?;
+        if let Some(unknown) = table.keys().find(|name| !DEVICES.contains(&name.as_str())) {
+            return Err(self.error(&format!("device.{unknown}"), "unknown device".to_string()));
+        }
+        DEVICES
+            .iter()
+            .map(|name| {
+                let value = table.get(*name).ok_or_else(|| {
+                    self.error(&format!("device.{name}"), "missing device".to_string())
+                })?;
+                self.device(name, value, kit)
+            })
+            .collect()
+    }
+
+    fn device(&self, name: &str, value: &Value, kit: &Kit) -> Result<Device, Error> {
+        let prefix = format!("device.{name}");
+        let key = |field: &str| format!("{prefix}.{field}");
+        let table = self.table(value, &prefix)?;
+        self.known_keys(table, &prefix, &DEVICE_KEYS)?;
+
+        let kind_name = self.string(self.required(table, &prefix, "kind")?, &key("kind"))?;
+        let kind = Kind::from_name(kind_name).ok_or_else(|| {
+            self.error(
+                &key("kind"),
+                format!("unknown kind {kind_name}, expected nfet_01v8 or pfet_01v8"),
+            )
+        })?;
+        let (suffix, wanted) = if name.ends_with("_p") {
+            ("_p", Kind::Pfet01v8)
+        } else {
+            ("_n", Kind::Nfet01v8)
+        };
+        if kind != wanted {
+            return Err(self.error(
+                &key("kind"),
+                format!(
+                    "{kind_name} does not fit a name ending in {suffix}, which needs {}",
+                    wanted.name()
+                ),
+            ));
+        }
+
+        let w = self.number(self.required(table, &prefix, "w")?, &key("w"))?;
+        if w < kit.min_w {
+            return Err(self.error(
+                &key("w"),
+                format!("{w} um is under the kit's minimum of {} um", kit.min_w),
+            ));
+        }
+
+        let l = self.number(self.required(table, &prefix, "l")?, &key("l"))?;
+        if l < kit.min_l {
+            return Err(self.error(
+                &key("l"),
+                format!("{l} um is under the kit's minimum of {} um", kit.min_l),
+            ));
+        }
+
+        let nf = self.count(table.get("nf"), &key("nf"))?;
+        let m = self.count(table.get("m"), &key("m"))?;
+
+        let finger = w / f64::from(nf);
+        if finger < kit.min_w - WIDTH_SLACK {
+            return Err(self.error(
+                &key("w"),
+                format!(
+                    "{w} um over {nf} fingers is {finger} um a finger, under the kit's minimum of {} um",
+                    kit.min_w
+                ),
+            ));
+        }
+
+        Ok(Device {
+            name: name.to_string(),
+            kind,
+            w,
+            l,
+            nf,
+            m,
+        })
+    }
+
+    // nf and m default to 1
+    fn count(&self, value: Option<&Value>, key: &str) -> Result<u32, Error> {
+        let Some(value) = value else {
+            return Ok(1);
+        };
+        let count = self.integer(value, key)?;
+        if count < 1 {
+            return Err(self.error(key, format!("{count} is under the minimum of 1")));
+        }
+        u32::try_from(count).map_err(|_| self.error(key, format!("{count} is too large")))
+    }
+
+    // VALUE ACCESS
+    fn known_keys(&self, table: &Table, prefix: &str, known: &[&str]) -> Result<(), Error> {
+        match table.keys().find(|key| !known.contains(&key.as_str())) {
+            Some(unknown) => Err(self.error(&join(prefix, unknown), "unknown key".to_string())),
+            None => Ok(()),
+        }
+    }
+
+    fn required<'t>(&self, table: &'t Table, prefix: &str, key: &str) -> Result<&'t Value, Error> {
+        table
+            .get(key)
+            .ok_or_else(|| self.error(&join(prefix, key), "missing key".to_string()))
+    }
+
+    fn table<'v>(&self, value: &'v Value, key: &str) -> Result<&'v Table, Error> {
+        value
+            .as_table()
+            .ok_or_else(|| self.wrong_type(value, key, "a table"))
+    }
+
+    fn string<'v>(&self, value: &'v Value, key: &str) -> Result<&'v str, Error> {
+        value
+            .as_str()
+            .ok_or_else(|| self.wrong_type(value, key, "a string"))
+    }
+
+    fn integer(&self, value: &Value, key: &str) -> Result<i64, Error> {
+        value
+            .as_integer()
+            .ok_or_else(|| self.wrong_type(value, key, "an integer"))
+    }
+
+    // Integers are taken as numbers, so w = 2 reads the same as w = 2.0.
+    fn number(&self, value: &Value, key: &str) -> Result<f64, Error> {
+        let number = match value {
+            Value::Float(number) => *number,
+            Value::Integer(number) => *number as f64,
+            _ => return Err(self.wrong_type(value, key, "a number")),
+        };
+        if !number.is_finite() {
+            return Err(self.error(key, format!("{number} is not a finite number")));
+        }
+        Ok(number)
+    }
+
+    fn string_list(&self, value: &Value, key: &str) -> Result<Vec<String>, Error> {
+        let items = value
+            .as_array()
+            .ok_or_else(|| self.wrong_type(value, key, "a list of strings"))?;
+        items
+            .iter()
+            .map(|item| {
+                item.as_str()
+                    .map(str::to_string)
+                    .ok_or_else(|| self.wrong_type(item, key, "a list of strings"))
+            })
+            .collect()
+    }
+
+    fn wrong_type(&self, value: &Value, key: &str, expected: &str) -> Error {
+        self.error(
+            key,
+            format!("expected {expected}, found {}", value.type_str()),
+        )
+    }
+}
+
+fn join(prefix: &str, key: &str) -> String {
+    if prefix.is_empty() {
+        key.to_string()
+    } else {
+        format!("{prefix}.{key}")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = include_str!("../tests/cases/design/good.toml");
+    const PATH: &str = "cases/vcro.toml";
+
+    fn good() -> Table {
+        GOOD.parse().unwrap()
+    }
+
+    fn check(table: &Table) -> Result<Design, Error> {
+        Design::from_table(table, PATH)
+    }
+
+    fn fails(table: &Table, key: &str, words: &str) {
+        let error = match check(table) {
+            Ok(_) => panic!("expected an error at {key}"),
+            Err(error) => error,
+        };
+        assert_eq!(error.path, PATH);
+        assert_eq!(error.key, key, "{error}");
+        assert!(error.message.contains(words), "{error}");
+        let shown = error.to_string();
+        assert!(shown.starts_with(&format!("{PATH}: {key}: ")), "{shown}");
+    }
+
+    fn device_mut<'t>(table: &'t mut Table, name: &str) -> &'t mut Table {
+        table["device"][name].as_table_mut().unwrap()
+    }
+
+    fn set_device(table: &mut Table, name: &str, key: &str, value: Value) {
+        device_mut(table, name).insert(key.to_string(), value);
+    }
+
+    fn ports_mut<'t>(table: &'t mut Table, list: &str) -> &'t mut Vec<Value> {
+        table["ports"][list].as_array_mut().unwrap()
+    }
+
+    fn strings(names: &[&str]) -> Value {
+        Value::Array(names.iter().map(|name| Value::from(*name)).collect())
+    }
+
+    // GOOD DESIGN
+    #[test]
+    fn table_lists_each_device_once() {
+        let design = Design::from_table(&good(), "d.toml").unwrap();
+        let table = design.table();
+        for name in DEVICES {
+            assert_eq!(table.matches(&format!("| {name} |")).count(), 1, "{name}");
+        }
+        assert!(
+            table.contains("| input_p | pfet_01v8 | 4 | 0.15 | 1 | 1 | 2 |"),
+            "{table}"
+        );
+        assert!(
+            table.contains("| latch_inv_n | nfet_01v8 | 0.42 | 0.15 | 1 | 1 | 1 |"),
+            "{table}"
+        );
+        let per_cell: u32 = table
+            .lines()
+            .filter(|line| {
+                line.starts_with("| ") && !line.starts_with("| Device") && !line.contains("---")
+            })
+            .map(|line| {
+                line.trim_end_matches(" |")
+                    .rsplit("| ")
+                    .next()
+                    .unwrap()
+                    .parse::<u32>()
+                    .unwrap()
+            })
+            .sum();
+        assert_eq!(per_cell, 18);
+    }
+
+    #[test]
+    fn good_design_reads() {
+        let design = check(&good()).unwrap();
+        assert_eq!(design.kit.name, "sky130");
+        assert_eq!(design.stages, 4);
+        assert_eq!(design.phase_load_ff, 4.5);
+        assert_eq!(design.corners, ["tt", "ss", "ff", "sf", "fs"]);
+        assert_eq!(design.ports.vcro_stage, STAGE_PORTS);
+        assert_eq!(design.ports.vcro_tune, TUNE_PORTS);
+        let names: Vec<&str> = design
+            .devices
+            .iter()
+            .map(|device| device.name.as_str())
+            .collect();
+        assert_eq!(names, DEVICES);
+
+        let input_p = design.device("input_p");
+        assert_eq!(input_p.kind, Kind::Pfet01v8);
+        assert_eq!(
+            (input_p.w, input_p.l, input_p.nf, input_p.m),
+            (4.0, 0.15, 1, 1)
+        );
+        assert_eq!(design.device("tune_n").kind, Kind::Nfet01v8);
+    }
+
+    #[test]
+    fn integer_width_reads_as_number() {
+        let mut table = good();
+        set_device(&mut table, "input_n", "w", Value::Integer(2));
+        assert_eq!(check(&table).unwrap().device("input_n").w, 2.0);
+    }
+
+    #[test]
+    fn fingers_and_multiplier_are_read() {
+        let mut table = good();
+        set_device(&mut table, "input_p", "nf", Value::Integer(2));
+        set_device(&mut table, "input_p", "m", Value::Integer(3));
+        let design = check(&table).unwrap();
+        assert_eq!(
+            (design.device("input_p").nf, design.device("input_p").m),
+            (2, 3)
+        );
+    }
+
+    // PARSING
+    #[test]
+    fn garbled_toml_names_file_and_line() {
+        let error = Design::parse("kit = \"sky130\"\nstages = = 4\n", PATH)
+            .err()
+            .unwrap();
+        assert_eq!(error.path, PATH);
+        assert!(error.message.contains("not valid TOML: line 2"), "{error}");
+        assert!(error.to_string().starts_with(PATH));
+    }
+
+    #[test]
+    fn duplicate_key_is_a_parse_error() {
+        let error = Design::parse("kit = \"sky130\"\nkit = \"sky130\"\n", PATH)
+            .err()
+            .unwrap();
+        assert!(error.message.contains("not valid TOML"), "{error}");
+    }
+
+    #[test]
+    fn missing_file_names_file() {
+        let path = Path::new("tests/cases/design/no_such_design.toml");
+        let error = Design::load(path).err().unwrap();
+        assert_eq!(error.path, "tests/cases/design/no_such_design.toml");
+        assert!(error.message.contains("cannot read"), "{error}");
+    }
+
+    // UNKNOWN AND MISSING KEYS
+    #[test]
+    fn unknown_top_key() {
+        let mut table = good();
+        table.insert("stage".to_string(), Value::Integer(4));
+        fails(&table, "stage", "unknown key");
+    }
+
+    #[test]
+    fn unknown_ports_key() {
+        let mut table = good();
+        table["ports"]
+            .as_table_mut()
+            .unwrap()
+            .insert("vcro_top".to_string(), strings(&["A"]));
+        fails(&table, "ports.vcro_top", "unknown key");
+    }
+
+    #[test]
+    fn unknown_device_key() {
+        let mut table = good();
+        set_device(&mut table, "tune_p", "width", Value::Float(1.5));
+        fails(&table, "device.tune_p.width", "unknown key");
+    }
+
+    #[test]
+    fn missing_top_keys() {
+        for key in TOP_KEYS {
+            let mut table = good();
+            table.remove(key);
+            fails(&table, key, "missing key");
+        }
+    }
+
+    #[test]
+    fn missing_device_keys() {
+        for key in ["kind", "w", "l"] {
+            let mut table = good();
+            device_mut(&mut table, "latch_inv_n").remove(key);
+            fails(&table, &format!("device.latch_inv_n.{key}"), "missing key");
+        }
+    }
+
+    #[test]
+    fn missing_port_list() {
+        let mut table = good();
+        table["ports"].as_table_mut().unwrap().remove("vcro_tune");
+        fails(&table, "ports.vcro_tune", "missing key");
+    }
+
+    #[test]
+    fn wrong_types() {
+        let mut table = good();
+        table.insert("stages".to_string(), Value::from("4"));
+        fails(&table, "stages", "expected an integer, found string");
+
+        let mut table = good();
+        table.insert("kit".to_string(), Value::Integer(130));
+        fails(&table, "kit", "expected a string");
+
+        let mut table = good();
+        table.insert("ports".to_string(), strings(&["A"]));
+        fails(&table, "ports", "expected a table");
+
+        let mut table = good();
+        set_device(&mut table, "input_p", "w", Value::from("4.0"));
+        fails(&table, "device.input_p.w", "expected a number");
+
+        let mut table = good();
+        set_device(&mut table, "input_p", "nf", Value::Float(1.0));
+        fails(&table, "device.input_p.nf", "expected an integer");
+
+        let mut table = good();
+        table["device"]
+            .as_table_mut()
+            .unwrap()
+            .insert("input_p".to_string(), Value::Integer(1));
+        fails(&table, "device.input_p", "expected a table");
+    }
+
+    // KIT
+    #[test]
+    fn unknown_kit() {
+        let mut table = good();
+        table.insert("kit".to_string(), Value::from("nokit"));
+        fails(&table, "kit", "unknown kit nokit");
+    }
+
+    // DEVICES
+    #[test]
+    fn every_required_device_is_checked() {
+        for name in DEVICES {
+            let mut table = good();
+            table["device"].as_table_mut().unwrap().remove(name);
+            fails(&table, &format!("device.{name}"), "missing device");
+        }
+    }
+
+    #[test]
+    fn unknown_device() {
+        let mut table = good();
+        let copy = table["device"]["input_p"].clone();
+        table["device"]
+            .as_table_mut()
+            .unwrap()
+            .insert("input_x".to_string(), copy);
+        fails(&table, "device.input_x", "unknown device");
+    }
+
+    #[test]
+    fn kind_must_match_polarity() {
+        let mut table = good();
+        set_device(&mut table, "enable_p", "kind", Value::from("nfet_01v8"));
+        fails(&table, "device.enable_p.kind", "needs pfet_01v8");
+
+        let mut table = good();
+        set_device(&mut table, "nand_reset_n", "kind", Value::from("pfet_01v8"));
+        fails(&table, "device.nand_reset_n.kind", "needs nfet_01v8");
+    }
+
+    #[test]
+    fn unknown_kind() {
+        let mut table = good();
+        set_device(&mut table, "input_n", "kind", Value::from("xfet_01v8"));
+        fails(&table, "device.input_n.kind", "unknown kind xfet_01v8");
+    }
+
+    // LIMITS
+    #[test]
+    fn width_limit() {
+        let mut table = good();
+        set_device(&mut table, "input_p", "w", Value::Float(0.41));
+        fails(
+            &table,
+            "device.input_p.w",
+            "0.41 um is under the kit's minimum of 0.42 um",
+        );
+
+        set_device(&mut table, "input_p", "w", Value::Float(0.42));
+        assert_eq!(check(&table).unwrap().device("input_p").w, 0.42);
+    }
+
+    #[test]
+    fn length_limit() {
+        let mut table = good();
+        set_device(&mut table, "tune_n", "l", Value::Float(0.14));
+        fails(
+            &table,
+            "device.tune_n.l",
+            "0.14 um is under the kit's minimum of 0.15 um",
+        );
+
+        set_device(&mut table, "tune_n", "l", Value::Float(0.15));
+        assert!(check(&table).is_ok());
+    }
+
+    #[test]
+    fn finger_width_limit() {
+        let mut table = good();
+        set_device(&mut table, "input_n", "nf", Value::Integer(2));
+        set_device(&mut table, "input_n", "w", Value::Float(0.83));
+        fails(&table, "device.input_n.w", "over 2 fingers");
+
+        set_device(&mut table, "input_n", "w", Value::Float(0.84));
+        assert!(check(&table).is_ok());
+
+        set_device(&mut table, "input_n", "nf", Value::Integer(3));
+        set_device(&mut table, "input_n", "w", Value::Float(1.26));
+        assert!(check(&table).is_ok());
+    }
+
+    #[test]
+    fn finger_and_multiplier_limits() {
+        for key in ["nf", "m"] {
+            let mut table = good();
+            set_device(&mut table, "latch_inv_p", key, Value::Integer(0));
+            fails(
+                &table,
+                &format!("device.latch_inv_p.{key}"),
+                "0 is under the minimum of 1",
+            );
+
+            set_device(&mut table, "latch_inv_p", key, Value::Integer(-1));
+            fails(
+                &table,
+                &format!("device.latch_inv_p.{key}"),
+                "under the minimum",
+            );
+
+            set_device(&mut table, "latch_inv_p", key, Value::Integer(1));
+            assert!(check(&table).is_ok());
+        }
+    }
+
+    #[test]
+    fn stages_limit() {
+        let mut table = good();
+        table.insert("stages".to_string(), Value::Integer(1));
+        fails(&table, "stages", "1 is under the minimum of 2");
+
+        table.insert("stages".to_string(), Value::Integer(2));
+        assert_eq!(check(&table).unwrap().stages, 2);
+    }
+
+    #[test]
+    fn phase_load_limit() {
+        let mut table = good();
+        table.insert("phase_load_ff".to_string(), Value::Float(-0.01));
+        fails(&table, "phase_load_ff", "-0.01 fF is negative");
+
+        table.insert("phase_load_ff".to_string(), Value::Float(0.0));
+        assert_eq!(check(&table).unwrap().phase_load_ff, 0.0);
+    }
+
+    #[test]
+    fn non_finite_numbers() {
+        let mut table = good();
+        set_device(&mut table, "tune_p", "w", Value::Float(f64::NAN));
+        fails(&table, "device.tune_p.w", "not a finite number");
+
+        let mut table = good();
+        table.insert("phase_load_ff".to_string(), Value::Float(f64::INFINITY));
+        fails(&table, "phase_load_ff", "not a finite number");
+    }
+
+    // CORNERS
+    #[test]
+    fn corners() {
+        let mut table = good();
+        table.insert("corners".to_string(), strings(&["tt", "tf"]));
+        fails(&table, "corners", "unknown corner tf");
+
+        table.insert("corners".to_string(), strings(&["ss", "tt", "ss"]));
+        fails(&table, "corners", "corner ss is listed twice");
+
+        table.insert("corners".to_string(), strings(&[]));
+        fails(&table, "corners", "the list is empty");
+
+        table.insert("corners".to_string(), strings(&["ff", "tt"]));
+        assert_eq!(check(&table).unwrap().corners, ["ff", "tt"]);
+    }
+
+    // PORTS
+    #[test]
+    fn port_order_is_kept() {
+        let mut table = good();
+        let order = ["VDD", "VSS", "TUNE", "Y", "A"];
+        table["ports"]
+            .as_table_mut()
+            .unwrap()
+            .insert("vcro_tune".to_string(), strings(&order));
+        assert_eq!(check(&table).unwrap().ports.vcro_tune, order);
+    }
+
+    #[test]
+    fn missing_port() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_stage").retain(|port| port.as_str() != Some("ENB"));
+        fails(&table, "ports.vcro_stage", "missing port ENB");
+    }
+
+    #[test]
+    fn extra_port() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_tune").push(Value::from("VPB"));
+        fails(&table, "ports.vcro_tune", "unknown port VPB");
+    }
+
+    #[test]
+    fn duplicate_port() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_stage").push(Value::from("R"));
+        fails(&table, "ports.vcro_stage", "port R is listed twice");
+    }
+
+    #[test]
+    fn port_names_are_case_sensitive() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_tune")[0] = Value::from("a");
+        fails(&table, "ports.vcro_tune", "unknown port a");
+    }
+
+    #[test]
+    fn port_entries_must_be_strings() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_tune")[0] = Value::Integer(1);
+        fails(&table, "ports.vcro_tune", "expected a list of strings");
+    }
+}

@@ -1,0 +1,3 @@
+pub mod design;
+pub mod netlist;
+pub mod params;

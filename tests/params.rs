@@ -1,0 +1,40 @@
+use std::fs;
+use std::path::Path;
+
+use alytune::design::Design;
+use alytune::params;
+
+#[test]
+fn design_sizes_reach_the_tcl() {
+    let design = Design::load(Path::new("designs/vcro.toml")).unwrap();
+    let text = params::tcl(&design);
+    let lines: Vec<&str> = text.lines().collect();
+
+    assert_eq!(
+        lines[0],
+        "# written by alytune params from designs/vcro.toml"
+    );
+    for expected in [
+        "set input_p_w 4.0",
+        "set input_p_l 0.15",
+        "set input_p_nf 1",
+        "set input_p_m 1",
+        "set tune_p_w 1.5",
+        "set latch_inv_n_w 0.42",
+        "set stages 4",
+        "set ports_vcro_stage {INP INN OUTP OUTN EN ENB R TUNE VDD VSS}",
+        "set ports_vcro_tune {A Y TUNE VDD VSS}",
+    ] {
+        assert!(lines.contains(&expected), "missing line: {expected}");
+    }
+}
+
+#[test]
+fn write_creates_parent_folders() {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("params_write");
+    let _ = fs::remove_dir_all(&dir);
+    let design = Design::load(Path::new("tests/cases/design/good.toml")).unwrap();
+    let file = dir.join("layout/params.tcl");
+    params::write(&design, &file).unwrap();
+    assert_eq!(fs::read_to_string(file).unwrap(), params::tcl(&design));
+}
