@@ -13,9 +13,11 @@ $(ALYTUNE): $(SOURCES)
 	cargo build --release --locked
 
 # NETLISTS
-netlist: build/spice/vcro_stage.spice
+NETLISTS = $(addprefix build/spice/,vcro_tune.spice vcro_stage.spice vcro_enable.spice vcro.spice)
 
-build/spice/vcro_stage.spice build/spice/vcro_tune.spice &: $(DESIGN) $(ALYTUNE)
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(DESIGN) $(ALYTUNE)
 	$(ALYTUNE) netlist $(DESIGN) --out build/spice
 
 # LAYOUT

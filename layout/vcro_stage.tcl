@@ -120,18 +120,24 @@ proc half {side input output node} {
     li_via $xe $enb_y
     m1_via $xe $enb_y
 
-    # rail contacts
+    # rail contacts, strapped on metal1 so the stack's current does not run along li
     rect li [expr {$xr - 0.085}] [expr {$vss_tap_y}] [expr {$xr + 0.085}] [expr {$n_bottom + 0.1}]
     rect li [expr {$xr - 0.085}] [expr {$stack_p_top - 0.1}] [expr {$xr + 0.085}] $vdd_tap_y
+    rect mcon [expr {$xr - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_n_top - 0.06}]
+    rect metal1 [expr {$xr - 0.115}] 0 [expr {$xr + 0.115}] $stack_n_top
+    rect mcon [expr {$xr - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_p_top - 0.06}]
+    rect metal1 [expr {$xr - 0.115}] $p_bottom [expr {$xr + 0.115}] [expr {$vdd_tap_y + 0.24}]
 
-    # inverter output node: one li strip over both rows, bridged to the
-    # tune element in each row
+    # inverter output node: a li plate joins the enable drain to the tune element
+    # over the shorter of the two devices in each row, and metal1 joins the rows
     rect li [expr {$xn - 0.085}] [expr {$n_bottom - 0.02}] [expr {$xn + 0.085}] [expr {$stack_p_top + 0.02}]
-    set bridge_n [expr {$n_bottom + min($input_n_w, $tune_n_w) / 2.0}]
-    set bridge_p [expr {$p_bottom + min($input_p_w, $tune_p_w) / 2.0}]
-    foreach y [list $bridge_n $bridge_p] {
-        rect li [expr {min($xn, $xa) - 0.085}] [expr {$y - 0.085}] [expr {max($xn, $xa) + 0.085}] [expr {$y + 0.085}]
-    }
+    set plate_n_top [expr {$n_bottom + min($input_n_w, $tune_n_w) + 0.02}]
+    set plate_p_top [expr {$p_bottom + min($input_p_w, $tune_p_w) + 0.02}]
+    rect li [expr {min($xn, $xa) - 0.085}] [expr {$n_bottom - 0.02}] [expr {max($xn, $xa) + 0.085}] $plate_n_top
+    rect li [expr {min($xn, $xa) - 0.085}] [expr {$p_bottom - 0.02}] [expr {max($xn, $xa) + 0.085}] $plate_p_top
+    rect mcon [expr {$xn - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xn + 0.085}] [expr {$stack_n_top - 0.06}]
+    rect mcon [expr {$xn - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xn + 0.085}] [expr {$stack_p_top - 0.06}]
+    rect metal1 [expr {$xn - 0.115}] $n_bottom [expr {$xn + 0.115}] $stack_p_top
 
     # TUNE gate, taken sideways to its own via stack clear of the output
     rect poly [expr {$xt - 0.075}] $en_y [expr {$xt + 0.075}] $n_bottom

@@ -37,7 +37,12 @@ pub const STAGE_PORTS: [&str; 10] = [
 
 pub const TUNE_PORTS: [&str; 5] = ["A", "Y", "TUNE", "VDD", "VSS"];
 
-pub const DEVICES: [&str; 12] = [
+pub const ENABLE_PORTS: [&str; 5] = ["EN", "ENI", "ENB", "VDD", "VSS"];
+
+// The ring also has one port per phase, PH0 to PH(2M - 1).
+pub const RING_PORTS: [&str; 5] = ["TUNE", "EN", "R", "VDD", "VSS"];
+
+pub const DEVICES: [&str; 16] = [
     "input_p",
     "enable_p",
     "input_n",
@@ -50,7 +55,14 @@ pub const DEVICES: [&str; 12] = [
     "nand_reset_n",
     "latch_inv_p",
     "latch_inv_n",
+    "enb_driver_p",
+    "enb_driver_n",
+    "en_driver_p",
+    "en_driver_n",
 ];
+
+pub const ENABLE_DEVICES: [&str; 4] =
+    ["enb_driver_p", "enb_driver_n", "en_driver_p", "en_driver_n"];
 
 pub const MIN_STAGES: i64 = 2;
 
@@ -62,11 +74,22 @@ const TOP_KEYS: [&str; 6] = [
     "ports",
     "device",
 ];
-const PORT_KEYS: [&str; 2] = ["vcro_stage", "vcro_tune"];
+const PORT_KEYS: [&str; 4] = ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"];
 const DEVICE_KEYS: [&str; 5] = ["kind", "w", "l", "nf", "m"];
 
 // A sliver that keeps w = 3 * 0.42 from failing the finger check through rounding.
 const WIDTH_SLACK: f64 = 1e-9;
+
+pub fn phase(index: u32) -> String {
+    format!("PH{index}")
+}
+
+/// Every port of a ring of this many stages, in no particular order
+pub fn ring_ports(stages: u32) -> Vec<String> {
+    let mut ports: Vec<String> = RING_PORTS.iter().map(|port| port.to_string()).collect();
+    ports.extend((0..2 * stages).map(phase));
+    ports
+}
 
 // ERRORS
 #[derive(Debug, Clone, PartialEq)]
@@ -133,6 +156,8 @@ pub struct Device {
 pub struct Ports {
     pub vcro_stage: Vec<String>,
     pub vcro_tune: Vec<String>,
+    pub vcro_enable: Vec<String>,
+    pub vcro: Vec<String>,
 }
 
 #[derive(Debug)]
@@ -179,32 +204,34 @@ impl Design {
         Checker { path }.design(table)
     }
 
-    /// Markdown table of every device, with its count in one delay cell
+    /// Markdown table of every device, with its count in one delay cell and in the whole ring
     pub fn table(&self) -> String {
         let mut text = format!(
             "{}: {} stages, {} fF wiring allowance per phase\n\n",
             self.path, self.stages, self.phase_load_ff
         );
-        text.push_str("| Device | Kind | W (um) | L (um) | nf | m | Per cell |\n");
-        text.push_str("| --- | --- | --- | --- | --- | --- | --- |\n");
+        text.push_str("| Device | Kind | W (um) | L (um) | nf | m | Per cell | Per ring |\n");
+        text.push_str("| --- | --- | --- | --- | --- | --- | --- | --- |\n");
         for device in &self.devices {
-            let per_cell = if device.name.starts_with("nand_") || device.name.starts_with("latch_")
-            {
-                1
-            } else {
-                2
+            let (per_cell, per_ring) = match per_stage(&device.name) {
+                Some(count) => (count.to_string(), count * self.stages),
+                None => ("-".to_string(), 1),
             };
             text.push_str(&format!(
-                "| {} | {} | {} | {} | {} | {} | {} |\n",
+                "| {} | {} | {} | {} | {} | {} | {} | {} |\n",
                 device.name,
                 device.kind.name(),
                 device.w,
                 device.l,
                 device.nf,
                 device.m,
-                per_cell
+                per_cell,
+                per_ring
             ));
         }
+        text.push_str(
+            "\nPer cell counts one vcro_stage. The enable buffer is placed once per ring.\n",
+        );
         text
     }
 
@@ -213,6 +240,17 @@ impl Design {
             .iter()
             .find(|device| device.name == name)
             .unwrap_or_else(|| panic!("device {name} is not part of the design"))
+    }
+}
+
+// Count in one vcro_stage, none for the enable buffer
+fn per_stage(name: &str) -> Option<u32> {
+    if ENABLE_DEVICES.contains(&name) {
+        None
+    } else if name.starts_with("nand_") || name.starts_with("latch_") {
+        Some(1)
+    } else {
+        Some(2)
     }
 }
 
@@ -269,7 +307,7 @@ impl Checker<'_> {
         }
 
         let corners = self.corners(self.required(table, "", "corners")?)?;
-        let ports = self.ports(self.required(table, "", "ports")?)?;
+        let ports = self.ports(self.required(table, "", "ports")?, stages)?;
         let devices = self.devices(self.required(table, "", "device")?, kit)?;
 
         Ok(Design {
@@ -305,40 +343,51 @@ impl Checker<'_> {
         Ok(names)
     }
 
-    fn ports(&self, value: &Value) -> Result<Ports, Error> {
+    fn ports(&self, value: &Value, stages: u32) -> Result<Ports, Error> {
         let table = self.table(value, "ports")?;
         self.known_keys(table, "ports", &PORT_KEYS)?;
-        let vcro_stage = self.port_list(
-            self.required(table, "ports", "vcro_stage")?,
-            "ports.vcro_stage",
-            &STAGE_PORTS,
-        )?;
-        let vcro_tune = self.port_list(
-            self.required(table, "ports", "vcro_tune")?,
-            "ports.vcro_tune",
-            &TUNE_PORTS,
-        )?;
+        let list = |name: &str, expected: &[String], hint: &str| {
+            let value = self.required(table, "ports", name)?;
+            self.port_list(value, &format!("ports.{name}"), expected, hint)
+        };
+        let owned =
+            |names: &[&str]| -> Vec<String> { names.iter().map(|name| name.to_string()).collect() };
+        let phases = format!(
+            " ({stages} stages have phases {} to {})",
+            phase(0),
+            phase(2 * stages - 1)
+        );
+
+        let vcro_stage = list("vcro_stage", &owned(&STAGE_PORTS), "")?;
+        let vcro_tune = list("vcro_tune", &owned(&TUNE_PORTS), "")?;
+        let vcro_enable = list("vcro_enable", &owned(&ENABLE_PORTS), "")?;
+        let vcro = list("vcro", &ring_ports(stages), &phases)?;
         Ok(Ports {
             vcro_stage,
             vcro_tune,
+            vcro_enable,
+            vcro,
         })
     }
 
-    fn port_list(&self, value: &Value, key: &str, expected: &[&str]) -> Result<Vec<String>, Error> {
+    fn port_list(
+        &self,
+        value: &Value,
+        key: &str,
+        expected: &[String],
+        hint: &str,
+    ) -> Result<Vec<String>, Error> {
         let names = self.string_list(value, key)?;
         for (index, name) in names.iter().enumerate() {
-            if !expected.contains(&name.as_str()) {
-                return Err(self.error(key, format!("unknown port {name}")));
+            if !expected.contains(name) {
+                return Err(self.error(key, format!("unknown port {name}{hint}")));
             }
             if names[..index].contains(name) {
                 return Err(self.error(key, format!("port {name} is listed twice")));
             }
         }
-        if let Some(missing) = expected
-            .iter()
-            .find(|port| !names.iter().any(|name| name == *port))
-        {
-            return Err(self.error(key, format!("missing port {missing}")));
+        if let Some(missing) = expected.iter().find(|port| !names.contains(port)) {
+            return Err(self.error(key, format!("missing port {missing}{hint}")));
         }
         Ok(names)
     }
@@ -553,11 +602,38 @@ mod tests {
         table["ports"][list].as_array_mut().unwrap()
     }
 
+    // Stage count with a matching ring port list
+    fn set_stages(table: &mut Table, stages: u32) {
+        table.insert("stages".to_string(), Value::from(stages));
+        let mut ports = vec![Value::from("TUNE"), Value::from("EN"), Value::from("R")];
+        ports.extend((0..2 * stages).map(|index| Value::from(phase(index))));
+        ports.extend([Value::from("VDD"), Value::from("VSS")]);
+        table["ports"]
+            .as_table_mut()
+            .unwrap()
+            .insert("vcro".to_string(), Value::Array(ports));
+    }
+
     fn strings(names: &[&str]) -> Value {
         Value::Array(names.iter().map(|name| Value::from(*name)).collect())
     }
 
     // GOOD DESIGN
+    fn table_rows(table: &str) -> Vec<Vec<&str>> {
+        table
+            .lines()
+            .filter(|line| {
+                line.starts_with("| ") && !line.starts_with("| Device") && !line.contains("---")
+            })
+            .map(|line| {
+                line.trim_start_matches("| ")
+                    .trim_end_matches(" |")
+                    .split(" | ")
+                    .collect()
+            })
+            .collect()
+    }
+
     #[test]
     fn table_lists_each_device_once() {
         let design = Design::from_table(&good(), "d.toml").unwrap();
@@ -566,28 +642,40 @@ mod tests {
             assert_eq!(table.matches(&format!("| {name} |")).count(), 1, "{name}");
         }
         assert!(
-            table.contains("| input_p | pfet_01v8 | 4 | 0.15 | 1 | 1 | 2 |"),
+            table.contains("| input_p | pfet_01v8 | 4 | 0.15 | 1 | 1 | 2 | 8 |"),
             "{table}"
         );
         assert!(
-            table.contains("| latch_inv_n | nfet_01v8 | 0.42 | 0.15 | 1 | 1 | 1 |"),
+            table.contains("| latch_inv_n | nfet_01v8 | 0.42 | 0.15 | 1 | 1 | 1 | 4 |"),
             "{table}"
         );
-        let per_cell: u32 = table
-            .lines()
-            .filter(|line| {
-                line.starts_with("| ") && !line.starts_with("| Device") && !line.contains("---")
-            })
-            .map(|line| {
-                line.trim_end_matches(" |")
-                    .rsplit("| ")
-                    .next()
-                    .unwrap()
-                    .parse::<u32>()
-                    .unwrap()
-            })
+        assert!(
+            table.contains("| enb_driver_p | pfet_01v8 | 2 | 0.15 | 1 | 1 | - | 1 |"),
+            "{table}"
+        );
+        assert!(table.contains("once per ring"), "{table}");
+
+        let rows = table_rows(&table);
+        assert_eq!(rows.len(), DEVICES.len());
+        let per_cell: u32 = rows
+            .iter()
+            .filter_map(|row| row[6].parse::<u32>().ok())
             .sum();
+        let per_ring: u32 = rows.iter().map(|row| row[7].parse::<u32>().unwrap()).sum();
         assert_eq!(per_cell, 18);
+        assert_eq!(per_ring, 4 * 18 + 4);
+    }
+
+    #[test]
+    fn table_counts_follow_stages() {
+        let mut table = good();
+        set_stages(&mut table, 3);
+        let text = check(&table).unwrap().table();
+        let per_ring: u32 = table_rows(&text)
+            .iter()
+            .map(|row| row[7].parse::<u32>().unwrap())
+            .sum();
+        assert_eq!(per_ring, 3 * 18 + 4);
     }
 
     #[test]
@@ -599,6 +687,14 @@ mod tests {
         assert_eq!(design.corners, ["tt", "ss", "ff", "sf", "fs"]);
         assert_eq!(design.ports.vcro_stage, STAGE_PORTS);
         assert_eq!(design.ports.vcro_tune, TUNE_PORTS);
+        assert_eq!(design.ports.vcro_enable, ENABLE_PORTS);
+        assert_eq!(
+            design.ports.vcro,
+            [
+                "TUNE", "EN", "R", "PH0", "PH1", "PH2", "PH3", "PH4", "PH5", "PH6", "PH7", "VDD",
+                "VSS"
+            ]
+        );
         let names: Vec<&str> = design
             .devices
             .iter()
@@ -613,6 +709,27 @@ mod tests {
             (4.0, 0.15, 1, 1)
         );
         assert_eq!(design.device("tune_n").kind, Kind::Nfet01v8);
+
+        let enb_driver_p = design.device("enb_driver_p");
+        assert_eq!(enb_driver_p.kind, Kind::Pfet01v8);
+        assert_eq!((enb_driver_p.w, enb_driver_p.l), (2.0, 0.15));
+        assert_eq!(design.device("en_driver_n").w, 0.5);
+    }
+
+    #[test]
+    fn enable_devices_are_part_of_the_design() {
+        for name in ENABLE_DEVICES {
+            assert!(DEVICES.contains(&name), "{name}");
+        }
+    }
+
+    #[test]
+    fn ring_ports_cover_every_phase() {
+        let ports = ring_ports(2);
+        assert_eq!(
+            ports,
+            ["TUNE", "EN", "R", "VDD", "VSS", "PH0", "PH1", "PH2", "PH3"]
+        );
     }
 
     #[test]
@@ -706,9 +823,11 @@ mod tests {
 
     #[test]
     fn missing_port_list() {
-        let mut table = good();
-        table["ports"].as_table_mut().unwrap().remove("vcro_tune");
-        fails(&table, "ports.vcro_tune", "missing key");
+        for list in PORT_KEYS {
+            let mut table = good();
+            table["ports"].as_table_mut().unwrap().remove(list);
+            fails(&table, &format!("ports.{list}"), "missing key");
+        }
     }
 
     #[test]
@@ -779,6 +898,21 @@ mod tests {
         let mut table = good();
         set_device(&mut table, "nand_reset_n", "kind", Value::from("pfet_01v8"));
         fails(&table, "device.nand_reset_n.kind", "needs nfet_01v8");
+
+        let mut table = good();
+        set_device(&mut table, "enb_driver_p", "kind", Value::from("nfet_01v8"));
+        fails(&table, "device.enb_driver_p.kind", "needs pfet_01v8");
+
+        let mut table = good();
+        set_device(&mut table, "en_driver_n", "kind", Value::from("pfet_01v8"));
+        fails(&table, "device.en_driver_n.kind", "needs nfet_01v8");
+    }
+
+    #[test]
+    fn unknown_enable_device_key() {
+        let mut table = good();
+        set_device(&mut table, "en_driver_p", "nfingers", Value::Integer(2));
+        fails(&table, "device.en_driver_p.nfingers", "unknown key");
     }
 
     #[test]
@@ -801,6 +935,36 @@ mod tests {
 
         set_device(&mut table, "input_p", "w", Value::Float(0.42));
         assert_eq!(check(&table).unwrap().device("input_p").w, 0.42);
+    }
+
+    #[test]
+    fn enable_buffer_width_limit() {
+        for name in ENABLE_DEVICES {
+            let mut table = good();
+            set_device(&mut table, name, "w", Value::Float(0.41));
+            fails(
+                &table,
+                &format!("device.{name}.w"),
+                "0.41 um is under the kit's minimum of 0.42 um",
+            );
+
+            set_device(&mut table, name, "w", Value::Float(0.42));
+            assert_eq!(check(&table).unwrap().device(name).w, 0.42);
+        }
+    }
+
+    #[test]
+    fn enable_buffer_length_limit() {
+        let mut table = good();
+        set_device(&mut table, "enb_driver_n", "l", Value::Float(0.14));
+        fails(
+            &table,
+            "device.enb_driver_n.l",
+            "0.14 um is under the kit's minimum of 0.15 um",
+        );
+
+        set_device(&mut table, "enb_driver_n", "l", Value::Float(0.15));
+        assert!(check(&table).is_ok());
     }
 
     #[test]
@@ -861,8 +1025,9 @@ mod tests {
         table.insert("stages".to_string(), Value::Integer(1));
         fails(&table, "stages", "1 is under the minimum of 2");
 
-        table.insert("stages".to_string(), Value::Integer(2));
+        set_stages(&mut table, 2);
         assert_eq!(check(&table).unwrap().stages, 2);
+        assert_eq!(check(&table).unwrap().ports.vcro.len(), 9);
     }
 
     #[test]
@@ -948,5 +1113,84 @@ mod tests {
         let mut table = good();
         ports_mut(&mut table, "vcro_tune")[0] = Value::Integer(1);
         fails(&table, "ports.vcro_tune", "expected a list of strings");
+    }
+
+    #[test]
+    fn enable_ports() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro_enable").retain(|port| port.as_str() != Some("ENI"));
+        fails(&table, "ports.vcro_enable", "missing port ENI");
+
+        let mut table = good();
+        ports_mut(&mut table, "vcro_enable").push(Value::from("R"));
+        fails(&table, "ports.vcro_enable", "unknown port R");
+
+        let mut table = good();
+        let order = ["VDD", "VSS", "ENB", "ENI", "EN"];
+        table["ports"]
+            .as_table_mut()
+            .unwrap()
+            .insert("vcro_enable".to_string(), strings(&order));
+        assert_eq!(check(&table).unwrap().ports.vcro_enable, order);
+    }
+
+    #[test]
+    fn ring_ports_missing_and_extra() {
+        for port in ["TUNE", "EN", "R", "PH0", "PH7", "VDD", "VSS"] {
+            let mut table = good();
+            ports_mut(&mut table, "vcro").retain(|name| name.as_str() != Some(port));
+            fails(&table, "ports.vcro", &format!("missing port {port}"));
+        }
+
+        for port in ["ENI", "ENB", "PH", "PH-1", "ph1"] {
+            let mut table = good();
+            ports_mut(&mut table, "vcro").push(Value::from(port));
+            fails(&table, "ports.vcro", &format!("unknown port {port}"));
+        }
+
+        let mut table = good();
+        ports_mut(&mut table, "vcro").push(Value::from("PH3"));
+        fails(&table, "ports.vcro", "port PH3 is listed twice");
+    }
+
+    #[test]
+    fn ring_phases_follow_stages() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro").push(Value::from("PH8"));
+        fails(
+            &table,
+            "ports.vcro",
+            "unknown port PH8 (4 stages have phases PH0 to PH7)",
+        );
+
+        let mut table = good();
+        table.insert("stages".to_string(), Value::Integer(5));
+        fails(
+            &table,
+            "ports.vcro",
+            "missing port PH8 (5 stages have phases PH0 to PH9)",
+        );
+        ports_mut(&mut table, "vcro").extend([Value::from("PH8"), Value::from("PH9")]);
+        assert_eq!(check(&table).unwrap().ports.vcro.len(), 15);
+
+        let mut table = good();
+        table.insert("stages".to_string(), Value::Integer(3));
+        fails(
+            &table,
+            "ports.vcro",
+            "unknown port PH6 (3 stages have phases PH0 to PH5)",
+        );
+        ports_mut(&mut table, "vcro")
+            .retain(|name| !matches!(name.as_str(), Some("PH6") | Some("PH7")));
+        assert_eq!(check(&table).unwrap().ports.vcro.len(), 11);
+    }
+
+    #[test]
+    fn ring_port_order_is_kept() {
+        let mut table = good();
+        ports_mut(&mut table, "vcro").reverse();
+        let design = check(&table).unwrap();
+        assert_eq!(design.ports.vcro.first().map(String::as_str), Some("VSS"));
+        assert_eq!(design.ports.vcro.last().map(String::as_str), Some("TUNE"));
     }
 }

@@ -1,3 +1,5 @@
 pub mod design;
+pub mod fit;
+pub mod model;
 pub mod netlist;
 pub mod params;

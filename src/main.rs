@@ -11,7 +11,8 @@ usage: alytune netlist DESIGN [--out DIR]
        alytune table DESIGN
        alytune --help
 
-  netlist   write vcro_tune.spice and vcro_stage.spice to DIR (default build/spice)
+  netlist   write the tune element, delay cell, enable cell and ring netlists to DIR
+            (default build/spice)
   params    write the layout sizes as Tcl to FILE (default build/layout/params.tcl)
   table     print the device sizes as a Markdown table
 

@@ -3,10 +3,25 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
-use crate::design::Design;
+use crate::design::{phase, Design};
 
 pub const TUNE_FILE: &str = "vcro_tune.spice";
 pub const STAGE_FILE: &str = "vcro_stage.spice";
+pub const ENABLE_FILE: &str = "vcro_enable.spice";
+pub const RING_FILE: &str = "vcro.spice";
+
+// DIFFUSION GEOMETRY
+// Both values follow the diffusion drawn by the kit's device generator.
+const DIFFUSION_LENGTH: f64 = 0.29; // um, contacted diffusion past the gate edge
+const SHARED_PART: f64 = 0.5; // of a diffusion between two stacked gates
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Diffusion {
+    Outer,
+    Shared,
+}
+
+use Diffusion::{Outer, Shared};
 
 // Nets of each clocked inverter half
 struct Half {
@@ -40,20 +55,25 @@ const HALVES: [Half; 2] = [
     },
 ];
 
+// FILES
 pub fn vcro_tune(design: &Design) -> String {
-    let mut text = title("vcro_tune", design);
-    text.push('\n');
-    text.push_str(&tune_subckt(design));
-    text
+    file("vcro_tune", design, &[tune_subckt])
 }
 
 pub fn vcro_stage(design: &Design) -> String {
-    let mut text = title("vcro_stage", design);
-    text.push('\n');
-    text.push_str(&tune_subckt(design));
-    text.push('\n');
-    text.push_str(&stage_subckt(design));
-    text
+    file("vcro_stage", design, &[tune_subckt, stage_subckt])
+}
+
+pub fn vcro_enable(design: &Design) -> String {
+    file("vcro_enable", design, &[enable_subckt])
+}
+
+pub fn vcro(design: &Design) -> String {
+    file(
+        "vcro",
+        design,
+        &[tune_subckt, stage_subckt, enable_subckt, ring_subckt],
+    )
 }
 
 pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
@@ -62,6 +82,8 @@ pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
     for (name, text) in [
         (TUNE_FILE, vcro_tune(design)),
         (STAGE_FILE, vcro_stage(design)),
+        (ENABLE_FILE, vcro_enable(design)),
+        (RING_FILE, vcro(design)),
     ] {
         let path = dir.join(name);
         fs::write(&path, text)?;
@@ -70,22 +92,42 @@ pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-fn title(cell: &str, design: &Design) -> String {
-    format!(
+fn file(cell: &str, design: &Design, subckts: &[fn(&Design) -> String]) -> String {
+    let mut text = format!(
         "* {cell}, written by alytune netlist from {}\n",
         design.path
-    )
+    );
+    for subckt in subckts {
+        text.push('\n');
+        text.push_str(&subckt(design));
+    }
+    text
 }
 
 // SUBCIRCUITS
 fn tune_subckt(design: &Design) -> String {
     let mut text = format!(".subckt vcro_tune {}\n", design.ports.vcro_tune.join(" "));
-    text += &device_line(design, "XTUNE_N", "tune_n", ["A", "TUNE", "Y", "VSS"]);
-    text += &device_line(design, "XTUNE_P", "tune_p", ["A", "VSS", "Y", "VDD"]);
+    text += &device_line(
+        design,
+        "XTUNE_N",
+        "tune_n",
+        ["A", "TUNE", "Y", "VSS"],
+        [Outer, Outer],
+    );
+    text += &device_line(
+        design,
+        "XTUNE_P",
+        "tune_p",
+        ["A", "VSS", "Y", "VDD"],
+        [Outer, Outer],
+    );
     text += ".ends vcro_tune\n";
     text
 }
 
+// Shared diffusions are those of the layout, where each input device sits
+// in one diffusion with its enable device and the two NAND devices of a row
+// share theirs.
 fn stage_subckt(design: &Design) -> String {
     let mut text = format!(".subckt vcro_stage {}\n", design.ports.vcro_stage.join(" "));
 
@@ -97,24 +139,28 @@ fn stage_subckt(design: &Design) -> String {
             &name("input_p"),
             "input_p",
             [half.pull_up, half.input, "VDD", "VDD"],
+            [Shared, Outer],
         );
         text += &device_line(
             design,
             &name("enable_p"),
             "enable_p",
             [half.inner, "ENB", half.pull_up, "VDD"],
+            [Outer, Shared],
         );
         text += &device_line(
             design,
             &name("enable_n"),
             "enable_n",
             [half.inner, "EN", half.pull_down, "VSS"],
+            [Outer, Shared],
         );
         text += &device_line(
             design,
             &name("input_n"),
             "input_n",
             [half.pull_down, half.input, "VSS", "VSS"],
+            [Shared, Outer],
         );
         text += &tune_instance(design, half.tune, half.inner, half.output);
     }
@@ -126,39 +172,113 @@ fn stage_subckt(design: &Design) -> String {
         &name("nand_data_p"),
         "nand_data_p",
         ["OUTN", "OUTP", "VDD", "VDD"],
+        [Outer, Shared],
     );
     text += &device_line(
         design,
         &name("nand_reset_p"),
         "nand_reset_p",
         ["OUTN", "R", "VDD", "VDD"],
+        [Outer, Shared],
     );
     text += &device_line(
         design,
         &name("nand_data_n"),
         "nand_data_n",
         ["OUTN", "OUTP", "NAND_MID", "VSS"],
+        [Outer, Shared],
     );
     text += &device_line(
         design,
         &name("nand_reset_n"),
         "nand_reset_n",
         ["NAND_MID", "R", "VSS", "VSS"],
+        [Shared, Outer],
     );
     text += &device_line(
         design,
         &name("latch_inv_p"),
         "latch_inv_p",
         ["OUTP", "OUTN", "VDD", "VDD"],
+        [Outer, Outer],
     );
     text += &device_line(
         design,
         &name("latch_inv_n"),
         "latch_inv_n",
         ["OUTP", "OUTN", "VSS", "VSS"],
+        [Outer, Outer],
     );
 
     text += ".ends vcro_stage\n";
+    text
+}
+
+fn enable_subckt(design: &Design) -> String {
+    let mut text = format!(
+        ".subckt vcro_enable {}\n",
+        design.ports.vcro_enable.join(" ")
+    );
+    let name = |device: &str| format!("X{}", device.to_uppercase());
+    for (driver, input, output) in [("enb_driver", "EN", "ENB"), ("en_driver", "ENB", "ENI")] {
+        let pfet = format!("{driver}_p");
+        let nfet = format!("{driver}_n");
+        text += &device_line(
+            design,
+            &name(&pfet),
+            &pfet,
+            [output, input, "VDD", "VDD"],
+            [Outer, Outer],
+        );
+        text += &device_line(
+            design,
+            &name(&nfet),
+            &nfet,
+            [output, input, "VSS", "VSS"],
+            [Outer, Outer],
+        );
+    }
+    text += ".ends vcro_enable\n";
+    text
+}
+
+// Stage k drives PH(k - 1) and PH(k - 1 + M) and takes the phases of stage
+// k - 1. Stage 1 closes the ring with its inputs crossed.
+fn ring_subckt(design: &Design) -> String {
+    let stages = design.stages;
+    let mut text = format!(".subckt vcro {}\n", design.ports.vcro.join(" "));
+
+    text += &instance(
+        "XENABLE",
+        "vcro_enable",
+        &design.ports.vcro_enable,
+        |port| port.to_string(),
+    );
+
+    for k in 1..=stages {
+        let (input_p, input_n) = if k == 1 {
+            (phase(2 * stages - 1), phase(stages - 1))
+        } else {
+            (phase(k - 2), phase(k - 2 + stages))
+        };
+        let output_p = phase(k - 1);
+        let output_n = phase(k - 1 + stages);
+        text += &instance(
+            &format!("XSTAGE{k}"),
+            "vcro_stage",
+            &design.ports.vcro_stage,
+            |port| match port {
+                "INP" => input_p.clone(),
+                "INN" => input_n.clone(),
+                "OUTP" => output_p.clone(),
+                "OUTN" => output_n.clone(),
+                "EN" => "ENI".to_string(),
+                other => other.to_string(),
+            },
+        );
+    }
+
+    text += ".ends vcro\n";
     text
 }
 
@@ -168,10 +288,14 @@ fn device_line(
     instance: &str,
     device: &str,
     [drain, gate, source, body]: [&str; 4],
+    [drain_side, source_side]: [Diffusion; 2],
 ) -> String {
     let device = design.device(device);
+    let (drain_area, drain_perimeter) = diffusion(device.w, drain_side);
+    let (source_area, source_perimeter) = diffusion(device.w, source_side);
     format!(
-        "{instance} {drain} {gate} {source} {body} {} w={} l={} nf={} m={}\n",
+        "{instance} {drain} {gate} {source} {body} {} w={} l={} nf={} m={} \
+         ad={drain_area} as={source_area} pd={drain_perimeter} ps={source_perimeter}\n",
         device.kind.subckt(design.kit),
         device.w,
         device.l,
@@ -180,18 +304,39 @@ fn device_line(
     )
 }
 
+// Area (um2) and perimeter (um) of one terminal, the gate edge included.
+// Every device is drawn as a single finger, so nf is not taken into account.
+fn diffusion(w: f64, side: Diffusion) -> (f64, f64) {
+    let part = match side {
+        Outer => 1.0,
+        Shared => SHARED_PART,
+    };
+    let area = part * DIFFUSION_LENGTH * w;
+    let perimeter = part * 2.0 * (w + DIFFUSION_LENGTH);
+    (rounded(area), rounded(perimeter))
+}
+
+fn rounded(value: f64) -> f64 {
+    (value * 1e4).round() / 1e4
+}
+
 fn tune_instance(design: &Design, instance: &str, a: &str, y: &str) -> String {
-    let nets: Vec<&str> = design
-        .ports
-        .vcro_tune
-        .iter()
-        .map(|port| match port.as_str() {
-            "A" => a,
-            "Y" => y,
-            other => other,
-        })
-        .collect();
-    format!("{instance} {} vcro_tune\n", nets.join(" "))
+    self::instance(
+        instance,
+        "vcro_tune",
+        &design.ports.vcro_tune,
+        |port| match port {
+            "A" => a.to_string(),
+            "Y" => y.to_string(),
+            other => other.to_string(),
+        },
+    )
+}
+
+// Subcircuit call with its nets in the cell's port order
+fn instance(name: &str, cell: &str, ports: &[String], net: impl Fn(&str) -> String) -> String {
+    let nets: Vec<String> = ports.iter().map(|port| net(port)).collect();
+    format!("{name} {} {cell}\n", nets.join(" "))
 }
 
 #[cfg(test)]
@@ -216,6 +361,14 @@ mod tests {
     fn title_names_generator_and_design() {
         let design = design();
         assert_eq!(
+            vcro(&design).lines().next(),
+            Some("* vcro, written by alytune netlist from cases/good.toml")
+        );
+        assert_eq!(
+            vcro_enable(&design).lines().next(),
+            Some("* vcro_enable, written by alytune netlist from cases/good.toml")
+        );
+        assert_eq!(
             vcro_stage(&design).lines().next(),
             Some("* vcro_stage, written by alytune netlist from cases/good.toml")
         );
@@ -230,19 +383,23 @@ mod tests {
         let text = vcro_stage(&design());
         assert_eq!(
             line(&text, "XINPUT_N_P"),
-            "XINPUT_N_P PDP INP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1"
+            "XINPUT_N_P PDP INP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 \
+             ad=0.29 as=0.58 pd=2.29 ps=4.58"
         );
         assert_eq!(
             line(&text, "XENABLE_P_N"),
-            "XENABLE_P_N AN ENB PUN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1"
+            "XENABLE_P_N AN ENB PUN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 \
+             ad=1.16 as=0.58 pd=8.58 ps=4.29"
         );
         assert_eq!(
             line(&text, "XNAND_RESET_N"),
-            "XNAND_RESET_N NAND_MID R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1"
+            "XNAND_RESET_N NAND_MID R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1 \
+             ad=0.0609 as=0.1218 pd=0.71 ps=1.42"
         );
         assert_eq!(
             line(&text, "XTUNE_P"),
-            "XTUNE_P A VSS Y VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 m=1"
+            "XTUNE_P A VSS Y VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 m=1 \
+             ad=0.435 as=0.435 pd=3.58 ps=3.58"
         );
     }
 
@@ -271,7 +428,7 @@ mod tests {
         tune_n.nf = 2;
         tune_n.m = 3;
         assert!(vcro_tune(&design)
-            .contains("XTUNE_N A TUNE Y VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 m=3\n"));
+            .contains("XTUNE_N A TUNE Y VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 m=3 ad="));
     }
 
     #[test]
@@ -282,5 +439,144 @@ mod tests {
         assert!(tune < stage);
         assert_eq!(text.matches(".ends").count(), 2);
         assert!(!vcro_tune(&design()).contains("vcro_stage"));
+    }
+
+    // DIFFUSION
+    #[test]
+    fn outer_diffusion() {
+        assert_eq!(diffusion(3.0, Outer), (0.87, 6.58));
+        assert_eq!(diffusion(0.42, Outer), (0.1218, 1.42));
+        assert_eq!(diffusion(0.5, Outer), (0.145, 1.58));
+    }
+
+    #[test]
+    fn shared_diffusion_is_split_evenly() {
+        assert_eq!(diffusion(4.0, Shared), (0.58, 4.29));
+        assert_eq!(diffusion(0.42, Shared), (0.0609, 0.71));
+        for w in [0.42, 1.0, 2.0, 4.0] {
+            let (outer_area, outer_perimeter) = diffusion(w, Outer);
+            let (shared_area, shared_perimeter) = diffusion(w, Shared);
+            assert!((2.0 * shared_area - outer_area).abs() < 1e-4, "{w}");
+            assert!(
+                (2.0 * shared_perimeter - outer_perimeter).abs() < 1e-4,
+                "{w}"
+            );
+        }
+    }
+
+    #[test]
+    fn diffusion_is_rounded_to_four_places() {
+        let (area, perimeter) = diffusion(0.433, Outer);
+        assert_eq!(area, 0.1256);
+        assert_eq!(perimeter, 1.446);
+        assert_eq!(diffusion(0.43, Shared).0, 0.0624);
+    }
+
+    #[test]
+    fn every_device_line_has_diffusion() {
+        let text = vcro(&design());
+        let devices: Vec<&str> = text
+            .lines()
+            .filter(|line| line.contains("sky130_fd_pr__"))
+            .collect();
+        assert_eq!(devices.len(), 2 + 14 + 4);
+        for line in devices {
+            for field in [" ad=", " as=", " pd=", " ps="] {
+                assert_eq!(line.matches(field).count(), 1, "{field} in {line}");
+            }
+        }
+    }
+
+    #[test]
+    fn stacked_devices_share_their_middle_diffusion() {
+        let text = vcro_stage(&design());
+        for (instance, ending) in [
+            ("XINPUT_P_P", "ad=0.58 as=1.16 pd=4.29 ps=8.58"),
+            ("XENABLE_P_P", "ad=1.16 as=0.58 pd=8.58 ps=4.29"),
+            ("XENABLE_N_N", "ad=0.58 as=0.29 pd=4.58 ps=2.29"),
+            ("XINPUT_N_N", "ad=0.29 as=0.58 pd=2.29 ps=4.58"),
+            ("XNAND_DATA_P", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),
+            ("XNAND_RESET_P", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),
+            ("XNAND_DATA_N", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),
+            ("XNAND_RESET_N", "ad=0.0609 as=0.1218 pd=0.71 ps=1.42"),
+            ("XLATCH_INV_P", "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"),
+        ] {
+            assert!(line(&text, instance).ends_with(ending), "{instance}");
+        }
+    }
+
+    // RING
+    #[test]
+    fn enable_cell_is_two_inverters() {
+        let text = vcro_enable(&design());
+        assert_eq!(
+            line(&text, ".subckt"),
+            ".subckt vcro_enable EN ENI ENB VDD VSS"
+        );
+        assert!(line(&text, "XENB_DRIVER_P").starts_with("XENB_DRIVER_P ENB EN VDD VDD "));
+        assert!(line(&text, "XENB_DRIVER_N").starts_with("XENB_DRIVER_N ENB EN VSS VSS "));
+        assert!(line(&text, "XEN_DRIVER_P").starts_with("XEN_DRIVER_P ENI ENB VDD VDD "));
+        assert!(line(&text, "XEN_DRIVER_N").starts_with("XEN_DRIVER_N ENI ENB VSS VSS "));
+        assert!(line(&text, "XENB_DRIVER_P").contains(" w=2 l=0.15 "));
+        assert!(line(&text, "XEN_DRIVER_N").contains(" w=0.5 l=0.15 "));
+    }
+
+    #[test]
+    fn ring_file_holds_every_cell_once() {
+        let text = vcro(&design());
+        let starts: Vec<usize> = ["vcro_tune", "vcro_stage", "vcro_enable", "vcro"]
+            .iter()
+            .map(|cell| text.find(&format!(".subckt {cell} ")).unwrap())
+            .collect();
+        assert!(
+            starts.windows(2).all(|pair| pair[0] < pair[1]),
+            "{starts:?}"
+        );
+        assert_eq!(text.matches(".subckt").count(), 4);
+        assert_eq!(text.matches(".ends").count(), 4);
+        assert!(!text.contains(".include"));
+    }
+
+    #[test]
+    fn ring_instances_follow_port_order() {
+        let mut design = design();
+        assert_eq!(
+            line(&vcro(&design), "XSTAGE1"),
+            "XSTAGE1 PH7 PH3 PH0 PH4 ENI ENB R TUNE VDD VSS vcro_stage"
+        );
+
+        design.ports.vcro_stage = [
+            "VSS", "VDD", "TUNE", "R", "ENB", "EN", "OUTN", "OUTP", "INN", "INP",
+        ]
+        .map(String::from)
+        .to_vec();
+        design.ports.vcro_enable = ["VSS", "VDD", "ENB", "ENI", "EN"]
+            .map(String::from)
+            .to_vec();
+        let text = vcro(&design);
+        assert_eq!(
+            line(&text, "XSTAGE3"),
+            "XSTAGE3 VSS VDD TUNE R ENB ENI PH6 PH2 PH5 PH1 vcro_stage"
+        );
+        assert_eq!(
+            line(&text, "XENABLE"),
+            "XENABLE VSS VDD ENB ENI EN vcro_enable"
+        );
+    }
+
+    #[test]
+    fn ring_closes_with_crossed_inputs_for_any_stage_count() {
+        let mut design = design();
+        design.stages = 3;
+        let text = vcro(&design);
+        assert_eq!(
+            line(&text, "XSTAGE1"),
+            "XSTAGE1 PH5 PH2 PH0 PH3 ENI ENB R TUNE VDD VSS vcro_stage"
+        );
+        assert_eq!(
+            line(&text, "XSTAGE3"),
+            "XSTAGE3 PH1 PH4 PH2 PH5 ENI ENB R TUNE VDD VSS vcro_stage"
+        );
+        assert!(!text.contains("XSTAGE4"));
     }
 }

@@ -24,6 +24,11 @@ pub fn tcl(design: &Design) -> String {
         "set ports_vcro_tune {{{}}}\n",
         design.ports.vcro_tune.join(" ")
     );
+    text += &format!(
+        "set ports_vcro_enable {{{}}}\n",
+        design.ports.vcro_enable.join(" ")
+    );
+    text += &format!("set ports_vcro {{{}}}\n", design.ports.vcro.join(" "));
     text
 }
 
@@ -79,7 +84,7 @@ mod tests {
                 );
             }
         }
-        assert_eq!(text.lines().count(), 1 + 12 * 4 + 3);
+        assert_eq!(text.lines().count(), 1 + 16 * 4 + 5);
     }
 
     #[test]
@@ -88,6 +93,8 @@ mod tests {
         assert!(text.contains("set input_p_w 4.0\n"));
         assert!(text.contains("set tune_p_w 1.5\n"));
         assert!(text.contains("set latch_inv_n_w 0.42\n"));
+        assert!(text.contains("set enb_driver_p_w 2.0\n"));
+        assert!(text.contains("set en_driver_n_w 0.5\n"));
         assert!(text.contains("set input_p_l 0.15\n"));
         assert!(text.contains("set input_p_nf 1\n"));
         assert!(text.contains("set input_p_m 1\n"));
@@ -108,5 +115,9 @@ mod tests {
         assert!(text.contains("set stages 4\n"));
         assert!(text.contains("set ports_vcro_stage {INP INN OUTP OUTN EN ENB R TUNE VDD VSS}\n"));
         assert!(text.contains("set ports_vcro_tune {Y A VSS VDD TUNE}\n"));
+        assert!(text.contains("set ports_vcro_enable {EN ENI ENB VDD VSS}\n"));
+        assert!(
+            text.contains("set ports_vcro {TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS}\n")
+        );
     }
 }

@@ -2,8 +2,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const BAD_DESIGNS: [(&str, &str); 6] = [
-    ("garbled.toml", "not valid TOML: line 32"),
+const BAD_DESIGNS: [(&str, &str); 8] = [
+    ("garbled.toml", "not valid TOML: line 34"),
     ("nokit.toml", "kit: unknown kit nokit"),
     ("unknown_key.toml", "device.tune_p.width: unknown key"),
     ("missing_device.toml", "device.latch_inv_n: missing device"),
@@ -12,6 +12,21 @@ const BAD_DESIGNS: [(&str, &str); 6] = [
         "device.input_p.w: 0.41 um is under the kit's minimum of 0.42 um",
     ),
     ("extra_port.toml", "ports.vcro_tune: unknown port VPB"),
+    (
+        "missing_phase.toml",
+        "ports.vcro: missing port PH7 (4 stages have phases PH0 to PH7)",
+    ),
+    (
+        "narrow_en_driver_n.toml",
+        "device.en_driver_n.w: 0.41 um is under the kit's minimum of 0.42 um",
+    ),
+];
+
+const NETLISTS: [&str; 4] = [
+    "vcro_tune.spice",
+    "vcro_stage.spice",
+    "vcro_enable.spice",
+    "vcro.spice",
 ];
 
 fn alytune(args: &[&str], dir: &Path) -> Output {
@@ -87,12 +102,14 @@ fn default_outputs_land_under_build() {
     let output = alytune(&["params", &design], &dir);
     assert!(output.status.success(), "{}", stderr(&output));
 
-    let stage = fs::read_to_string(dir.join("build/spice/vcro_stage.spice")).unwrap();
-    assert_eq!(
-        stage.lines().next().unwrap(),
-        format!("* vcro_stage, written by alytune netlist from {design}")
-    );
-    assert!(dir.join("build/spice/vcro_tune.spice").is_file());
+    for name in NETLISTS {
+        let text = fs::read_to_string(dir.join("build/spice").join(name)).unwrap();
+        let cell = name.trim_end_matches(".spice");
+        assert_eq!(
+            text.lines().next().unwrap(),
+            format!("* {cell}, written by alytune netlist from {design}")
+        );
+    }
     let params = fs::read_to_string(dir.join("build/layout/params.tcl")).unwrap();
     assert_eq!(
         params.lines().next().unwrap(),
@@ -110,10 +127,38 @@ fn out_option_sets_the_paths() {
     let output = alytune(&["params", "--out=deep/layout/sizes.tcl", &design], &dir);
     assert!(output.status.success(), "{}", stderr(&output));
 
-    assert!(dir.join("deep/spice/vcro_stage.spice").is_file());
-    assert!(dir.join("deep/spice/vcro_tune.spice").is_file());
+    for name in NETLISTS {
+        assert!(dir.join("deep/spice").join(name).is_file(), "{name}");
+    }
     assert!(dir.join("deep/layout/sizes.tcl").is_file());
     assert!(!dir.join("build").exists());
+}
+
+#[test]
+fn netlist_reports_every_file() {
+    let dir = scratch("report");
+    let output = alytune(&["netlist", &case("good.toml")], &dir);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let text = String::from_utf8_lossy(&output.stdout);
+    let written: Vec<&str> = text.lines().collect();
+    let expected: Vec<String> = NETLISTS
+        .iter()
+        .map(|name| format!("wrote build/spice/{name}"))
+        .collect();
+    assert_eq!(written, expected);
+}
+
+#[test]
+fn table_counts_the_ring() {
+    let output = alytune(&["table", &case("good.toml")], Path::new("."));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.contains("| Per cell | Per ring |"), "{text}");
+    assert!(
+        text.contains("| en_driver_n | nfet_01v8 | 0.5 | 0.15 | 1 | 1 | - | 1 |"),
+        "{text}"
+    );
+    assert!(text.contains("once per ring"), "{text}");
 }
 
 #[test]

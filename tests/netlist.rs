@@ -1,8 +1,8 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::Path;
 
-use alytune::design::{Design, STAGE_PORTS, TUNE_PORTS};
+use alytune::design::{Design, ENABLE_PORTS, STAGE_PORTS, TUNE_PORTS};
 use alytune::netlist;
 
 const DESIGN: &str = "designs/vcro.toml";
@@ -97,17 +97,50 @@ fn flatten(
     }
 }
 
-fn flat_stage() -> Vec<Leaf> {
-    let design = Design::load(Path::new(DESIGN)).unwrap();
-    let subckts = read_subckts(&netlist::vcro_stage(&design));
-    let ports: BTreeMap<String, String> = subckts["vcro_stage"]
+fn flat(text: &str, cell: &str) -> Vec<Leaf> {
+    let subckts = read_subckts(text);
+    let ports: BTreeMap<String, String> = subckts[cell]
         .ports
         .iter()
         .map(|port| (port.clone(), port.clone()))
         .collect();
     let mut leaves = Vec::new();
-    flatten(&subckts, "vcro_stage", "", &ports, &mut leaves);
+    flatten(&subckts, cell, "", &ports, &mut leaves);
     leaves
+}
+
+fn flat_stage() -> Vec<Leaf> {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    flat(&netlist::vcro_stage(&design), "vcro_stage")
+}
+
+fn flat_ring() -> Vec<Leaf> {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    flat(&netlist::vcro(&design), "vcro")
+}
+
+// Nets on each port of one instance in a subcircuit
+fn pins(
+    subckts: &BTreeMap<String, Subckt>,
+    cell: &str,
+    instance: &str,
+) -> BTreeMap<String, String> {
+    let words = subckts[cell]
+        .lines
+        .iter()
+        .find(|words| words[0] == instance)
+        .unwrap_or_else(|| panic!("no instance {instance} in {cell}"));
+    let model = words.last().unwrap();
+    subckts[model]
+        .ports
+        .iter()
+        .cloned()
+        .zip(words[1..words.len() - 1].iter().cloned())
+        .collect()
+}
+
+fn phase(index: u32) -> String {
+    format!("PH{index}")
 }
 
 fn leaf<'a>(leaves: &'a [Leaf], path: &str) -> &'a Leaf {
@@ -124,6 +157,8 @@ fn output_matches_expected_files() {
     for (name, written) in [
         ("vcro_stage.spice", netlist::vcro_stage(&design)),
         ("vcro_tune.spice", netlist::vcro_tune(&design)),
+        ("vcro_enable.spice", netlist::vcro_enable(&design)),
+        ("vcro.spice", netlist::vcro(&design)),
     ] {
         let expected = fs::read_to_string(Path::new("tests/cases").join(name)).unwrap();
         assert!(
@@ -136,7 +171,7 @@ fn output_matches_expected_files() {
 
 #[test]
 fn expected_files_name_their_generator() {
-    for name in ["vcro_stage", "vcro_tune"] {
+    for name in ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"] {
         let text = fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
         let title = text.lines().next().unwrap();
         assert_eq!(
@@ -229,9 +264,203 @@ fn latch_closes_on_the_outputs() {
     );
 }
 
+#[test]
+fn device_lines_carry_diffusion() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let text = netlist::vcro(&design);
+    for line in text.lines().filter(|line| line.contains(" sky130_fd_pr__")) {
+        let fields: Vec<&str> = line
+            .split_whitespace()
+            .filter(|word| word.contains('='))
+            .map(|word| word.split('=').next().unwrap())
+            .collect();
+        assert_eq!(
+            fields,
+            ["w", "l", "nf", "m", "ad", "as", "pd", "ps"],
+            "{line}"
+        );
+    }
+}
+
+// ENABLE BUFFER
+#[test]
+fn enable_file_stands_alone() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let subckts = read_subckts(&netlist::vcro_enable(&design));
+    assert_eq!(subckts.keys().collect::<Vec<_>>(), ["vcro_enable"]);
+    assert_eq!(subckts["vcro_enable"].ports, ENABLE_PORTS);
+}
+
+#[test]
+fn enable_buffer_inverts_twice() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let leaves = flat(&netlist::vcro_enable(&design), "vcro_enable");
+    assert_eq!(leaves.len(), 4);
+    for (path, model, nets) in [
+        ("XENB_DRIVER_P", PFET, ["ENB", "EN", "VDD", "VDD"]),
+        ("XENB_DRIVER_N", NFET, ["ENB", "EN", "VSS", "VSS"]),
+        ("XEN_DRIVER_P", PFET, ["ENI", "ENB", "VDD", "VDD"]),
+        ("XEN_DRIVER_N", NFET, ["ENI", "ENB", "VSS", "VSS"]),
+    ] {
+        let device = leaf(&leaves, path);
+        assert_eq!(device.model, model, "{path}");
+        assert_eq!(device.nets, nets, "{path}");
+    }
+}
+
+// RING
+#[test]
+fn ring_file_stands_alone() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let text = netlist::vcro(&design);
+    assert!(!text.to_lowercase().contains(".include"));
+    let subckts = read_subckts(&text);
+    assert_eq!(
+        subckts.keys().collect::<Vec<_>>(),
+        ["vcro", "vcro_enable", "vcro_stage", "vcro_tune"]
+    );
+    assert_eq!(subckts["vcro"].ports, design.ports.vcro);
+    assert_eq!(subckts["vcro_stage"].ports, STAGE_PORTS);
+}
+
+#[test]
+fn ring_flattens_to_four_stages_and_the_buffer() {
+    let leaves = flat_ring();
+    assert_eq!(leaves.len(), 4 * 18 + 4);
+    assert_eq!(
+        leaves
+            .iter()
+            .filter(|leaf| leaf.path.starts_with("XENABLE."))
+            .count(),
+        4
+    );
+    for k in 1..=4 {
+        let prefix = format!("XSTAGE{k}.");
+        let count = leaves
+            .iter()
+            .filter(|leaf| leaf.path.starts_with(&prefix))
+            .count();
+        assert_eq!(count, 18, "{prefix}");
+    }
+}
+
+#[test]
+fn every_phase_has_one_tune_element_driving_it() {
+    let leaves = flat_ring();
+    for index in 0..8 {
+        let net = phase(index);
+        for device in ["XTUNE_N", "XTUNE_P"] {
+            let drivers: Vec<&str> = leaves
+                .iter()
+                .filter(|leaf| leaf.path.ends_with(&format!(".{device}")))
+                .filter(|leaf| leaf.nets[2] == net)
+                .map(|leaf| leaf.path.as_str())
+                .collect();
+            assert_eq!(drivers.len(), 1, "{net} from {device}: {drivers:?}");
+        }
+    }
+
+    // The A side stays inside its own stage.
+    for leaf in leaves.iter().filter(|leaf| leaf.path.contains(".XTUNE_")) {
+        assert!(!leaf.nets[0].starts_with("PH"), "{}", leaf.path);
+    }
+}
+
+#[test]
+fn stage_one_closes_the_ring_crossed() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let subckts = read_subckts(&netlist::vcro(&design));
+    let stage = pins(&subckts, "vcro", "XSTAGE1");
+    assert_eq!(stage["OUTP"], "PH0");
+    assert_eq!(stage["OUTN"], "PH4");
+    assert_eq!(stage["INP"], "PH7");
+    assert_eq!(stage["INN"], "PH3");
+
+    let leaves = flat_ring();
+    assert_eq!(leaf(&leaves, "XSTAGE1.XTN.XTUNE_N").nets[2], "PH0");
+    assert_eq!(leaf(&leaves, "XSTAGE1.XTP.XTUNE_N").nets[2], "PH4");
+    assert_eq!(leaf(&leaves, "XSTAGE1.XINPUT_N_P").nets[1], "PH7");
+    assert_eq!(leaf(&leaves, "XSTAGE1.XINPUT_N_N").nets[1], "PH3");
+}
+
+#[test]
+fn later_stages_take_the_previous_phases() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let subckts = read_subckts(&netlist::vcro(&design));
+    for k in 2..=4 {
+        let stage = pins(&subckts, "vcro", &format!("XSTAGE{k}"));
+        let before = pins(&subckts, "vcro", &format!("XSTAGE{}", k - 1));
+        assert_eq!(stage["OUTP"], phase(k - 1));
+        assert_eq!(stage["OUTN"], phase(k + 3));
+        assert_eq!(stage["INP"], before["OUTP"], "stage {k}");
+        assert_eq!(stage["INN"], before["OUTN"], "stage {k}");
+    }
+}
+
+#[test]
+fn every_stage_takes_the_buffered_enable() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let subckts = read_subckts(&netlist::vcro(&design));
+    let buffer = pins(&subckts, "vcro", "XENABLE");
+    assert_eq!(buffer["EN"], "EN");
+    assert_eq!(buffer["ENI"], "ENI");
+    assert_eq!(buffer["ENB"], "ENB");
+
+    for k in 1..=4 {
+        let stage = pins(&subckts, "vcro", &format!("XSTAGE{k}"));
+        assert_eq!(stage["EN"], "ENI", "stage {k}");
+        assert_eq!(stage["ENB"], "ENB", "stage {k}");
+        for port in ["R", "TUNE", "VDD", "VSS"] {
+            assert_eq!(stage[port], port, "stage {k}");
+        }
+    }
+
+    let leaves = flat_ring();
+    for leaf in leaves
+        .iter()
+        .filter(|leaf| leaf.path.contains(".XENABLE_N_"))
+    {
+        assert_eq!(leaf.nets[1], "ENI", "{}", leaf.path);
+    }
+    for leaf in leaves
+        .iter()
+        .filter(|leaf| leaf.path.contains(".XENABLE_P_"))
+    {
+        assert_eq!(leaf.nets[1], "ENB", "{}", leaf.path);
+    }
+    assert!(leaves
+        .iter()
+        .filter(|leaf| leaf.path.starts_with("XSTAGE"))
+        .all(|leaf| !leaf.nets.iter().any(|net| net == "EN")));
+}
+
+#[test]
+fn ring_bodies_sit_on_the_rails() {
+    for leaf in flat_ring() {
+        let rail = if leaf.model == PFET { "VDD" } else { "VSS" };
+        assert_eq!(leaf.nets[3], rail, "{}", leaf.path);
+    }
+}
+
+#[test]
+fn ring_top_nets_are_ports_and_enables() {
+    let leaves = flat_ring();
+    let top: BTreeSet<&str> = leaves
+        .iter()
+        .flat_map(|leaf| leaf.nets.iter().map(String::as_str))
+        .filter(|net| !net.contains('.'))
+        .collect();
+    let mut expected: BTreeSet<&str> = ["TUNE", "EN", "R", "VDD", "VSS", "ENI", "ENB"]
+        .into_iter()
+        .collect();
+    let phases: Vec<String> = (0..8).map(phase).collect();
+    expected.extend(phases.iter().map(String::as_str));
+    assert_eq!(top, expected);
+}
+
 // FILES ON DISK
 #[test]
-fn write_creates_both_files() {
+fn write_creates_every_file() {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("netlist_write");
     let _ = fs::remove_dir_all(&dir);
     let design = Design::load(Path::new(DESIGN)).unwrap();
@@ -240,11 +469,17 @@ fn write_creates_both_files() {
         written,
         [
             dir.join("spice/vcro_tune.spice"),
-            dir.join("spice/vcro_stage.spice")
+            dir.join("spice/vcro_stage.spice"),
+            dir.join("spice/vcro_enable.spice"),
+            dir.join("spice/vcro.spice"),
         ]
     );
     assert_eq!(
         fs::read_to_string(&written[1]).unwrap(),
         netlist::vcro_stage(&design)
+    );
+    assert_eq!(
+        fs::read_to_string(&written[3]).unwrap(),
+        netlist::vcro(&design)
     );
 }

@@ -24,6 +24,13 @@ fn design_sizes_reach_the_tcl() {
         "set stages 4",
         "set ports_vcro_stage {INP INN OUTP OUTN EN ENB R TUNE VDD VSS}",
         "set ports_vcro_tune {A Y TUNE VDD VSS}",
+        "set ports_vcro_enable {EN ENI ENB VDD VSS}",
+        "set ports_vcro {TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS}",
+        "set enb_driver_p_w 2.0",
+        "set enb_driver_n_w 1.0",
+        "set en_driver_p_w 1.0",
+        "set en_driver_n_w 0.5",
+        "set en_driver_n_l 0.15",
     ] {
         assert!(lines.contains(&expected), "missing line: {expected}");
     }

@@ -6,6 +6,8 @@ corners = ["tt", "ss", "ff", "sf", "fs"]
 [ports]
 vcro_stage = ["INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS"]
 vcro_tune = ["A", "Y", "TUNE", "VDD", "VSS"]
+vcro_enable = ["EN", "ENI", "ENB", "VDD", "VSS"]
+vcro = ["TUNE", "EN", "R", "PH0", "PH1", "PH2", "PH3", "PH4", "PH5", "PH6", "PH7", "VDD", "VSS"]
 
 [device.input_p]
 kind = "pfet_01v8"
@@ -67,4 +69,24 @@ l = 0.15
 [device.latch_inv_n]
 kind = "nfet_01v8"
 w = 0.42
+l = 0.15
+
+[device.enb_driver_p]
+kind = "pfet_01v8"
+w = 2.0
+l = 0.15
+
+[device.enb_driver_n]
+kind = "nfet_01v8"
+w = 1.0
+l = 0.15
+
+[device.en_driver_p]
+kind = "pfet_01v8"
+w = 1.0
+l = 0.15
+
+[device.en_driver_n]
+kind = "nfet_01v8"
+w = 0.5
 l = 0.15

@@ -1,0 +1,890 @@
+//! Frequency, duty, mismatch, jitter and power of the ring, after "CMOS pseudo-differential
+//! VCRO for an in-pixel TDC of a 64x64 d-ToF image sensor" (Sections III to V), in SI units.
+
+use crate::design::Design;
+
+pub const BOLTZMANN: f64 = 1.380649e-23;
+
+// Extension of a contacted diffusion past the gate, as the device generator draws it
+const DIFFUSION_EXTENSION: f64 = 0.29e-6;
+
+// Switched capacitance of one flip-flop of the ripple counter on PH0. No counter is
+// drawn yet, so this stands for a small kit-style DFF toggling its clock and output.
+pub const COUNTER_BIT_CAPACITANCE: f64 = 10e-15;
+pub const COUNTER_BITS: u32 = 8;
+
+// Points over the first half of an output swing for the averaged resistance
+const SWING_STEPS: usize = 64;
+
+// DEVICE PARAMETERS
+/// One device kind at one point, as the fit gives it. Magnitudes for the pfet.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub beta: f64,         // S per m of width per V^exponent
+    pub exponent: f64,     // velocity-saturation exponent a
+    pub vt0: f64,          // V at V_SB = 0
+    pub gamma: f64,        // V^0.5
+    pub phi: f64,          // V
+    pub cgate: f64,        // F per m of width
+    pub coverlap: f64,     // F per m of width, one side
+    pub cj_area: f64,      // F per m2
+    pub cj_perimeter: f64, // F per m
+    pub avt: f64,          // V m
+    pub abeta: f64,        // m
+}
+
+impl Device {
+    /// Threshold with body effect, V_t(V_SB)
+    pub fn vt(&self, vsb: f64) -> f64 {
+        let vsb = vsb.max(-0.5 * self.phi);
+        self.vt0 + self.gamma * ((self.phi + vsb).sqrt() - self.phi.sqrt())
+    }
+
+    /// Channel conductance beta W (V_GS - V_t)^a, zero while the device is off
+    pub fn conductance(&self, width: f64, overdrive: f64) -> f64 {
+        if overdrive <= 0.0 {
+            return 0.0;
+        }
+        self.beta * width * overdrive.powf(self.exponent)
+    }
+
+    /// Drain junction of an unshared contacted diffusion
+    pub fn junction(&self, width: f64) -> f64 {
+        self.cj_area * width * DIFFUSION_EXTENSION
+            + self.cj_perimeter * 2.0 * (width + DIFFUSION_EXTENSION)
+    }
+}
+
+/// Everything the model needs at one corner, supply and temperature
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub vdd: f64,
+    pub temp_c: f64,
+    pub nfet: Device,
+    pub pfet: Device,
+    pub latch_n: f64, // ohm, opposing a rising output (Reqn)
+    pub latch_p: f64, // ohm, opposing a falling output (Reqp)
+    pub latch_width: LatchWidth,
+}
+
+/// Latch widths at which latch_n and latch_p were fitted, so that a resized latch
+/// can be scaled from them
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LatchWidth {
+    pub n: f64, // m, opposing a rising output
+    pub p: f64, // m, opposing a falling output
+}
+
+// SIZES
+/// Device sizes in metres, taken from the design file
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sizes {
+    pub input_p: f64,
+    pub enable_p: f64,
+    pub input_n: f64,
+    pub enable_n: f64,
+    pub tune_n: f64,
+    pub tune_p: f64,
+    pub nand_data_p: f64,
+    pub nand_reset_p: f64,
+    pub nand_data_n: f64,
+    pub nand_reset_n: f64,
+    pub latch_inv_p: f64,
+    pub latch_inv_n: f64,
+    pub length: f64,
+    pub stages: u32,
+    pub wire: f64, // F per phase
+    pub spread: Spread,
+}
+
+/// Threshold offsets (V) and conductance factors of the devices of one half cell, for
+/// mismatch. Zero offsets and unit factors are the nominal cell.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Spread {
+    pub vt: [f64; 6],
+    pub beta: [f64; 6],
+}
+
+impl Default for Spread {
+    fn default() -> Spread {
+        Spread {
+            vt: [0.0; 6],
+            beta: [1.0; 6],
+        }
+    }
+}
+
+/// Devices of a half cell, in the order of the Spread arrays
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    TuneN,
+    TuneP,
+    InputN,
+    EnableN,
+    InputP,
+    EnableP,
+}
+
+pub const PARTS: [Part; 6] = [
+    Part::TuneN,
+    Part::TuneP,
+    Part::InputN,
+    Part::EnableN,
+    Part::InputP,
+    Part::EnableP,
+];
+
+impl Sizes {
+    pub fn from_design(design: &Design) -> Sizes {
+        let w = |name: &str| design.device(name).w * 1e-6 * design.device(name).m as f64;
+        Sizes {
+            input_p: w("input_p"),
+            enable_p: w("enable_p"),
+            input_n: w("input_n"),
+            enable_n: w("enable_n"),
+            tune_n: w("tune_n"),
+            tune_p: w("tune_p"),
+            nand_data_p: w("nand_data_p"),
+            nand_reset_p: w("nand_reset_p"),
+            nand_data_n: w("nand_data_n"),
+            nand_reset_n: w("nand_reset_n"),
+            latch_inv_p: w("latch_inv_p"),
+            latch_inv_n: w("latch_inv_n"),
+            length: design.device("tune_n").l * 1e-6,
+            stages: design.stages,
+            wire: design.phase_load_ff * 1e-15,
+            spread: Spread::default(),
+        }
+    }
+
+    pub fn width(&self, part: Part) -> f64 {
+        match part {
+            Part::TuneN => self.tune_n,
+            Part::TuneP => self.tune_p,
+            Part::InputN => self.input_n,
+            Part::EnableN => self.enable_n,
+            Part::InputP => self.input_p,
+            Part::EnableP => self.enable_p,
+        }
+    }
+
+    fn offset(&self, part: Part) -> f64 {
+        self.spread.vt[part as usize]
+    }
+
+    fn factor(&self, part: Part) -> f64 {
+        self.spread.beta[part as usize]
+    }
+
+    /// Effective latch widths against each edge, averaged over the OUTN (NAND) and
+    /// OUTP (inverter) nodes. The NAND pull-down is two devices in series.
+    pub fn latch_width(&self) -> LatchWidth {
+        let nand_pulldown = 1.0 / (1.0 / self.nand_data_n + 1.0 / self.nand_reset_n);
+        LatchWidth {
+            n: 0.5 * (nand_pulldown + self.latch_inv_n),
+            p: 0.5 * (self.nand_data_p + self.latch_inv_p),
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+// TUNE ELEMENT
+/// Eq. 6 for a falling output. The nfet's source is the inverter output near VSS and
+/// the pfet's source is the cell output, with its body at VDD.
+pub fn conductance_fall(point: &Point, sizes: &Sizes, tune: f64, output: f64) -> f64 {
+    let n = &point.nfet;
+    let p = &point.pfet;
+    let tn = Part::TuneN;
+    let tp = Part::TuneP;
+    sizes.factor(tn) * n.conductance(sizes.tune_n, tune - n.vt(0.0) - sizes.offset(tn))
+        + sizes.factor(tp)
+            * p.conductance(
+                sizes.tune_p,
+                output - p.vt(point.vdd - output) - sizes.offset(tp),
+            )
+}
+
+/// Eq. 6 for a rising output. The pfet's source is the inverter output near VDD and
+/// the nfet's source is the cell output, with body effect.
+pub fn conductance_rise(point: &Point, sizes: &Sizes, tune: f64, output: f64) -> f64 {
+    let n = &point.nfet;
+    let p = &point.pfet;
+    let tn = Part::TuneN;
+    let tp = Part::TuneP;
+    sizes.factor(tn)
+        * n.conductance(
+            sizes.tune_n,
+            tune - output - n.vt(output) - sizes.offset(tn),
+        )
+        + sizes.factor(tp) * p.conductance(sizes.tune_p, point.vdd - p.vt(0.0) - sizes.offset(tp))
+}
+
+/// Series resistance of the clocked inverter's two on devices for one edge
+pub fn stack_resistance(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
+    let (device, input, enable) = match edge {
+        Edge::Fall => (&point.nfet, Part::InputN, Part::EnableN),
+        Edge::Rise => (&point.pfet, Part::InputP, Part::EnableP),
+    };
+    let resistance = |part: Part| {
+        let overdrive = point.vdd - device.vt(0.0) - sizes.offset(part);
+        1.0 / (sizes.factor(part) * device.conductance(sizes.width(part), overdrive))
+    };
+    resistance(input) + resistance(enable)
+}
+
+/// R_V of Eqs. 23 to 25: 1/G of the tune element averaged over the first half of the
+/// output swing, plus the clocked inverter in series. Infinite when the tune element
+/// is off anywhere in that half.
+pub fn tune_resistance(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> f64 {
+    let half = 0.5 * point.vdd;
+    let mut sum = 0.0;
+    for step in 0..SWING_STEPS {
+        let fraction = (step as f64 + 0.5) / SWING_STEPS as f64;
+        let conductance = match edge {
+            Edge::Fall => conductance_fall(point, sizes, tune, point.vdd - fraction * half),
+            Edge::Rise => conductance_rise(point, sizes, tune, fraction * half),
+        };
+        if conductance <= 0.0 {
+            return f64::INFINITY;
+        }
+        sum += 1.0 / conductance;
+    }
+    sum / SWING_STEPS as f64 + stack_resistance(point, sizes, edge)
+}
+
+// CAPACITANCE
+/// Eqs. 10 to 12: phase node capacitance, averaged over the OUTN and OUTP nodes. Gates
+/// of the next cell's input devices and of the latch on this node, the tune element's
+/// and latch's drains, overlap terms (doubled where the gate swings the other way) and
+/// the wiring.
+pub fn node_capacitance(point: &Point, sizes: &Sizes) -> f64 {
+    let n = &point.nfet;
+    let p = &point.pfet;
+    let next_inputs = n.cgate * sizes.input_n + p.cgate * sizes.input_p;
+    let tune_drains = n.junction(sizes.tune_n)
+        + p.junction(sizes.tune_p)
+        + n.coverlap * sizes.tune_n
+        + p.coverlap * sizes.tune_p;
+
+    let outn = next_inputs
+        + tune_drains
+        + n.cgate * sizes.latch_inv_n
+        + p.cgate * sizes.latch_inv_p
+        + p.junction(sizes.nand_data_p)
+        + p.junction(sizes.nand_reset_p)
+        + n.junction(sizes.nand_data_n)
+        + 2.0 * p.coverlap * sizes.nand_data_p
+        + p.coverlap * sizes.nand_reset_p
+        + 2.0 * n.coverlap * sizes.nand_data_n;
+    let outp = next_inputs
+        + tune_drains
+        + n.cgate * sizes.nand_data_n
+        + p.cgate * sizes.nand_data_p
+        + p.junction(sizes.latch_inv_p)
+        + n.junction(sizes.latch_inv_n)
+        + 2.0 * p.coverlap * sizes.latch_inv_p
+        + 2.0 * n.coverlap * sizes.latch_inv_n;
+    0.5 * (outn + outp) + sizes.wire
+}
+
+/// Inverter output node between the enable devices and the tune element
+pub fn internal_capacitance(point: &Point, sizes: &Sizes) -> f64 {
+    let n = &point.nfet;
+    let p = &point.pfet;
+    n.junction(sizes.enable_n)
+        + p.junction(sizes.enable_p)
+        + n.junction(sizes.tune_n)
+        + p.junction(sizes.tune_p)
+        + n.coverlap * (sizes.enable_n + sizes.tune_n)
+        + p.coverlap * (sizes.enable_p + sizes.tune_p)
+}
+
+// DELAY
+/// Eqs. 23 to 25: the output heads for VDD R_eq/(R_V + R_eq) while the latch opposes
+/// it, so one edge takes C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)). None when the
+/// latch wins (R_eq <= R_V).
+pub fn latch_delay(capacitance: f64, tune: f64, latch: f64) -> Option<f64> {
+    if latch.is_nan() || latch <= tune || !tune.is_finite() {
+        return None;
+    }
+    let parallel = tune * latch / (tune + latch);
+    Some(capacitance * parallel * (2.0 * latch / (latch - tune)).ln())
+}
+
+/// Latch resistance opposing an edge, scaled from its fitted value by width
+pub fn latch_resistance(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
+    let now = sizes.latch_width();
+    match edge {
+        Edge::Rise => point.latch_n * point.latch_width.n / now.n,
+        Edge::Fall => point.latch_p * point.latch_width.p / now.p,
+    }
+}
+
+/// One edge of one cell: the latch form on the phase node, plus the Elmore term of
+/// the inverter output node charged through the clocked inverter
+pub fn edge_delay(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> Option<f64> {
+    let resistance = tune_resistance(point, sizes, tune, edge);
+    let latch = latch_resistance(point, sizes, edge);
+    let phase = latch_delay(node_capacitance(point, sizes), resistance, latch)?;
+    let inner = std::f64::consts::LN_2
+        * stack_resistance(point, sizes, edge)
+        * internal_capacitance(point, sizes);
+    Some(phase + inner)
+}
+
+// RING
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ring {
+    pub rise: f64,
+    pub fall: f64,
+    pub frequency: f64,
+    pub duty: f64,   // percent
+    pub margin: f64, // R_eq / R_V of the weaker edge
+}
+
+/// f = 1/(2 M t_d) with t_d the mean of the two edges. A node is high for T/2 plus
+/// half the difference of its fall and rise delays, which sets the duty cycle.
+pub fn ring(point: &Point, sizes: &Sizes, tune: f64) -> Option<Ring> {
+    let rise = edge_delay(point, sizes, tune, Edge::Rise)?;
+    let fall = edge_delay(point, sizes, tune, Edge::Fall)?;
+    let stages = sizes.stages as f64;
+    let period = stages * (rise + fall);
+    Some(Ring {
+        rise,
+        fall,
+        frequency: 1.0 / period,
+        duty: 100.0 * (0.5 + 0.5 * (fall - rise) / period),
+        margin: latch_margin(point, sizes, tune),
+    })
+}
+
+/// R_eq / R_V of the weaker edge
+pub fn latch_margin(point: &Point, sizes: &Sizes, tune: f64) -> f64 {
+    [Edge::Rise, Edge::Fall]
+        .iter()
+        .map(|&edge| {
+            latch_resistance(point, sizes, edge) / tune_resistance(point, sizes, tune, edge)
+        })
+        .fold(f64::INFINITY, f64::min)
+}
+
+/// Kvco as the slope between two TUNE values, in Hz/V
+pub fn kvco(point: &Point, sizes: &Sizes, low: f64, high: f64) -> Option<f64> {
+    let f_low = ring(point, sizes, low)?.frequency;
+    let f_high = ring(point, sizes, high)?.frequency;
+    Some((f_high - f_low) / (high - low))
+}
+
+/// Largest deviation of f from its least-squares line, in percent of the span between
+/// the first and last points
+pub fn linearity(points: &[(f64, f64)]) -> f64 {
+    let count = points.len() as f64;
+    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / count;
+    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / count;
+    let sxx: f64 = points.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
+    let sxy: f64 = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum();
+    let slope = sxy / sxx;
+    let span = points[points.len() - 1].1 - points[0].1;
+    let worst = points
+        .iter()
+        .map(|p| (p.1 - (mean_y + slope * (p.0 - mean_x))).abs())
+        .fold(0.0, f64::max);
+    100.0 * worst / span.abs()
+}
+
+// MISMATCH
+fn kind(point: &Point, part: Part) -> &Device {
+    match part {
+        Part::TuneN | Part::InputN | Part::EnableN => &point.nfet,
+        Part::TuneP | Part::InputP | Part::EnableP => &point.pfet,
+    }
+}
+
+/// Sensitivities of a figure of one half cell to the threshold and to the conductance
+/// factor of each of its devices, and to each latch resistance, each times its
+/// 1-sigma spread. The figure is None where the cell does not run.
+fn spread_terms(
+    point: &Point,
+    sizes: &Sizes,
+    figure: &dyn Fn(&Point, &Sizes) -> Option<f64>,
+) -> Option<Vec<f64>> {
+    let base = figure(point, sizes)?;
+    let step = 1e-3;
+    let mut terms = Vec::new();
+
+    for part in PARTS {
+        let device = kind(point, part);
+        let area = sizes.width(part) * sizes.length;
+
+        let mut moved = sizes.clone();
+        moved.spread.vt[part as usize] += step;
+        let slope = (figure(point, &moved)? - base) / step;
+        terms.push(slope * device.avt / area.sqrt());
+
+        let mut moved = sizes.clone();
+        moved.spread.beta[part as usize] *= 1.0 + step;
+        let slope = (figure(point, &moved)? - base) / step;
+        terms.push(slope * device.abeta / area.sqrt());
+    }
+
+    // A latch device at full gate drive moves R_eq by a sigma_Vt / overdrive
+    let latch = sizes.latch_width();
+    for (edge, device, width) in [
+        (Edge::Rise, &point.nfet, latch.n),
+        (Edge::Fall, &point.pfet, latch.p),
+    ] {
+        let relative = device.exponent * device.avt
+            / (width * sizes.length).sqrt()
+            / (point.vdd - device.vt(0.0)).max(0.05);
+        let mut moved = point.clone();
+        match edge {
+            Edge::Rise => moved.latch_n *= 1.0 + step,
+            Edge::Fall => moved.latch_p *= 1.0 + step,
+        }
+        let slope = (figure(&moved, sizes)? - base) / step;
+        terms.push(slope * relative);
+    }
+    Some(terms)
+}
+
+fn root_sum_square(terms: &[f64]) -> f64 {
+    terms.iter().map(|term| term * term).sum::<f64>().sqrt()
+}
+
+/// Eqs. 21 and 22: sigma(f)/f from the Pelgrom spread of every device of a cell,
+/// tune element, clocked inverter and latch alike. One period is a rise and a fall
+/// through each of the 2M half cells, whose spreads are independent.
+pub fn frequency_spread(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
+    let half_cell =
+        |point: &Point, sizes: &Sizes| ring(point, sizes, tune).map(|r| r.rise + r.fall);
+    let base = half_cell(point, sizes)?;
+    let terms = spread_terms(point, sizes, &half_cell)?;
+    let halves = 2.0 * sizes.stages as f64;
+    Some(root_sum_square(&terms) / (halves.sqrt() * base))
+}
+
+/// 1-sigma spread of ln(R_eq/R_V) of the weaker edge
+pub fn margin_spread(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
+    let log_margin = |point: &Point, sizes: &Sizes| {
+        let margin = latch_margin(point, sizes, tune);
+        (margin.is_finite() && margin > 0.0).then(|| margin.ln())
+    };
+    let terms = spread_terms(point, sizes, &log_margin)?;
+    Some(root_sum_square(&terms))
+}
+
+/// The margin lowered by three sigma of its spread
+pub fn margin_three_sigma(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
+    Some(latch_margin(point, sizes, tune) * (-3.0 * margin_spread(point, sizes, tune)?).exp())
+}
+
+// JITTER
+/// Eqs. 26 to 30: three resistors each put kT/C_L on the node (Eq. 27), the slope is
+/// VDD over the 10 to 90 % rise time (Eq. 28), sigma_td is their ratio (Eq. 29) and
+/// the period jitter is sqrt(2M) sigma_td (Eq. 30). Seconds rms.
+pub fn period_jitter(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
+    let capacitance = node_capacitance(point, sizes);
+    let kelvin = point.temp_c + 273.15;
+    let noise = (3.0 * BOLTZMANN * kelvin / capacitance).sqrt();
+    let mut sigma_sum = 0.0;
+    for edge in [Edge::Rise, Edge::Fall] {
+        let resistance = tune_resistance(point, sizes, tune, edge);
+        let latch = latch_resistance(point, sizes, edge);
+        if latch.is_nan() || latch <= resistance {
+            return None;
+        }
+        let parallel = resistance * latch / (resistance + latch);
+        let rise_time = 9.0_f64.ln() * capacitance * parallel;
+        let slope = point.vdd / rise_time;
+        sigma_sum += noise / slope;
+    }
+    let sigma_delay = 0.5 * sigma_sum;
+    Some((2.0 * sizes.stages as f64).sqrt() * sigma_delay)
+}
+
+// POWER
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Power {
+    pub ring_dynamic: f64, // W
+    pub direct_path: f64,  // W
+    pub counter: f64,      // W
+}
+
+impl Power {
+    /// Average VDD current of the ring alone, without the counter
+    pub fn supply_current(&self, vdd: f64) -> f64 {
+        (self.ring_dynamic + self.direct_path) / vdd
+    }
+}
+
+/// Eqs. 41 to 44. Every phase node and every inverter output node swings rail to
+/// rail once a period (Eq. 41). The direct path (Eq. 42) has the clocked inverter's
+/// crossover current for the input ramp and the fight of the tune element against
+/// the latch for the length of each edge. The counter on PH0 toggles bit k at
+/// f/2^(k+1) (Eqs. 43 and 44).
+pub fn power(point: &Point, sizes: &Sizes, tune: f64) -> Option<Power> {
+    let ring = ring(point, sizes, tune)?;
+    let vdd = point.vdd;
+    let halves = 2.0 * sizes.stages as f64;
+    let switched = halves * (node_capacitance(point, sizes) + internal_capacitance(point, sizes));
+    let ring_dynamic = switched * vdd * vdd * ring.frequency;
+
+    let mut direct = 0.0;
+    let window = vdd - point.nfet.vt(0.0) - point.pfet.vt(0.0);
+    for edge in [Edge::Rise, Edge::Fall] {
+        let stack = stack_resistance(point, sizes, edge);
+        let tune_r = tune_resistance(point, sizes, tune, edge);
+        let latch = latch_resistance(point, sizes, edge);
+        let (delay, device) = match edge {
+            Edge::Rise => (ring.rise, &point.pfet),
+            Edge::Fall => (ring.fall, &point.nfet),
+        };
+
+        // Veendrick's crossover term, with the stack's conductance per volt of
+        // overdrive as the gain factor and the input ramp taken as 10 to 90 %
+        if window > 0.0 {
+            let gain = 1.0 / (stack * (vdd - device.vt(0.0)));
+            let ramp = 9.0_f64.ln() / 2.0_f64.ln() * delay;
+            direct += gain / 12.0 * window.powi(3) * ramp * ring.frequency;
+        }
+
+        // Tune element against the latch while the edge lasts
+        direct += vdd * vdd / (tune_r + latch) * delay * ring.frequency;
+    }
+    let direct_path = halves * direct;
+
+    let counter: f64 = (0..COUNTER_BITS)
+        .map(|bit| COUNTER_BIT_CAPACITANCE * vdd * vdd * ring.frequency / 2f64.powi(bit as i32))
+        .sum();
+
+    Some(Power {
+        ring_dynamic,
+        direct_path,
+        counter,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(actual: f64, expected: f64, tolerance: f64) {
+        let error = ((actual - expected) / expected).abs();
+        assert!(error < tolerance, "{actual} against {expected}");
+    }
+
+    fn curved() -> Device {
+        Device {
+            beta: 1000.0,
+            exponent: 1.5,
+            vt0: 0.5,
+            gamma: 0.4,
+            phi: 0.8,
+            cgate: 1e-9,
+            coverlap: 0.0,
+            cj_area: 0.0,
+            cj_perimeter: 0.0,
+            avt: 5e-9,
+            abeta: 0.0,
+        }
+    }
+
+    // A device that conducts beta W as soon as it is on, so that every resistance of
+    // the model can be worked out on paper
+    fn flat() -> Device {
+        Device {
+            exponent: 0.0,
+            vt0: 0.3,
+            gamma: 0.0,
+            ..curved()
+        }
+    }
+
+    fn point(device: Device) -> Point {
+        Point {
+            vdd: 1.8,
+            temp_c: 27.0,
+            nfet: device.clone(),
+            pfet: Device {
+                vt0: device.vt0 - 0.05 * (device.exponent > 0.0) as i32 as f64,
+                ..device
+            },
+            latch_n: 5000.0,
+            latch_p: 5000.0,
+            latch_width: sizes().latch_width(),
+        }
+    }
+
+    fn sizes() -> Sizes {
+        Sizes {
+            input_p: 4e-6,
+            enable_p: 4e-6,
+            input_n: 2e-6,
+            enable_n: 2e-6,
+            tune_n: 3e-6,
+            tune_p: 1.5e-6,
+            nand_data_p: 0.42e-6,
+            nand_reset_p: 0.42e-6,
+            nand_data_n: 0.42e-6,
+            nand_reset_n: 0.42e-6,
+            latch_inv_p: 0.42e-6,
+            latch_inv_n: 0.42e-6,
+            length: 0.15e-6,
+            stages: 4,
+            wire: 4.5e-15,
+            spread: Spread::default(),
+        }
+    }
+
+    #[test]
+    fn conductance_per_edge_matches_hand_calculation() {
+        let point = point(curved());
+
+        // Falling: nfet 1000 * 3e-6 * 1.0^1.5; pfet source at 1.5 V with 0.3 V of
+        // back bias, V_t = 0.45 + 0.4 (sqrt(1.1) - sqrt(0.8)) = 0.511753
+        let pfet = 1000.0 * 1.5e-6 * (1.5_f64 - 0.511753).powf(1.5);
+        close(
+            conductance_fall(&point, &sizes(), 1.5, 1.5),
+            3e-3 + pfet,
+            1e-5,
+        );
+
+        // Rising at the same voltages: the nfet's source sits at 1.5 V, so it is off,
+        // and the pfet sees the full 1.8 V from the inverter side
+        let pfet = 1000.0 * 1.5e-6 * 1.35_f64.powf(1.5);
+        close(conductance_rise(&point, &sizes(), 1.5, 1.5), pfet, 1e-9);
+
+        // Rising from a low output, the nfet is back with body effect
+        let vt = 0.5 + 0.4 * ((0.8_f64 + 0.2).sqrt() - 0.8_f64.sqrt());
+        let nfet = 1000.0 * 3e-6 * (1.5 - 0.2 - vt).powf(1.5);
+        close(
+            conductance_rise(&point, &sizes(), 1.5, 0.2),
+            nfet + pfet,
+            1e-9,
+        );
+    }
+
+    #[test]
+    fn threshold_follows_body_effect() {
+        let device = curved();
+        close(device.vt(0.0), 0.5, 1e-12);
+        close(
+            device.vt(1.0),
+            0.5 + 0.4 * (1.8_f64.sqrt() - 0.8_f64.sqrt()),
+            1e-12,
+        );
+        assert_eq!(device.conductance(1e-6, -0.1), 0.0);
+    }
+
+    #[test]
+    fn delay_form_of_the_review() {
+        // R_eq/R_V = 1.5: C (6k) ln 6 = 1.075 C R_V, where C R_V ln 2 would be 0.69
+        let delay = latch_delay(1e-14, 10e3, 15e3).unwrap();
+        close(delay, 1e-14 * 6e3 * 6.0_f64.ln(), 1e-12);
+        close(delay / (1e-14 * 10e3), 1.0751, 1e-3);
+
+        // Without a latch the form falls back to ln 2
+        let free = latch_delay(1e-14, 10e3, 1e12).unwrap();
+        close(free, 1e-14 * 10e3 * std::f64::consts::LN_2, 1e-6);
+    }
+
+    #[test]
+    fn latch_at_or_above_tune_element_stops_the_ring() {
+        assert_eq!(latch_delay(1e-14, 10e3, 10e3), None);
+        assert_eq!(latch_delay(1e-14, 10e3, 9e3), None);
+        assert_eq!(latch_delay(1e-14, f64::INFINITY, 9e3), None);
+        assert!(latch_delay(1e-14, 10e3, 10.01e3).is_some());
+
+        let mut point = point(flat());
+        point.latch_p = 1000.0;
+        assert_eq!(ring(&point, &sizes(), 1.7), None);
+    }
+
+    #[test]
+    fn stronger_latch_slows_the_ring() {
+        let point = point(curved());
+        let nominal = ring(&point, &sizes(), 1.2).unwrap().frequency;
+        let mut wide = sizes();
+        for width in [
+            &mut wide.nand_data_p,
+            &mut wide.nand_reset_p,
+            &mut wide.nand_data_n,
+            &mut wide.nand_reset_n,
+            &mut wide.latch_inv_p,
+            &mut wide.latch_inv_n,
+        ] {
+            *width *= 4.0;
+        }
+        let strong = ring(&point, &wide, 1.2).map_or(0.0, |ring| ring.frequency);
+        assert!(strong < nominal, "{strong} against {nominal}");
+    }
+
+    #[test]
+    fn ring_matches_hand_calculation() {
+        let point = point(flat());
+        let sizes = sizes();
+
+        // R_V: tune element 1/(1000 (3 + 1.5) um) = 222.2 ohm on both edges, plus the
+        // stack, 2/(1000 * 2 um) for a fall and 2/(1000 * 4 um) for a rise
+        let tune = 1.0 / 4.5e-3;
+        close(
+            tune_resistance(&point, &sizes, 1.7, Edge::Fall),
+            tune + 1000.0,
+            1e-12,
+        );
+        close(
+            tune_resistance(&point, &sizes, 1.7, Edge::Rise),
+            tune + 500.0,
+            1e-12,
+        );
+
+        // C_L: next input gates 6 fF, latch gates 0.84 fF on either node, 4.5 fF wire
+        let capacitance = 6e-15 + 0.84e-15 + 4.5e-15;
+        close(node_capacitance(&point, &sizes), capacitance, 1e-12);
+        assert_eq!(internal_capacitance(&point, &sizes), 0.0);
+
+        let edge = |rv: f64| {
+            let parallel = rv * 5000.0 / (rv + 5000.0);
+            capacitance * parallel * (10000.0 / (5000.0 - rv)).ln()
+        };
+        let fall = edge(tune + 1000.0);
+        let rise = edge(tune + 500.0);
+        let ring = ring(&point, &sizes, 1.7).unwrap();
+        close(ring.fall, fall, 1e-12);
+        close(ring.rise, rise, 1e-12);
+        close(ring.frequency, 1.0 / (4.0 * (rise + fall)), 1e-12);
+
+        // The slower fall keeps a node high for longer
+        close(
+            ring.duty,
+            100.0 * (0.5 + (fall - rise) / (8.0 * (rise + fall))),
+            1e-12,
+        );
+        assert!(ring.duty > 50.0);
+        close(ring.margin, 5000.0 / (tune + 1000.0), 1e-12);
+    }
+
+    #[test]
+    fn jitter_matches_hand_calculation() {
+        let point = point(flat());
+        let sizes = sizes();
+        let capacitance = 11.34e-15;
+        let noise = (3.0 * BOLTZMANN * 300.15 / capacitance).sqrt();
+        let sigma = |rv: f64| {
+            let parallel = rv * 5000.0 / (rv + 5000.0);
+            noise * 9.0_f64.ln() * capacitance * parallel / 1.8
+        };
+        let tune = 1.0 / 4.5e-3;
+        let expected = 8.0_f64.sqrt() * 0.5 * (sigma(tune + 1000.0) + sigma(tune + 500.0));
+        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-12);
+
+        // Hotter means more noise, by the square root of the temperature ratio
+        let mut hot = point.clone();
+        hot.temp_c = 327.0;
+        let ratio = period_jitter(&hot, &sizes, 1.7).unwrap() / expected;
+        close(ratio, (600.15_f64 / 300.15).sqrt(), 1e-12);
+    }
+
+    #[test]
+    fn power_matches_hand_calculation() {
+        let point = point(flat());
+        let sizes = sizes();
+        let ring = ring(&point, &sizes, 1.7).unwrap();
+        let power = power(&point, &sizes, 1.7).unwrap();
+        let f = ring.frequency;
+
+        close(power.ring_dynamic, 8.0 * 11.34e-15 * 1.8 * 1.8 * f, 1e-12);
+
+        // Crossover: window 1.8 - 0.3 - 0.3, gain 1/(R_stack 1.5 V); fight: VDD^2 over
+        // R_V + R_eq for the length of the edge; both for each edge of 8 half cells
+        let tune = 1.0 / 4.5e-3;
+        let ramp = 9.0_f64.ln() / 2.0_f64.ln();
+        let crossover = |stack: f64, delay: f64| {
+            1.0 / (stack * 1.5) / 12.0 * 1.2_f64.powi(3) * ramp * delay * f
+        };
+        let fight = |rv: f64, delay: f64| 1.8 * 1.8 / (rv + 5000.0) * delay * f;
+        let direct = 8.0
+            * (crossover(1000.0, ring.fall)
+                + crossover(500.0, ring.rise)
+                + fight(tune + 1000.0, ring.fall)
+                + fight(tune + 500.0, ring.rise));
+        close(power.direct_path, direct, 1e-12);
+
+        // Counter: 10 fF toggling at f, f/2 ... f/128
+        let counter = 10e-15 * 1.8 * 1.8 * f * (2.0 - 1.0 / 128.0);
+        close(power.counter, counter, 1e-12);
+        close(
+            power.supply_current(1.8),
+            (power.ring_dynamic + power.direct_path) / 1.8,
+            1e-12,
+        );
+    }
+
+    #[test]
+    fn linearity_of_a_bowed_line() {
+        // Line through (0, -1/3) with slope 2; residuals 1/3, -2/3, 1/3 over a span of 4
+        close(
+            linearity(&[(0.0, 0.0), (1.0, 1.0), (2.0, 4.0)]),
+            100.0 * (2.0 / 3.0) / 4.0,
+            1e-12,
+        );
+        assert!(linearity(&[(0.8, 400e6), (1.2, 500e6), (1.7, 625e6)]) < 1e-9);
+    }
+
+    #[test]
+    fn frequency_spread_agrees_with_a_central_difference() {
+        let point = point(curved());
+        let sizes = sizes();
+        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
+
+        // Second route: +-1 sigma of each device by hand, latch terms included
+        let half_cell = |sizes: &Sizes, point: &Point| {
+            let ring = ring(point, sizes, 1.2).unwrap();
+            ring.rise + ring.fall
+        };
+        let base = half_cell(&sizes, &point);
+        let mut variance = 0.0;
+        for part in PARTS {
+            let sigma = 5e-9 / (sizes.width(part) * 0.15e-6).sqrt();
+            let mut up = sizes.clone();
+            let mut down = sizes.clone();
+            up.spread.vt[part as usize] = sigma;
+            down.spread.vt[part as usize] = -sigma;
+            variance += ((half_cell(&up, &point) - half_cell(&down, &point)) / 2.0).powi(2);
+        }
+        let latch = sizes.latch_width();
+        for (width, device_vt) in [(latch.n, point.nfet.vt0), (latch.p, point.pfet.vt0)] {
+            let relative = 1.5 * 5e-9 / (width * 0.15e-6).sqrt() / (1.8 - device_vt);
+            let mut up = point.clone();
+            let mut down = point.clone();
+            if width == latch.n {
+                up.latch_n *= 1.0 + relative;
+                down.latch_n *= 1.0 - relative;
+            } else {
+                up.latch_p *= 1.0 + relative;
+                down.latch_p *= 1.0 - relative;
+            }
+            variance += ((half_cell(&sizes, &up) - half_cell(&sizes, &down)) / 2.0).powi(2);
+        }
+        let expected = variance.sqrt() / (8.0_f64.sqrt() * base);
+        close(spread, expected, 0.05);
+        assert!(spread > 0.0);
+    }
+
+    #[test]
+    fn margin_three_sigma_is_below_the_margin() {
+        let point = point(curved());
+        let sizes = sizes();
+        let margin = latch_margin(&point, &sizes, 0.8);
+        let lowered = margin_three_sigma(&point, &sizes, 0.8).unwrap();
+        assert!(
+            lowered < margin && lowered > 0.0,
+            "{lowered} against {margin}"
+        );
+    }
+}
