@@ -3,3 +3,4 @@ pub mod fit;
 pub mod model;
 pub mod netlist;
 pub mod params;
+pub mod size;

@@ -3,36 +3,49 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use alytune::design::Design;
-use alytune::{netlist, params};
+use alytune::model::Sizes;
+use alytune::{fit, netlist, params, size};
 
 const USAGE: &str = "\
 usage: alytune netlist DESIGN [--out DIR]
        alytune params DESIGN [--out FILE]
        alytune table DESIGN
+       alytune fit DESIGN [--out DIR] [--limits FILE]
+       alytune size DESIGN [--out DIR] [--limits FILE] [--reuse]
        alytune --help
 
   netlist   write the tune element, delay cell, enable cell and ring netlists to DIR
             (default build/spice)
   params    write the layout sizes as Tcl to FILE (default build/layout/params.tcl)
   table     print the device sizes as a Markdown table
+  fit       fit the device constants and the cell at every point of the limits
+            file (default signoff/vcro.limits.toml) into DIR (default build/fit)
+  size      fit, then print the model's figures at every point; --reuse reads
+            the fits already in DIR instead of running ngspice
 
 The design is checked in full before any file or folder is written.
 ";
 
 const NETLIST_DIR: &str = "build/spice";
 const PARAMS_FILE: &str = "build/layout/params.tcl";
+const FIT_DIR: &str = "build/fit";
+const LIMITS_FILE: &str = "signoff/vcro.limits.toml";
 
 #[derive(Debug, PartialEq)]
 enum Command {
     Netlist,
     Params,
     Table,
+    Fit,
+    Size,
 }
 
 struct Request {
     command: Command,
     design: PathBuf,
     out: Option<PathBuf>,
+    limits: Option<PathBuf>,
+    reuse: bool,
 }
 
 fn main() -> ExitCode {
@@ -65,44 +78,67 @@ fn parse(args: &[String]) -> Result<Request, String> {
         Some("netlist") => Command::Netlist,
         Some("params") => Command::Params,
         Some("table") => Command::Table,
+        Some("fit") => Command::Fit,
+        Some("size") => Command::Size,
         Some(other) => return Err(format!("unknown command {other}")),
         None => return Err("no command given".to_string()),
     };
 
     let mut design = None;
     let mut out = None;
+    let mut limits = None;
+    let mut reuse = false;
     while let Some(word) = words.next() {
-        let value = if word == "--out" {
-            Some(words.next().ok_or("--out needs a path")?.as_str())
-        } else {
-            word.strip_prefix("--out=")
-        };
-
-        if let Some(value) = value {
-            if out.is_some() {
-                return Err("--out is given twice".to_string());
-            }
-            if value.is_empty() {
-                return Err("--out needs a path".to_string());
-            }
-            out = Some(PathBuf::from(value));
-        } else if word.starts_with('-') {
-            return Err(format!("unknown option {word}"));
-        } else if design.is_none() {
-            design = Some(PathBuf::from(word));
-        } else {
-            return Err(format!("unexpected argument {word}"));
+        if word == "--reuse" {
+            reuse = true;
+            continue;
         }
+        let (option, value) = match word.split_once('=') {
+            Some((option, value)) if option.starts_with("--") => (option, Some(value)),
+            _ => (word.as_str(), None),
+        };
+        let slot = match option {
+            "--out" => &mut out,
+            "--limits" => &mut limits,
+            _ if option.starts_with('-') => return Err(format!("unknown option {word}")),
+            _ if design.is_none() => {
+                design = Some(PathBuf::from(word));
+                continue;
+            }
+            _ => return Err(format!("unexpected argument {word}")),
+        };
+        let value = match value {
+            Some(value) => value,
+            None => words
+                .next()
+                .ok_or(format!("{option} needs a path"))?
+                .as_str(),
+        };
+        if slot.is_some() {
+            return Err(format!("{option} is given twice"));
+        }
+        if value.is_empty() {
+            return Err(format!("{option} needs a path"));
+        }
+        *slot = Some(PathBuf::from(value));
     }
 
     let design = design.ok_or("no design file given")?;
     if command == Command::Table && out.is_some() {
         return Err("table prints to the terminal and takes no --out".to_string());
     }
+    if reuse && command != Command::Size {
+        return Err("--reuse goes with size".to_string());
+    }
+    if limits.is_some() && !matches!(command, Command::Fit | Command::Size) {
+        return Err("--limits goes with fit and size".to_string());
+    }
     Ok(Request {
         command,
         design,
         out,
+        limits,
+        reuse,
     })
 }
 
@@ -126,8 +162,66 @@ fn run(request: &Request) -> Result<(), String> {
             println!("wrote {}", file.display());
         }
         Command::Table => print!("{}", design.table()),
+        Command::Fit => {
+            fits(request, &design)?;
+        }
+        Command::Size => print!("{}", size_table(request, &design)?),
     }
     Ok(())
+}
+
+fn fits(request: &Request, design: &Design) -> Result<Vec<fit::PointFit>, String> {
+    let dir = request.out.as_deref().unwrap_or(Path::new(FIT_DIR));
+    let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
+    if !request.reuse {
+        return fit::run(design, limits, dir).map_err(|error| error.to_string());
+    }
+    fit::points(limits)
+        .map_err(|error| error.to_string())?
+        .iter()
+        .map(|point| {
+            fit::load(&dir.join(format!("{}.toml", point.name()))).map_err(|error| error.to_string())
+        })
+        .collect()
+}
+
+fn size_table(request: &Request, design: &Design) -> Result<String, String> {
+    let sizes = Sizes::from_design(design);
+    let limits = size::Limits::read(request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE)))?;
+    let mut text = format!("{}: model at every point of the limits\n\n", design.path);
+    text.push_str(size::HEADER);
+    let mut weakest: Option<(f64, String)> = None;
+    let mut fitted = String::from(
+        "| Point | Reqn (ohm) | rms (%) | Reqp (ohm) | rms (%) |\n| --- | --- | --- | --- | --- |\n",
+    );
+    for fit in fits(request, design)? {
+        let (point, rise, fall) = size::point(&fit, design).map_err(|error| error.to_string())?;
+        let row = size::row(&fit.point.name(), &point, &sizes);
+        text.push_str(&size::format_row(&row));
+        fitted.push_str(&format!(
+            "| {} | {:.0} | {:.1} | {:.0} | {:.1} |\n",
+            row.name,
+            rise.resistance,
+            100.0 * rise.rms,
+            fall.resistance,
+            100.0 * fall.rms
+        ));
+        for (figure, value) in size::margins(&row, &fit.point, &limits) {
+            if weakest.as_ref().is_none_or(|(worst, _)| value < *worst) {
+                weakest = Some((value, format!("{figure} at {}", row.name)));
+            }
+        }
+    }
+    text.push_str("\nLatch resistances fitted with the delay form\n\n");
+    text.push_str(&fitted);
+    if let Some((value, place)) = weakest {
+        let side = if value < 0.0 { "past" } else { "inside" };
+        text.push_str(&format!(
+            "\nWeakest point: {place}, {:.1} % {side} its limit\n",
+            100.0 * value.abs()
+        ));
+    }
+    Ok(text)
 }
 
 #[cfg(test)]
@@ -152,13 +246,21 @@ mod tests {
 
         let request = parse(&args(&["params", "d.toml"])).unwrap();
         assert_eq!(request.out, None);
+
+        let request = parse(&args(&["size", "d.toml", "--reuse", "--limits=l.toml"])).unwrap();
+        assert_eq!(request.command, Command::Size);
+        assert!(request.reuse);
+        assert_eq!(request.limits.as_deref(), Some(Path::new("l.toml")));
     }
 
     #[test]
     fn rejects_bad_arguments() {
-        let cases: [(&[&str], &str); 9] = [
+        let cases: [(&[&str], &str); 12] = [
             (&[], "no command"),
-            (&["size", "d.toml"], "unknown command size"),
+            (&["sizes", "d.toml"], "unknown command sizes"),
+            (&["fit", "d.toml", "--reuse"], "--reuse goes with size"),
+            (&["netlist", "d.toml", "--limits", "l.toml"], "--limits goes with"),
+            (&["size", "d.toml", "--limits"], "--limits needs a path"),
             (&["netlist"], "no design file"),
             (&["netlist", "d.toml", "--out"], "--out needs a path"),
             (&["netlist", "d.toml", "--out="], "--out needs a path"),

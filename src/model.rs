@@ -31,6 +31,8 @@ pub struct Device {
     pub cj_perimeter: f64, // F per m
     pub avt: f64,          // V m
     pub abeta: f64,        // m
+    pub slope: f64,        // weak-inversion slope factor n, 0 for a hard threshold
+    pub thermal: f64,      // kT/q, V
 }
 
 impl Device {
@@ -40,12 +42,29 @@ impl Device {
         self.vt0 + self.gamma * ((self.phi + vsb).sqrt() - self.phi.sqrt())
     }
 
-    /// Channel conductance beta W (V_GS - V_t)^a, zero while the device is off
+    /// Channel conductance beta W (V_GS - V_t)^a. With a slope factor the overdrive
+    /// is smoothed as 2 n U_T ln(1 + exp(V_ov / 2 n U_T)), which carries the power law
+    /// into weak inversion, where the tune nfet sits at TUNE = 0.8 V.
     pub fn conductance(&self, width: f64, overdrive: f64) -> f64 {
+        let overdrive = if self.slope > 0.0 {
+            let scale = 2.0 * self.slope * self.thermal;
+            let x = overdrive / scale;
+            scale * if x > 30.0 { x } else { x.exp().ln_1p() }
+        } else {
+            overdrive
+        };
         if overdrive <= 0.0 {
             return 0.0;
         }
         self.beta * width * overdrive.powf(self.exponent)
+    }
+
+    /// Coefficient of the input ramp in the delay of an inverter whose input device
+    /// is this one, 1/2 - (1 - v_T)/(1 + a) with v_T = V_t/VDD, from the alpha-power
+    /// inverter delay of Sakurai and Newton ("Alpha-power law MOSFET model and its
+    /// applications to CMOS inverter delay and other formulas", Section III)
+    pub fn ramp_coefficient(&self, vdd: f64) -> f64 {
+        (0.5 - (1.0 - self.vt(0.0) / vdd) / (1.0 + self.exponent)).max(0.0)
     }
 
     /// Drain junction of an unshared contacted diffusion
@@ -237,24 +256,49 @@ pub fn stack_resistance(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
     resistance(input) + resistance(enable)
 }
 
-/// R_V of Eqs. 23 to 25: 1/G of the tune element averaged over the first half of the
-/// output swing, plus the clocked inverter in series. Infinite when the tune element
-/// is off anywhere in that half.
+/// R_V of Eqs. 23 to 25: 1/G of the tune element over the first half of the output
+/// swing, plus the clocked inverter in series. The average is weighted as the node
+/// charges, C dV R(V)/(VDD - V) rising and C dV R(V)/V falling, and divided by ln 2,
+/// so that a constant R gives back R. Infinite when the tune element is off anywhere
+/// in that half.
 pub fn tune_resistance(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> f64 {
     let half = 0.5 * point.vdd;
+    let step = half / SWING_STEPS as f64;
     let mut sum = 0.0;
-    for step in 0..SWING_STEPS {
-        let fraction = (step as f64 + 0.5) / SWING_STEPS as f64;
-        let conductance = match edge {
-            Edge::Fall => conductance_fall(point, sizes, tune, point.vdd - fraction * half),
-            Edge::Rise => conductance_rise(point, sizes, tune, fraction * half),
+    for index in 0..SWING_STEPS {
+        let travelled = (index as f64 + 0.5) * step;
+        let (conductance, remaining) = match edge {
+            Edge::Fall => {
+                let output = point.vdd - travelled;
+                (conductance_fall(point, sizes, tune, output), output)
+            }
+            Edge::Rise => (
+                conductance_rise(point, sizes, tune, travelled),
+                point.vdd - travelled,
+            ),
         };
         if conductance <= 0.0 {
             return f64::INFINITY;
         }
-        sum += 1.0 / conductance;
+        sum += step / (conductance * remaining);
     }
-    sum / SWING_STEPS as f64 + stack_resistance(point, sizes, edge)
+    sum / std::f64::consts::LN_2 + stack_resistance(point, sizes, edge)
+}
+
+/// Current that one half drives into its output once the output has travelled this
+/// far from its starting rail, with the clocked inverter in series, no latch
+pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travelled: f64) -> f64 {
+    let (conductance, remaining) = match edge {
+        Edge::Fall => {
+            let output = point.vdd - travelled;
+            (conductance_fall(point, sizes, tune, output), output)
+        }
+        Edge::Rise => (conductance_rise(point, sizes, tune, travelled), point.vdd - travelled),
+    };
+    if conductance <= 0.0 {
+        return 0.0;
+    }
+    remaining / (1.0 / conductance + stack_resistance(point, sizes, edge))
 }
 
 // CAPACITANCE
@@ -325,16 +369,130 @@ pub fn latch_resistance(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
     }
 }
 
-/// One edge of one cell: the latch form on the phase node, plus the Elmore term of
-/// the inverter output node charged through the clocked inverter
+/// Elmore term of the inverter output node, charged through the clocked inverter
+pub fn inner_delay(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
+    std::f64::consts::LN_2 * stack_resistance(point, sizes, edge) * internal_capacitance(point, sizes)
+}
+
+/// Ramp of the input of an edge, taken as the full swing of the other edge with no
+/// latch: its 10 to 90 % time ln 9 C_L R_V over 0.8
+pub fn input_ramp(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> f64 {
+    let other = match edge {
+        Edge::Rise => Edge::Fall,
+        Edge::Fall => Edge::Rise,
+    };
+    9.0_f64.ln() / 0.8 * node_capacitance(point, sizes) * tune_resistance(point, sizes, tune, other)
+}
+
+/// Both edges of one cell in the ring, each measured from its own input crossing.
+///
+/// The two halves of a cell push against the latch together. The half that gets past
+/// its latch device first (the leader) crosses VDD/2 with the form of Eqs. 23 to 25.
+/// Its crossing takes the gate drive away from the latch device that holds the other
+/// half (the follower), which then finishes through R_V alone from wherever the fight
+/// had left it, a time Delta later. The leader of the next cell is started by this
+/// follower, so the follower's input led the leader's input by the same Delta, and in
+/// the steady ring t_follower = t_leader + 2 Delta and T = 2 M (t_leader + Delta).
+/// Each edge also waits for its inverter output node and for its input to pass the
+/// input device's threshold. A cell only stops when neither half gets past its latch
+/// device.
+pub fn edge_delays(point: &Point, sizes: &Sizes, tune: f64) -> Option<(f64, f64)> {
+    let capacitance = node_capacitance(point, sizes);
+    let half = |edge: Edge| {
+        let resistance = tune_resistance(point, sizes, tune, edge);
+        let latch = latch_resistance(point, sizes, edge);
+        let device = match edge {
+            Edge::Fall => &point.nfet,
+            Edge::Rise => &point.pfet,
+        };
+        let start = inner_delay(point, sizes, edge)
+            + device.ramp_coefficient(point.vdd) * input_ramp(point, sizes, tune, edge);
+        let opposed = latch_delay(capacitance, resistance, latch).map(|delay| start + delay);
+        (resistance, latch, start, opposed)
+    };
+    let rise = half(Edge::Rise);
+    let fall = half(Edge::Fall);
+    let rise_leads = match (rise.3, fall.3) {
+        (None, None) => return None,
+        (Some(rise), Some(fall)) => rise <= fall,
+        (rise, _) => rise.is_some(),
+    };
+    let (leader, follower) = if rise_leads { (rise, fall) } else { (fall, rise) };
+    let lead = leader.3?;
+
+    // Follower: fights from its own start until the leader crosses, heading for the
+    // level where its drive and its latch device carry the same current, then runs
+    // free to VDD/2 with the drive integrated over the rest of the swing. A follower
+    // whose latch device cannot hold it crosses on its own, whichever comes first.
+    let (resistance, latch, start, own) = follower;
+    let edge = if rise_leads { Edge::Fall } else { Edge::Rise };
+    let half_swing = 0.5 * point.vdd;
+    let excess =
+        |travelled: f64| drive_current(point, sizes, tune, edge, travelled) - travelled / latch;
+    let settled = if excess(half_swing) > 0.0 {
+        point.vdd * latch / (resistance + latch)
+    } else {
+        let (mut low, mut high) = (0.0, half_swing);
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if excess(middle) > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        low
+    };
+    let fight_tau = capacitance * resistance * latch / (resistance + latch);
+
+    // Time left from each point of the swing to VDD/2, running free
+    let step = half_swing / SWING_STEPS as f64;
+    let mut remaining = vec![0.0; SWING_STEPS + 1];
+    for index in (0..SWING_STEPS).rev() {
+        let travelled = (index as f64 + 0.5) * step;
+        let current = drive_current(point, sizes, tune, edge, travelled);
+        remaining[index] = remaining[index + 1] + capacitance * step / current;
+    }
+    let free_time = |from: f64| {
+        let position = (from / step).clamp(0.0, SWING_STEPS as f64);
+        let index = (position as usize).min(SWING_STEPS - 1);
+        let fraction = position - index as f64;
+        remaining[index] + fraction * (remaining[index + 1] - remaining[index])
+    };
+    let completion = |delta: f64| {
+        let fight = (delta + lead - start).max(0.0);
+        let reached = settled * (1.0 - (-fight / fight_tau).exp());
+        if reached >= half_swing {
+            return 0.0;
+        }
+        free_time(reached)
+    };
+
+    // In the steady ring t_follower = t_leader + 2 Delta, so Delta is where
+    // min(own crossing - t_leader - Delta, completion) meets Delta. Both fall as
+    // Delta grows, so the crossing point is bracketed.
+    let own = own.unwrap_or(f64::INFINITY) - lead;
+    let next = |delta: f64| (own - delta).min(completion(delta)).max(0.0);
+    let (mut low, mut high) = (0.0, next(0.0));
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        if next(middle) > middle {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let delta = 0.5 * (low + high);
+    let trail = lead + 2.0 * delta;
+    Some(if rise_leads { (lead, trail) } else { (trail, lead) })
+}
+
 pub fn edge_delay(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> Option<f64> {
-    let resistance = tune_resistance(point, sizes, tune, edge);
-    let latch = latch_resistance(point, sizes, edge);
-    let phase = latch_delay(node_capacitance(point, sizes), resistance, latch)?;
-    let inner = std::f64::consts::LN_2
-        * stack_resistance(point, sizes, edge)
-        * internal_capacitance(point, sizes);
-    Some(phase + inner)
+    let (rise, fall) = edge_delays(point, sizes, tune)?;
+    Some(match edge {
+        Edge::Rise => rise,
+        Edge::Fall => fall,
+    })
 }
 
 // RING
@@ -350,8 +508,7 @@ pub struct Ring {
 /// f = 1/(2 M t_d) with t_d the mean of the two edges. A node is high for T/2 plus
 /// half the difference of its fall and rise delays, which sets the duty cycle.
 pub fn ring(point: &Point, sizes: &Sizes, tune: f64) -> Option<Ring> {
-    let rise = edge_delay(point, sizes, tune, Edge::Rise)?;
-    let fall = edge_delay(point, sizes, tune, Edge::Fall)?;
+    let (rise, fall) = edge_delays(point, sizes, tune)?;
     let stages = sizes.stages as f64;
     let period = stages * (rise + fall);
     Some(Ring {
@@ -363,14 +520,14 @@ pub fn ring(point: &Point, sizes: &Sizes, tune: f64) -> Option<Ring> {
     })
 }
 
-/// R_eq / R_V of the weaker edge
+/// R_eq / R_V of the stronger half, which decides whether a cell switches at all
 pub fn latch_margin(point: &Point, sizes: &Sizes, tune: f64) -> f64 {
     [Edge::Rise, Edge::Fall]
         .iter()
         .map(|&edge| {
             latch_resistance(point, sizes, edge) / tune_resistance(point, sizes, tune, edge)
         })
-        .fold(f64::INFINITY, f64::min)
+        .fold(0.0, f64::max)
 }
 
 /// Kvco as the slope between two TUNE values, in Hz/V
@@ -488,18 +645,21 @@ pub fn margin_three_sigma(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64
 /// VDD over the 10 to 90 % rise time (Eq. 28), sigma_td is their ratio (Eq. 29) and
 /// the period jitter is sqrt(2M) sigma_td (Eq. 30). Seconds rms.
 pub fn period_jitter(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
+    ring(point, sizes, tune)?;
     let capacitance = node_capacitance(point, sizes);
     let kelvin = point.temp_c + 273.15;
     let noise = (3.0 * BOLTZMANN * kelvin / capacitance).sqrt();
     let mut sigma_sum = 0.0;
     for edge in [Edge::Rise, Edge::Fall] {
+        // A follower crosses after its latch device has let go, through R_V alone
         let resistance = tune_resistance(point, sizes, tune, edge);
         let latch = latch_resistance(point, sizes, edge);
-        if latch.is_nan() || latch <= resistance {
-            return None;
-        }
-        let parallel = resistance * latch / (resistance + latch);
-        let rise_time = 9.0_f64.ln() * capacitance * parallel;
+        let effective = if latch > resistance {
+            resistance * latch / (resistance + latch)
+        } else {
+            resistance
+        };
+        let rise_time = 9.0_f64.ln() * capacitance * effective;
         let slope = point.vdd / rise_time;
         sigma_sum += noise / slope;
     }
@@ -591,6 +751,8 @@ mod tests {
             cj_perimeter: 0.0,
             avt: 5e-9,
             abeta: 0.0,
+            slope: 0.0,
+            thermal: 0.0259,
         }
     }
 
@@ -700,120 +862,111 @@ mod tests {
         assert_eq!(latch_delay(1e-14, f64::INFINITY, 9e3), None);
         assert!(latch_delay(1e-14, 10e3, 10.01e3).is_some());
 
+        // Both halves under their latch devices: the cell never switches
         let mut point = point(flat());
-        point.latch_p = 1000.0;
+        point.latch_n = 700.0;
+        point.latch_p = 1200.0;
         assert_eq!(ring(&point, &sizes(), 1.7), None);
     }
 
     #[test]
-    fn stronger_latch_slows_the_ring() {
-        let point = point(curved());
-        let nominal = ring(&point, &sizes(), 1.2).unwrap().frequency;
-        let mut wide = sizes();
-        for width in [
-            &mut wide.nand_data_p,
-            &mut wide.nand_reset_p,
-            &mut wide.nand_data_n,
-            &mut wide.nand_reset_n,
-            &mut wide.latch_inv_p,
-            &mut wide.latch_inv_n,
-        ] {
-            *width *= 4.0;
-        }
-        let strong = ring(&point, &wide, 1.2).map_or(0.0, |ring| ring.frequency);
-        assert!(strong < nominal, "{strong} against {nominal}");
+    fn stronger_half_flips_the_cell() {
+        // The falling half (R_V 1222 ohm) loses to its 1200 ohm latch device, but the
+        // rising half (722 ohm) beats its own, so the cell still switches, and the
+        // fall follows the rise
+        let mut point = point(flat());
+        point.latch_n = 5000.0;
+        point.latch_p = 1200.0;
+        let ring = ring(&point, &sizes(), 1.7).unwrap();
+        assert!(ring.fall > ring.rise);
+        assert!(ring.margin > 1.0);
+        point.latch_n = 700.0;
+        assert!(latch_margin(&point, &sizes(), 1.7) < 1.0);
     }
+
+    // C_L of the flat case: next input gates 6 fF, latch gates 0.84 fF, 4.5 fF wire
+    const FLAT_CAPACITANCE: f64 = 6e-15 + 0.84e-15 + 4.5e-15;
 
     #[test]
     fn ring_matches_hand_calculation() {
-        let point = point(flat());
+        let mut point = point(flat());
         let sizes = sizes();
 
         // R_V: tune element 1/(1000 (3 + 1.5) um) = 222.2 ohm on both edges, plus the
         // stack, 2/(1000 * 2 um) for a fall and 2/(1000 * 4 um) for a rise
         let tune = 1.0 / 4.5e-3;
-        close(
-            tune_resistance(&point, &sizes, 1.7, Edge::Fall),
-            tune + 1000.0,
-            1e-12,
-        );
-        close(
-            tune_resistance(&point, &sizes, 1.7, Edge::Rise),
-            tune + 500.0,
-            1e-12,
-        );
-
-        // C_L: next input gates 6 fF, latch gates 0.84 fF on either node, 4.5 fF wire
-        let capacitance = 6e-15 + 0.84e-15 + 4.5e-15;
-        close(node_capacitance(&point, &sizes), capacitance, 1e-12);
+        close(tune_resistance(&point, &sizes, 1.7, Edge::Fall), tune + 1000.0, 1e-5);
+        close(tune_resistance(&point, &sizes, 1.7, Edge::Rise), tune + 500.0, 1e-5);
+        close(node_capacitance(&point, &sizes), FLAT_CAPACITANCE, 1e-12);
         assert_eq!(internal_capacitance(&point, &sizes), 0.0);
+        assert_eq!(point.nfet.ramp_coefficient(1.8), 0.0);
 
-        let edge = |rv: f64| {
-            let parallel = rv * 5000.0 / (rv + 5000.0);
-            capacitance * parallel * (10000.0 / (5000.0 - rv)).ln()
-        };
-        let fall = edge(tune + 1000.0);
-        let rise = edge(tune + 500.0);
+        // No latch: each edge is C R_V ln 2 on its own
+        point.latch_n = 1e15;
+        point.latch_p = 1e15;
+        let fall = FLAT_CAPACITANCE * (tune + 1000.0) * std::f64::consts::LN_2;
+        let rise = FLAT_CAPACITANCE * (tune + 500.0) * std::f64::consts::LN_2;
+        let free = ring(&point, &sizes, 1.7).unwrap();
+        close(free.fall, fall, 1e-4);
+        close(free.rise, rise, 1e-4);
+        close(free.frequency, 1.0 / (4.0 * (rise + fall)), 1e-4);
+
+        // A slower fall keeps a node high for longer
+        close(free.duty, 100.0 * (0.5 + (fall - rise) / (8.0 * (rise + fall))), 1e-4);
+        assert!(free.duty > 50.0);
+
+        // A 5 kohm latch against the rise only: the rise leads with the form of the
+        // review, C (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)), and the unopposed fall is
+        // as before
+        point.latch_n = 5000.0;
+        let rv = tune + 500.0;
+        let opposed = FLAT_CAPACITANCE * (rv * 5000.0 / (rv + 5000.0)) * (10000.0 / (5000.0 - rv)).ln();
         let ring = ring(&point, &sizes, 1.7).unwrap();
-        close(ring.fall, fall, 1e-12);
-        close(ring.rise, rise, 1e-12);
-        close(ring.frequency, 1.0 / (4.0 * (rise + fall)), 1e-12);
-
-        // The slower fall keeps a node high for longer
-        close(
-            ring.duty,
-            100.0 * (0.5 + (fall - rise) / (8.0 * (rise + fall))),
-            1e-12,
-        );
-        assert!(ring.duty > 50.0);
-        close(ring.margin, 5000.0 / (tune + 1000.0), 1e-12);
+        close(ring.rise, opposed, 1e-5);
+        close(ring.fall, fall, 1e-4);
+        close(ring.margin, 1e15 / (tune + 1000.0), 1e-5);
     }
 
     #[test]
     fn jitter_matches_hand_calculation() {
-        let point = point(flat());
+        let mut point = point(flat());
+        point.latch_n = 1e15;
+        point.latch_p = 1e15;
         let sizes = sizes();
-        let capacitance = 11.34e-15;
+        let capacitance = FLAT_CAPACITANCE;
         let noise = (3.0 * BOLTZMANN * 300.15 / capacitance).sqrt();
-        let sigma = |rv: f64| {
-            let parallel = rv * 5000.0 / (rv + 5000.0);
-            noise * 9.0_f64.ln() * capacitance * parallel / 1.8
-        };
+        let sigma = |rv: f64| noise * 9.0_f64.ln() * capacitance * rv / 1.8;
         let tune = 1.0 / 4.5e-3;
         let expected = 8.0_f64.sqrt() * 0.5 * (sigma(tune + 1000.0) + sigma(tune + 500.0));
-        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-12);
+        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-5);
 
         // Hotter means more noise, by the square root of the temperature ratio
         let mut hot = point.clone();
         hot.temp_c = 327.0;
         let ratio = period_jitter(&hot, &sizes, 1.7).unwrap() / expected;
-        close(ratio, (600.15_f64 / 300.15).sqrt(), 1e-12);
+        close(ratio, (600.15_f64 / 300.15).sqrt(), 1e-5);
     }
 
     #[test]
     fn power_matches_hand_calculation() {
-        let point = point(flat());
+        let mut point = point(flat());
+        point.latch_n = 1e15;
+        point.latch_p = 1e15;
         let sizes = sizes();
         let ring = ring(&point, &sizes, 1.7).unwrap();
         let power = power(&point, &sizes, 1.7).unwrap();
         let f = ring.frequency;
 
-        close(power.ring_dynamic, 8.0 * 11.34e-15 * 1.8 * 1.8 * f, 1e-12);
+        close(power.ring_dynamic, 8.0 * FLAT_CAPACITANCE * 1.8 * 1.8 * f, 1e-12);
 
-        // Crossover: window 1.8 - 0.3 - 0.3, gain 1/(R_stack 1.5 V); fight: VDD^2 over
-        // R_V + R_eq for the length of the edge; both for each edge of 8 half cells
-        let tune = 1.0 / 4.5e-3;
+        // Crossover: window 1.8 - 0.3 - 0.3, gain 1/(R_stack 1.5 V), ramp ln 9/ln 2
+        // times the edge; no fight without a latch; both edges of 8 half cells
         let ramp = 9.0_f64.ln() / 2.0_f64.ln();
         let crossover = |stack: f64, delay: f64| {
             1.0 / (stack * 1.5) / 12.0 * 1.2_f64.powi(3) * ramp * delay * f
         };
-        let fight = |rv: f64, delay: f64| 1.8 * 1.8 / (rv + 5000.0) * delay * f;
-        let direct = 8.0
-            * (crossover(1000.0, ring.fall)
-                + crossover(500.0, ring.rise)
-                + fight(tune + 1000.0, ring.fall)
-                + fight(tune + 500.0, ring.rise));
-        close(power.direct_path, direct, 1e-12);
+        let direct = 8.0 * (crossover(1000.0, ring.fall) + crossover(500.0, ring.rise));
+        close(power.direct_path, direct, 1e-6);
 
         // Counter: 10 fF toggling at f, f/2 ... f/128
         let counter = 10e-15 * 1.8 * 1.8 * f * (2.0 - 1.0 / 128.0);
@@ -823,6 +976,30 @@ mod tests {
             (power.ring_dynamic + power.direct_path) / 1.8,
             1e-12,
         );
+    }
+
+    #[test]
+    fn weak_inversion_keeps_a_small_current() {
+        let mut device = curved();
+        assert_eq!(device.conductance(1e-6, -0.1), 0.0);
+        device.slope = 1.5;
+
+        // 2 n U_T ln(1 + e^(V_ov / 2 n U_T)) at V_ov = 0 is 2 n U_T ln 2
+        let scale = 2.0 * 1.5 * 0.0259;
+        close(device.conductance(1e-6, 0.0), 1e-3 * (scale * 2.0_f64.ln()).powf(1.5), 1e-12);
+        close(device.conductance(1e-6, 1.0), 1e-3, 1e-6);
+        assert!(device.conductance(1e-6, -0.1) > 0.0);
+    }
+
+    #[test]
+    fn ramp_coefficient_of_the_alpha_power_law() {
+        // 1/2 - (1 - 0.5/1.8)/(1 + 1.5)
+        close(curved().ramp_coefficient(1.8), 0.5 - (1.0 - 0.5 / 1.8) / 2.5, 1e-12);
+        // A low threshold and a soft law switch before mid-swing: no ramp term
+        let mut low = curved();
+        low.vt0 = 0.1;
+        low.exponent = 0.5;
+        assert_eq!(low.ramp_coefficient(1.8), 0.0);
     }
 
     #[test]

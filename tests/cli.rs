@@ -80,7 +80,7 @@ fn usage_errors_exit_non_zero() {
     let dir = scratch("usage");
     for args in [
         &[][..],
-        &["size", "d.toml"],
+        &["sizes", "d.toml"],
         &["netlist"],
         &["params", "d.toml", "--out"],
     ] {

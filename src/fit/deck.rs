@@ -50,14 +50,14 @@ pub fn delay_file(index: usize) -> String {
     format!("delay_{index}.dat")
 }
 
-// KIT FILES
+// MODEL FILES
 #[derive(Debug, Clone)]
-pub struct Kit {
+pub struct Models {
     pub includes: Vec<PathBuf>,
 }
 
-impl Kit {
-    pub fn find(pdk_root: &Path, point: &Point) -> Result<Kit, Error> {
+impl Models {
+    pub fn find(pdk_root: &Path, point: &Point) -> Result<Models, Error> {
         let combined = pdk_root.join("sky130A/libs.tech/combined");
         let continuous = combined.join("continuous");
         let corner = &point.process;
@@ -80,7 +80,7 @@ impl Kit {
         if let Some(missing) = includes.iter().find(|path| !path.is_file()) {
             return Err(Error::new(missing, "missing kit file"));
         }
-        Ok(Kit { includes })
+        Ok(Models { includes })
     }
 }
 
@@ -91,14 +91,14 @@ fn rescap(setting: &str) -> &str {
     }
 }
 
-pub fn header(title: &str, kit: &Kit, point: &Point, mismatch: bool) -> String {
+pub fn header(title: &str, models: &Models, point: &Point, mismatch: bool) -> String {
     let mut text = format!("* {title} at {}, written by alytune fit\n", point.name());
     writeln!(text, ".param MC_MM_SWITCH={}", u8::from(mismatch)).unwrap();
     text += ".param MC_PR_SWITCH=0\n";
     text += ".param corner_factor=1\n";
     text += ".param process_mc_factor=1\n";
     text += ".param mismatch_factor=1\n";
-    for include in &kit.includes {
+    for include in &models.includes {
         writeln!(text, ".include {}", include.display()).unwrap();
     }
     text += ".option seed=1\n";
@@ -139,11 +139,11 @@ fn control(body: &str) -> String {
 }
 
 // DEVICE DECKS
-pub fn conductance(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Deck {
+pub fn conductance(design: &Design, models: &Models, point: &Point, kind: Kind) -> Deck {
     let name = deck_name(kind, "iv");
     let sign = polarity(kind);
     let subckt = kind.subckt(design.kit);
-    let mut text = header(&name, kit, point, false);
+    let mut text = header(&name, models, point, false);
     text += "VG g 0 0\n";
     for (index, bias) in BODY_BIAS.iter().enumerate() {
         writeln!(
@@ -178,19 +178,18 @@ pub fn conductance(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Dec
 }
 
 /// Instances of the capacitance deck and the output each one gives
-pub const CAPACITANCE_PROBES: [(&str, &str); 9] = [
+pub const CAPACITANCE_PROBES: [(&str, &str); 8] = [
     ("xg", "cgg"),
     ("xg", "cgso"),
     ("xg", "cgdo"),
     ("xg", "cgbo"),
-    ("xo", "cgd"),
     ("xo", "cgdo"),
     ("xj", "capbd"),
     ("xja", "capbd"),
     ("xjp", "capbd"),
 ];
 
-pub fn capacitance(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Deck {
+pub fn capacitance(design: &Design, models: &Models, point: &Point, kind: Kind) -> Deck {
     let name = deck_name(kind, "cap");
     let sign = polarity(kind);
     let subckt = kind.subckt(design.kit);
@@ -199,7 +198,7 @@ pub fn capacitance(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Dec
         number(FIT_WIDTH),
         number(LENGTH)
     );
-    let mut text = header(&name, kit, point, false);
+    let mut text = header(&name, models, point, false);
     writeln!(text, "VON on 0 {}", number(sign * point.vdd)).unwrap();
     writeln!(text, "VMID mid 0 {}", number(sign * point.vdd / 2.0)).unwrap();
 
@@ -241,11 +240,11 @@ pub fn capacitance(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Dec
     }
 }
 
-pub fn mismatch(design: &Design, kit: &Kit, point: &Point, kind: Kind) -> Deck {
+pub fn mismatch(design: &Design, models: &Models, point: &Point, kind: Kind) -> Deck {
     let name = deck_name(kind, "mismatch");
     let sign = polarity(kind);
     let subckt = kind.subckt(design.kit);
-    let mut text = header(&name, kit, point, true);
+    let mut text = header(&name, models, point, true);
     writeln!(text, "VG g 0 {}", number(sign * point.vdd)).unwrap();
     writeln!(text, "VD d 0 {}", number(sign * point.vdd / 2.0)).unwrap();
     let mut prints = String::from("op\n");
@@ -294,9 +293,9 @@ fn stage_file(design: &Design) -> Vec<(String, String)> {
     vec![(STAGE_FILE.to_string(), netlist::vcro_stage(design))]
 }
 
-pub fn latch(design: &Design, kit: &Kit, point: &Point) -> Deck {
+pub fn latch(design: &Design, models: &Models, point: &Point) -> Deck {
     let vdd = point.vdd;
-    let mut text = header("latch", kit, point, false);
+    let mut text = header("latch", models, point, false);
     writeln!(text, ".include {STAGE_FILE}").unwrap();
     text += "VDD vdd 0 {vdd}\n";
     writeln!(text, "VTUNE tune 0 {}", number(LATCH_TUNE)).unwrap();
@@ -361,8 +360,8 @@ fn seconds(time: f64) -> String {
     }
 }
 
-pub fn delay(design: &Design, kit: &Kit, point: &Point) -> Deck {
-    let mut text = header("delay", kit, point, false);
+pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
+    let mut text = header("delay", models, point, false);
     writeln!(text, ".include {STAGE_FILE}").unwrap();
     writeln!(text, ".param tune={}", number(TUNES[0])).unwrap();
     text += "VDD vdd 0 {vdd}\n";

@@ -293,20 +293,20 @@ pub fn read_capacitance(dir: &Path, subckt: &str) -> Result<Capacitance, Error> 
 
 /// Per-width capacitances from the values of CAPACITANCE_PROBES, in that order
 pub fn capacitance(values: &[f64]) -> Result<Capacitance, String> {
-    let [cgg, cgso, cgdo, cgbo, off_cgd, off_cgdo, base, area, perimeter] = values else {
+    let [cgg, cgso, cgdo, cgbo, overlap, base, area, perimeter] = values else {
         return Err(format!("expected {} values", CAPACITANCE_PROBES.len()));
     };
 
-    // ngspice leaves overlap and fringe out of its cgg and cgd outputs, so
-    // they are added back from cgso, cgdo and cgbo. Its cgd is dQg/dVd,
-    // the negative of the gate-drain capacitance.
+    // ngspice leaves overlap and fringe out of its cgg output, so they are
+    // added back from cgso, cgdo and cgbo. The overlap is taken from cgdo of
+    // the off device rather than from cgd, which holds only the intrinsic
+    // part and turns slightly negative for a hot, fast pfet.
     let gate = cgg + cgso + cgdo + cgbo;
-    let overlap = off_cgdo - off_cgd;
     let cj_area = (area - base) / JUNCTION_AREA;
     let cj_perimeter = (perimeter - base) / JUNCTION_PERIMETER;
     for (name, value) in [
         ("gate capacitance", gate),
-        ("gate-drain overlap", overlap),
+        ("gate-drain overlap", *overlap),
         ("area junction", cj_area),
         ("perimeter junction", cj_perimeter),
         ("gate-edge junction", *base),

@@ -274,16 +274,16 @@ fn notes(fit: &PointFit) -> String {
 
 /// Every deck of one point, run one after another in folders under `dir`
 pub fn run_point(design: &Design, point: &Point, dir: &Path) -> Result<PointFit, Error> {
-    let kit = deck::Kit::find(&pdk_root(), point)?;
-    let nfet = fit_device(design, &kit, point, Kind::Nfet01v8, dir)?;
-    let pfet = fit_device(design, &kit, point, Kind::Pfet01v8, dir)?;
+    let models = deck::Models::find(&pdk_root(), point)?;
+    let nfet = fit_device(design, &models, point, Kind::Nfet01v8, dir)?;
+    let pfet = fit_device(design, &models, point, Kind::Pfet01v8, dir)?;
 
     let latch_dir = dir.join("latch");
-    spice::run(&latch_dir, &deck::latch(design, &kit, point))?;
+    spice::run(&latch_dir, &deck::latch(design, &models, point))?;
     let latch = cell::read_latch(&latch_dir, point.vdd)?;
 
     let delay_dir = dir.join("delay");
-    spice::run(&delay_dir, &deck::delay(design, &kit, point))?;
+    spice::run(&delay_dir, &deck::delay(design, &models, point))?;
     let delays = cell::read_delays(&delay_dir, point.vdd)?;
 
     Ok(PointFit {
@@ -302,7 +302,7 @@ pub fn run_point(design: &Design, point: &Point, dir: &Path) -> Result<PointFit,
 
 fn fit_device(
     design: &Design,
-    kit: &deck::Kit,
+    models: &deck::Models,
     point: &Point,
     kind: Kind,
     dir: &Path,
@@ -310,15 +310,15 @@ fn fit_device(
     let name = kind.name().trim_end_matches("_01v8");
 
     let iv_dir = dir.join(format!("{name}_iv"));
-    spice::run(&iv_dir, &deck::conductance(design, kit, point, kind))?;
+    spice::run(&iv_dir, &deck::conductance(design, models, point, kind))?;
     let conductance = device::read_conductance(&iv_dir, kind, point.vdd)?;
 
     let cap_dir = dir.join(format!("{name}_cap"));
-    spice::run(&cap_dir, &deck::capacitance(design, kit, point, kind))?;
+    spice::run(&cap_dir, &deck::capacitance(design, models, point, kind))?;
     let capacitance = device::read_capacitance(&cap_dir, kind.subckt(design.kit))?;
 
     let mismatch_dir = dir.join(format!("{name}_mismatch"));
-    spice::run(&mismatch_dir, &deck::mismatch(design, kit, point, kind))?;
+    spice::run(&mismatch_dir, &deck::mismatch(design, models, point, kind))?;
     let slope = conductance.current_slope(point.vdd);
     let mismatch = device::read_mismatch(&mismatch_dir, kind.subckt(design.kit), slope)?;
 

@@ -9,8 +9,9 @@ use super::Error;
 pub const LOG: &str = "ngspice.log";
 
 // Lines that mark a failed ngspice run even when it exits with status 0
-const ERROR_MARKS: [&str; 10] = [
+const ERROR_MARKS: [&str; 11] = [
     "error",
+    "not available",
     "abort",
     "too small",
     "singular",
@@ -205,6 +206,7 @@ mod tests {
             "Undefined parameter [vdd]",
             "ERROR: fatal error in ngspice, exit(1)",
             "run simulation(s) aborted",
+            "Warning from checkvalid: vector b is not available or has zero length.",
         ] {
             assert_eq!(
                 error_line(&format!("Note: fine\n{line}\n")),

@@ -1,0 +1,355 @@
+use std::fmt;
+use std::fs;
+use std::path::Path;
+
+use toml::Table;
+
+use crate::design::Design;
+use crate::fit::{DeviceFit, PointFit};
+use crate::model::{self, Edge, Point, Sizes};
+
+/// TUNE points of the tune bench
+pub const TUNE_POINTS: [f64; 10] = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7];
+pub const TUNE_LOW: f64 = 0.8;
+pub const TUNE_HIGH: f64 = 1.7;
+
+// Worst RMS error of ln(delay) that the latch fit accepts, about 30 %, just past the
+// ratio of 1.33 that the prediction table allows on a frequency
+const LATCH_FIT_LIMIT: f64 = 0.3;
+
+#[derive(Debug)]
+pub struct Error {
+    pub point: String,
+    pub message: String,
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}: {}", self.point, self.message)
+    }
+}
+
+// UNITS
+/// The fit works per um, the model in SI units
+pub fn device(fit: &DeviceFit, temp_c: f64) -> model::Device {
+    model::Device {
+        slope: 1.4,
+        thermal: model::BOLTZMANN * (temp_c + 273.15) / 1.602176634e-19,
+        beta: fit.beta * 1e6,
+        exponent: fit.exponent,
+        vt0: fit.vt0,
+        gamma: fit.gamma,
+        phi: fit.phi,
+        cgate: fit.cgate * 1e6,
+        coverlap: fit.coverlap * 1e6,
+        cj_area: fit.cj_area * 1e12,
+        cj_perimeter: fit.cj_perimeter * 1e6,
+        avt: fit.avt * 1e-6,
+        abeta: fit.abeta * 1e-6,
+    }
+}
+
+// LATCH FIT
+/// Measured mean delay of each edge at one TUNE value, None where the cell stopped
+fn measured(delay: &crate::fit::Delay, edge: Edge) -> Option<f64> {
+    let (a, b) = match edge {
+        Edge::Fall => (delay.outn_fall, delay.outp_fall),
+        Edge::Rise => (delay.outp_rise, delay.outn_rise),
+    };
+    Some(0.5 * (a? + b?))
+}
+
+/// Result of fitting one latch resistance
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LatchFit {
+    pub resistance: f64, // ohm
+    pub static_value: f64, // ohm, from the DC sweep
+    pub rms: f64,        // RMS error of ln(delay) of this edge over the measured points
+}
+
+// Range of the fitted latch resistances, as multiples of the DC values
+const LATCH_FIT_SPAN: f64 = 10.0;
+const LATCH_FIT_STEPS: usize = 24;
+
+/// RMS error of ln(delay) of one edge over the measured TUNE points. A point where the
+/// cell stopped must stop in the model too, and counts as an error of ln 2 where it
+/// does not.
+fn delay_error(point: &Point, sizes: &Sizes, fit: &PointFit, edge: Edge) -> f64 {
+    let mut sum = 0.0;
+    for delay in &fit.cell.delays {
+        let model = model::edge_delay(point, sizes, delay.tune, edge);
+        sum += match (model, measured(delay, edge)) {
+            (Some(model), Some(delay)) => (model / delay).ln().powi(2),
+            (None, None) => 0.0,
+            _ => std::f64::consts::LN_2.powi(2),
+        };
+    }
+    (sum / fit.cell.delays.len() as f64).sqrt()
+}
+
+/// Reqn and Reqp together, by least squares of ln(delay) of both edges with the ring
+/// form of model::edge_delays over the measured TUNE points. Both halves switch
+/// together and the latch device opposing an edge loses gate drive as its partner
+/// moves, so the effective resistance is searched from the DC value (the latch at
+/// full drive) up to ten times it.
+pub fn fit_latches(
+    point: &Point,
+    sizes: &Sizes,
+    fit: &PointFit,
+    static_n: f64,
+    static_p: f64,
+) -> Result<(LatchFit, LatchFit), String> {
+    if fit.cell.delays.is_empty() {
+        return Err("no delay was measured".to_string());
+    }
+    let mut trial = point.clone();
+    let mut total = |n: f64, p: f64| {
+        trial.latch_n = n;
+        trial.latch_p = p;
+        let rise = delay_error(&trial, sizes, fit, Edge::Rise);
+        let fall = delay_error(&trial, sizes, fit, Edge::Fall);
+        (rise * rise + fall * fall).sqrt()
+    };
+    let at = |base: f64, index: f64| base * LATCH_FIT_SPAN.powf(index / LATCH_FIT_STEPS as f64);
+
+    // Coarse grid, then golden sections along each axis in turn
+    let mut best = (0.0, 0.0, f64::INFINITY);
+    for i in 0..=LATCH_FIT_STEPS {
+        for j in 0..=LATCH_FIT_STEPS {
+            let error = total(at(static_n, i as f64), at(static_p, j as f64));
+            if error < best.2 {
+                best = (i as f64, j as f64, error);
+            }
+        }
+    }
+    let (mut i, mut j) = (best.0, best.1);
+    let ratio = (5.0_f64.sqrt() - 1.0) / 2.0;
+    let last = LATCH_FIT_STEPS as f64;
+    for _ in 0..4 {
+        let (mut a, mut b) = ((i - 1.0).max(0.0), (i + 1.0).min(last));
+        for _ in 0..40 {
+            let c = b - ratio * (b - a);
+            let d = a + ratio * (b - a);
+            if total(at(static_n, c), at(static_p, j)) < total(at(static_n, d), at(static_p, j)) {
+                b = d;
+            } else {
+                a = c;
+            }
+        }
+        i = 0.5 * (a + b);
+        let (mut a, mut b) = ((j - 1.0).max(0.0), (j + 1.0).min(last));
+        for _ in 0..40 {
+            let c = b - ratio * (b - a);
+            let d = a + ratio * (b - a);
+            if total(at(static_n, i), at(static_p, c)) < total(at(static_n, i), at(static_p, d)) {
+                b = d;
+            } else {
+                a = c;
+            }
+        }
+        j = 0.5 * (a + b);
+    }
+
+    trial.latch_n = at(static_n, i);
+    trial.latch_p = at(static_p, j);
+    Ok((
+        LatchFit {
+            resistance: trial.latch_n,
+            static_value: static_n,
+            rms: delay_error(&trial, sizes, fit, Edge::Rise),
+        },
+        LatchFit {
+            resistance: trial.latch_p,
+            static_value: static_p,
+            rms: delay_error(&trial, sizes, fit, Edge::Fall),
+        },
+    ))
+}
+
+/// Model point from one fit, with Reqn and Reqp fitted for the design's latch
+pub fn point(fit: &PointFit, design: &Design) -> Result<(Point, LatchFit, LatchFit), Error> {
+    let sizes = Sizes::from_design(design);
+    let static_n = 0.5 * (fit.cell.latch_n_outn + fit.cell.latch_n_outp);
+    let static_p = 0.5 * (fit.cell.latch_p_outn + fit.cell.latch_p_outp);
+    let mut point = Point {
+        vdd: fit.point.vdd,
+        temp_c: fit.point.temp,
+        nfet: device(&fit.nfet, fit.point.temp),
+        pfet: device(&fit.pfet, fit.point.temp),
+        latch_n: static_n,
+        latch_p: static_p,
+        latch_width: sizes.latch_width(),
+    };
+    let failed = |message: String| Error {
+        point: fit.point.name(),
+        message,
+    };
+    let (rise, fall) = fit_latches(&point, &sizes, fit, static_n, static_p).map_err(failed)?;
+    for (edge, latch) in [(Edge::Rise, rise), (Edge::Fall, fall)] {
+        if !(latch.rms <= LATCH_FIT_LIMIT) {
+            return Err(failed(format!(
+                "the ring form misses the measured {edge:?} delays by {:.1} % rms at best (R_eq = {:.0} ohm, {:.0} ohm static)",
+                100.0 * latch.rms,
+                latch.resistance,
+                latch.static_value
+            )));
+        }
+    }
+    point.latch_n = rise.resistance;
+    point.latch_p = fall.resistance;
+    Ok((point, rise, fall))
+}
+
+// TABLE
+/// One line of the size table
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub name: String,
+    pub f_low: Option<f64>,  // Hz at TUNE = 0.8 V
+    pub f_high: Option<f64>, // Hz at TUNE = 1.7 V
+    pub margin: f64,         // R_eq/R_V at 0.8 V, weaker edge
+    pub margin_three_sigma: Option<f64>,
+    pub duty_min: Option<f64>, // percent over the tune points
+    pub duty_max: Option<f64>,
+    pub linearity: Option<f64>,      // percent of span
+    pub current: Option<f64>,        // A at 1.7 V
+    pub jitter: Option<f64>,         // s rms at 1.7 V
+    pub spread: Option<f64>,         // sigma(f)/f at 1.2 V
+}
+
+pub fn row(name: &str, point: &Point, sizes: &Sizes) -> Row {
+    let rings: Vec<Option<model::Ring>> = TUNE_POINTS
+        .iter()
+        .map(|&tune| model::ring(point, sizes, tune))
+        .collect();
+    let all: Option<Vec<model::Ring>> = rings.iter().copied().collect();
+    let frequency = |index: usize| rings[index].map(|ring| ring.frequency);
+    let duty = |pick: fn(f64, f64) -> f64| {
+        all.as_ref()
+            .map(|rings| rings.iter().map(|ring| ring.duty).fold(rings[0].duty, pick))
+    };
+    Row {
+        name: name.to_string(),
+        f_low: frequency(0),
+        f_high: frequency(TUNE_POINTS.len() - 1),
+        margin: model::latch_margin(point, sizes, TUNE_LOW),
+        margin_three_sigma: model::margin_three_sigma(point, sizes, TUNE_LOW),
+        duty_min: duty(f64::min),
+        duty_max: duty(f64::max),
+        linearity: all.as_ref().map(|rings| {
+            let points: Vec<(f64, f64)> = TUNE_POINTS
+                .iter()
+                .zip(rings)
+                .map(|(&tune, ring)| (tune, ring.frequency))
+                .collect();
+            model::linearity(&points)
+        }),
+        current: model::power(point, sizes, TUNE_HIGH).map(|power| power.supply_current(point.vdd)),
+        jitter: model::period_jitter(point, sizes, TUNE_HIGH),
+        spread: model::frequency_spread(point, sizes, 1.2),
+    }
+}
+
+fn show(value: Option<f64>, scale: f64, decimals: usize) -> String {
+    match value {
+        Some(value) => format!("{:.*}", decimals, value * scale),
+        None => "stops".to_string(),
+    }
+}
+
+pub const HEADER: &str = "| Point | f 0.8 V (MHz) | f 1.7 V (MHz) | Ratio | R_eq/R_V 0.8 V | 3 sigma | Duty (%) | Linearity (% span) | IDD 1.7 V (uA) | Jitter (ps rms) | sigma(f)/f 1.2 V (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+
+pub fn format_row(row: &Row) -> String {
+    let ratio = match (row.f_low, row.f_high) {
+        (Some(low), Some(high)) => format!("{:.2}", high / low),
+        _ => "-".to_string(),
+    };
+    let duty = match (row.duty_min, row.duty_max) {
+        (Some(low), Some(high)) => format!("{low:.1} to {high:.1}"),
+        _ => "stops".to_string(),
+    };
+    format!(
+        "| {} | {} | {} | {} | {:.2} | {} | {} | {} | {} | {} | {} |\n",
+        row.name,
+        show(row.f_low, 1e-6, 0),
+        show(row.f_high, 1e-6, 0),
+        ratio,
+        row.margin,
+        show(row.margin_three_sigma, 1.0, 2),
+        duty,
+        show(row.linearity, 1.0, 2),
+        show(row.current, 1e6, 0),
+        show(row.jitter, 1e12, 2),
+        show(row.spread, 100.0, 2),
+    )
+}
+
+// MARGINS
+/// Bounds of the binding rows, read from the limits file
+#[derive(Debug, Clone, PartialEq)]
+pub struct Limits {
+    pub f_max: f64,          // MHz, at least
+    pub tuning_ratio: f64,   // at least
+    pub linearity: f64,      // percent of span, at most
+    pub duty_low: f64,       // percent, at least
+    pub duty_high: f64,      // percent, at most
+    pub supply_current: f64, // uA, at most
+    pub mismatch: f64,       // sigma/mean, at most
+}
+
+impl Limits {
+    pub fn read(path: &Path) -> Result<Limits, String> {
+        let shown = path.display();
+        let text = fs::read_to_string(path).map_err(|error| format!("{shown}: cannot read: {error}"))?;
+        let table: Table = text
+            .parse()
+            .map_err(|error: toml::de::Error| format!("{shown}: not valid TOML: {}", error.message().trim_end()))?;
+        let rows = table
+            .get("spec")
+            .and_then(|spec| spec.as_array())
+            .ok_or(format!("{shown}: no [[spec]] rows"))?;
+        let bound = |name: &str, key: &str| -> Result<f64, String> {
+            let row = rows
+                .iter()
+                .find(|row| row.get("name").and_then(|value| value.as_str()) == Some(name))
+                .ok_or(format!("{shown}: no [[spec]] row named {name}"))?;
+            row.get(key)
+                .and_then(|value| value.as_float().or(value.as_integer().map(|v| v as f64)))
+                .ok_or(format!("{shown}: spec {name} has no number {key}"))
+        };
+        Ok(Limits {
+            f_max: bound("f_max", "min")?,
+            tuning_ratio: bound("tuning_ratio", "min")?,
+            linearity: bound("linearity", "max")?,
+            duty_low: bound("duty_low", "min")?,
+            duty_high: bound("duty_high", "max")?,
+            supply_current: bound("supply_current", "max")?,
+            mismatch: bound("mismatch", "max")?,
+        })
+    }
+}
+
+/// Relative distance of each predicted figure from its limit, negative where the
+/// limit is missed and -1 where the ring stops. The latch margin at three sigma is
+/// held to 1, and mismatch is only a row at the typical corner.
+pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'static str, f64)> {
+    let above = |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (value - limit) / limit);
+    let below = |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (limit - value) / limit);
+    let ratio = match (row.f_low, row.f_high) {
+        (Some(low), Some(high)) => Some(high / low),
+        _ => None,
+    };
+    let mut margins = vec![
+        ("f_max", above(row.f_high.map(|f| f * 1e-6), limits.f_max)),
+        ("tuning_ratio", above(ratio, limits.tuning_ratio)),
+        ("linearity", below(row.linearity, limits.linearity)),
+        ("duty_low", above(row.duty_min, limits.duty_low)),
+        ("duty_high", below(row.duty_max, limits.duty_high)),
+        ("supply_current", below(row.current.map(|i| i * 1e6), limits.supply_current)),
+        ("start at 3 sigma", above(row.margin_three_sigma, 1.0)),
+    ];
+    if point.process == "tt" {
+        margins.push(("mismatch", below(row.spread, limits.mismatch)));
+    }
+    margins
+}
