@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 ALYTUNE = target/release/alytune
 SOURCES = $(wildcard src/*.rs) Cargo.toml Cargo.lock
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout model test signoff clean
 
 all: netlist layout
 	@$(ALYTUNE) table $(DESIGN)
@@ -30,11 +30,21 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/params.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	@grep -E '^$*:' build/layout/$*.log
 
+# MODEL
+# Fits every point of the limits, prints the model's table, then the model beside a
+# lumped ngspice ring at three points. A comparison outside 0.75 to 1.33 is printed
+# as a listed miss and does not stop the build.
+model: $(ALYTUNE) netlist
+	$(ALYTUNE) size $(DESIGN)
+	$(ALYTUNE) compare $(DESIGN)
+
 # TESTS AND SIGN-OFF
-# The order follows CI: tests, every view from source, then the whole sign-off run.
+# The order follows CI: tests, every view from source, the model, then the whole
+# sign-off run.
 test: $(ALYTUNE)
 	cargo test --release --locked
 	$(MAKE) all
+	$(MAKE) model
 	$(MAKE) signoff
 
 signoff: netlist layout

@@ -18,10 +18,11 @@ load vcro_stage
 
 # FLOORPLAN
 # Half P (INP to OUTN) sits on the left, half N mirrored on the right and
-# the latch between them. Columns are on a 0.44 um gate pitch.
+# the latch between them. Columns are on a 0.44 um gate pitch. Each stack has
+# its enable device at the rail and its input device at the inverter output.
 set cell_width 8.6
-set input_x 0.6
-set enable_x 1.04
+set input_x 1.04
+set enable_x 0.6
 set rail_contact_x 0.38
 set node_contact_x 1.26
 set tune_x 2.1
@@ -103,34 +104,36 @@ proc half {side input output node} {
     device tune_n_$side nfet_01v8 $tune_n_w $tune_n_l $xt [expr {$n_bottom + $tune_n_w / 2.0}]
     device tune_p_$side pfet_01v8 $tune_p_w $tune_p_l $xt [expr {$p_bottom + $tune_p_w / 2.0}]
 
-    # input gate, poly joined across the well edge
+    # input gate, poly joined across the well edge, taken out on li to the pin
+    # column over the enable gate, which has no poly between the rows
     rect poly [expr {$xi - 0.075}] $stack_n_top [expr {$xi + 0.075}] $p_bottom
     poly_contact $xi $input_gate_y y
-    li_via $xi $input_gate_y
-    m1_via $xi $input_gate_y
-    pin $input metal2 [expr {$xi - 0.13}] $pin_bottom [expr {$xi + 0.13}] $pin_top $ports_vcro_stage
+    rect li [expr {min($xi, $xe) - 0.085}] [expr {$input_gate_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$input_gate_y + 0.085}]
+    li_via $xe $input_gate_y
+    m1_via $xe $input_gate_y
+    pin $input metal2 [expr {$xe - 0.13}] $pin_bottom [expr {$xe + 0.13}] $pin_top $ports_vcro_stage
 
-    # EN below the nfet stack, ENB above the pfet stack
+    # EN below the nfet stack, ENB above the pfet stack, each taken on li to a
+    # via over the input gate so that it clears the rail strap
     rect poly [expr {$xe - 0.075}] $en_y [expr {$xe + 0.075}] $n_bottom
     poly_contact $xe $en_y x
-    li_via $xe $en_y
-    m1_via $xe $en_y
+    rect li [expr {min($xi, $xe) - 0.085}] [expr {$en_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$en_y + 0.085}]
+    li_via $xi $en_y
+    m1_via $xi $en_y
     rect poly [expr {$xe - 0.075}] $stack_p_top [expr {$xe + 0.075}] $enb_y
     poly_contact $xe $enb_y x
-    li_via $xe $enb_y
-    m1_via $xe $enb_y
+    rect li [expr {min($xi, $xe) - 0.085}] [expr {$enb_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$enb_y + 0.085}]
+    li_via $xi $enb_y
+    m1_via $xi $enb_y
 
     # rail contacts, strapped on metal1 so the stack's current does not run along li
-    rect li [expr {$xr - 0.085}] [expr {$vss_tap_y}] [expr {$xr + 0.085}] [expr {$n_bottom + 0.1}]
-    rect li [expr {$xr - 0.085}] [expr {$stack_p_top - 0.1}] [expr {$xr + 0.085}] $vdd_tap_y
     rect mcon [expr {$xr - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_n_top - 0.06}]
     rect metal1 [expr {$xr - 0.115}] 0 [expr {$xr + 0.115}] $stack_n_top
     rect mcon [expr {$xr - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_p_top - 0.06}]
     rect metal1 [expr {$xr - 0.115}] $p_bottom [expr {$xr + 0.115}] [expr {$vdd_tap_y + 0.24}]
 
-    # inverter output node: a li plate joins the enable drain to the tune element
+    # inverter output node: a li plate joins the input drain to the tune element
     # over the shorter of the two devices in each row, and metal1 joins the rows
-    rect li [expr {$xn - 0.085}] [expr {$n_bottom - 0.02}] [expr {$xn + 0.085}] [expr {$stack_p_top + 0.02}]
     set plate_n_top [expr {$n_bottom + min($input_n_w, $tune_n_w) + 0.02}]
     set plate_p_top [expr {$p_bottom + min($input_p_w, $tune_p_w) + 0.02}]
     rect li [expr {min($xn, $xa) - 0.085}] [expr {$n_bottom - 0.02}] [expr {max($xn, $xa) + 0.085}] $plate_n_top

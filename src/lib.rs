@@ -1,3 +1,4 @@
+pub mod compare;
 pub mod design;
 pub mod fit;
 pub mod model;

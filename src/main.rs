@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 use alytune::design::Design;
 use alytune::model::Sizes;
-use alytune::{fit, netlist, params, size};
+use alytune::{compare, fit, netlist, params, size};
 
 const USAGE: &str = "\
 usage: alytune netlist DESIGN [--out DIR]
@@ -12,6 +12,7 @@ usage: alytune netlist DESIGN [--out DIR]
        alytune table DESIGN
        alytune fit DESIGN [--out DIR] [--limits FILE]
        alytune size DESIGN [--out DIR] [--limits FILE] [--reuse]
+       alytune compare DESIGN [--out DIR] [--limits FILE]
        alytune --help
 
   netlist   write the tune element, delay cell, enable cell and ring netlists to DIR
@@ -22,6 +23,8 @@ usage: alytune netlist DESIGN [--out DIR]
             file (default signoff/vcro.limits.toml) into DIR (default build/fit)
   size      fit, then print the model's figures at every point; --reuse reads
             the fits already in DIR instead of running ngspice
+  compare   fit and simulate the lumped ring (DIR default build/compare) at tt,
+            ss 1.62 V 125 C and ff 1.98 V -40 C, and print the model beside ngspice
 
 The design is checked in full before any file or folder is written.
 ";
@@ -29,6 +32,7 @@ The design is checked in full before any file or folder is written.
 const NETLIST_DIR: &str = "build/spice";
 const PARAMS_FILE: &str = "build/layout/params.tcl";
 const FIT_DIR: &str = "build/fit";
+const COMPARE_DIR: &str = "build/compare";
 const LIMITS_FILE: &str = "signoff/vcro.limits.toml";
 
 #[derive(Debug, PartialEq)]
@@ -38,6 +42,7 @@ enum Command {
     Table,
     Fit,
     Size,
+    Compare,
 }
 
 struct Request {
@@ -80,6 +85,7 @@ fn parse(args: &[String]) -> Result<Request, String> {
         Some("table") => Command::Table,
         Some("fit") => Command::Fit,
         Some("size") => Command::Size,
+        Some("compare") => Command::Compare,
         Some(other) => return Err(format!("unknown command {other}")),
         None => return Err("no command given".to_string()),
     };
@@ -130,8 +136,8 @@ fn parse(args: &[String]) -> Result<Request, String> {
     if reuse && command != Command::Size {
         return Err("--reuse goes with size".to_string());
     }
-    if limits.is_some() && !matches!(command, Command::Fit | Command::Size) {
-        return Err("--limits goes with fit and size".to_string());
+    if limits.is_some() && !matches!(command, Command::Fit | Command::Size | Command::Compare) {
+        return Err("--limits goes with fit, size and compare".to_string());
     }
     Ok(Request {
         command,
@@ -166,6 +172,12 @@ fn run(request: &Request) -> Result<(), String> {
             fits(request, &design)?;
         }
         Command::Size => print!("{}", size_table(request, &design)?),
+        Command::Compare => {
+            let dir = request.out.as_deref().unwrap_or(Path::new(COMPARE_DIR));
+            let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
+            let lines = compare::run(&design, limits, dir).map_err(|error| error.to_string())?;
+            print!("{}", compare::table(&lines));
+        }
     }
     Ok(())
 }
@@ -180,7 +192,8 @@ fn fits(request: &Request, design: &Design) -> Result<Vec<fit::PointFit>, String
         .map_err(|error| error.to_string())?
         .iter()
         .map(|point| {
-            fit::load(&dir.join(format!("{}.toml", point.name()))).map_err(|error| error.to_string())
+            fit::load(&dir.join(format!("{}.toml", point.name())))
+                .map_err(|error| error.to_string())
         })
         .collect()
 }
@@ -259,7 +272,10 @@ mod tests {
             (&[], "no command"),
             (&["sizes", "d.toml"], "unknown command sizes"),
             (&["fit", "d.toml", "--reuse"], "--reuse goes with size"),
-            (&["netlist", "d.toml", "--limits", "l.toml"], "--limits goes with"),
+            (
+                &["netlist", "d.toml", "--limits", "l.toml"],
+                "--limits goes with",
+            ),
             (&["size", "d.toml", "--limits"], "--limits needs a path"),
             (&["netlist"], "no design file"),
             (&["netlist", "d.toml", "--out"], "--out needs a path"),

@@ -293,7 +293,10 @@ pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travel
             let output = point.vdd - travelled;
             (conductance_fall(point, sizes, tune, output), output)
         }
-        Edge::Rise => (conductance_rise(point, sizes, tune, travelled), point.vdd - travelled),
+        Edge::Rise => (
+            conductance_rise(point, sizes, tune, travelled),
+            point.vdd - travelled,
+        ),
     };
     if conductance <= 0.0 {
         return 0.0;
@@ -371,7 +374,9 @@ pub fn latch_resistance(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
 
 /// Elmore term of the inverter output node, charged through the clocked inverter
 pub fn inner_delay(point: &Point, sizes: &Sizes, edge: Edge) -> f64 {
-    std::f64::consts::LN_2 * stack_resistance(point, sizes, edge) * internal_capacitance(point, sizes)
+    std::f64::consts::LN_2
+        * stack_resistance(point, sizes, edge)
+        * internal_capacitance(point, sizes)
 }
 
 /// Ramp of the input of an edge, taken as the full swing of the other edge with no
@@ -417,7 +422,11 @@ pub fn edge_delays(point: &Point, sizes: &Sizes, tune: f64) -> Option<(f64, f64)
         (Some(rise), Some(fall)) => rise <= fall,
         (rise, _) => rise.is_some(),
     };
-    let (leader, follower) = if rise_leads { (rise, fall) } else { (fall, rise) };
+    let (leader, follower) = if rise_leads {
+        (rise, fall)
+    } else {
+        (fall, rise)
+    };
     let lead = leader.3?;
 
     // Follower: fights from its own start until the leader crosses, heading for the
@@ -484,7 +493,11 @@ pub fn edge_delays(point: &Point, sizes: &Sizes, tune: f64) -> Option<(f64, f64)
     }
     let delta = 0.5 * (low + high);
     let trail = lead + 2.0 * delta;
-    Some(if rise_leads { (lead, trail) } else { (trail, lead) })
+    Some(if rise_leads {
+        (lead, trail)
+    } else {
+        (trail, lead)
+    })
 }
 
 pub fn edge_delay(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> Option<f64> {
@@ -895,8 +908,16 @@ mod tests {
         // R_V: tune element 1/(1000 (3 + 1.5) um) = 222.2 ohm on both edges, plus the
         // stack, 2/(1000 * 2 um) for a fall and 2/(1000 * 4 um) for a rise
         let tune = 1.0 / 4.5e-3;
-        close(tune_resistance(&point, &sizes, 1.7, Edge::Fall), tune + 1000.0, 1e-5);
-        close(tune_resistance(&point, &sizes, 1.7, Edge::Rise), tune + 500.0, 1e-5);
+        close(
+            tune_resistance(&point, &sizes, 1.7, Edge::Fall),
+            tune + 1000.0,
+            1e-5,
+        );
+        close(
+            tune_resistance(&point, &sizes, 1.7, Edge::Rise),
+            tune + 500.0,
+            1e-5,
+        );
         close(node_capacitance(&point, &sizes), FLAT_CAPACITANCE, 1e-12);
         assert_eq!(internal_capacitance(&point, &sizes), 0.0);
         assert_eq!(point.nfet.ramp_coefficient(1.8), 0.0);
@@ -912,7 +933,11 @@ mod tests {
         close(free.frequency, 1.0 / (4.0 * (rise + fall)), 1e-4);
 
         // A slower fall keeps a node high for longer
-        close(free.duty, 100.0 * (0.5 + (fall - rise) / (8.0 * (rise + fall))), 1e-4);
+        close(
+            free.duty,
+            100.0 * (0.5 + (fall - rise) / (8.0 * (rise + fall))),
+            1e-4,
+        );
         assert!(free.duty > 50.0);
 
         // A 5 kohm latch against the rise only: the rise leads with the form of the
@@ -920,7 +945,8 @@ mod tests {
         // as before
         point.latch_n = 5000.0;
         let rv = tune + 500.0;
-        let opposed = FLAT_CAPACITANCE * (rv * 5000.0 / (rv + 5000.0)) * (10000.0 / (5000.0 - rv)).ln();
+        let opposed =
+            FLAT_CAPACITANCE * (rv * 5000.0 / (rv + 5000.0)) * (10000.0 / (5000.0 - rv)).ln();
         let ring = ring(&point, &sizes, 1.7).unwrap();
         close(ring.rise, opposed, 1e-5);
         close(ring.fall, fall, 1e-4);
@@ -957,7 +983,11 @@ mod tests {
         let power = power(&point, &sizes, 1.7).unwrap();
         let f = ring.frequency;
 
-        close(power.ring_dynamic, 8.0 * FLAT_CAPACITANCE * 1.8 * 1.8 * f, 1e-12);
+        close(
+            power.ring_dynamic,
+            8.0 * FLAT_CAPACITANCE * 1.8 * 1.8 * f,
+            1e-12,
+        );
 
         // Crossover: window 1.8 - 0.3 - 0.3, gain 1/(R_stack 1.5 V), ramp ln 9/ln 2
         // times the edge; no fight without a latch; both edges of 8 half cells
@@ -986,7 +1016,11 @@ mod tests {
 
         // 2 n U_T ln(1 + e^(V_ov / 2 n U_T)) at V_ov = 0 is 2 n U_T ln 2
         let scale = 2.0 * 1.5 * 0.0259;
-        close(device.conductance(1e-6, 0.0), 1e-3 * (scale * 2.0_f64.ln()).powf(1.5), 1e-12);
+        close(
+            device.conductance(1e-6, 0.0),
+            1e-3 * (scale * 2.0_f64.ln()).powf(1.5),
+            1e-12,
+        );
         close(device.conductance(1e-6, 1.0), 1e-3, 1e-6);
         assert!(device.conductance(1e-6, -0.1) > 0.0);
     }
@@ -994,7 +1028,11 @@ mod tests {
     #[test]
     fn ramp_coefficient_of_the_alpha_power_law() {
         // 1/2 - (1 - 0.5/1.8)/(1 + 1.5)
-        close(curved().ramp_coefficient(1.8), 0.5 - (1.0 - 0.5 / 1.8) / 2.5, 1e-12);
+        close(
+            curved().ramp_coefficient(1.8),
+            0.5 - (1.0 - 0.5 / 1.8) / 2.5,
+            1e-12,
+        );
         // A low threshold and a soft law switch before mid-swing: no ramp term
         let mut low = curved();
         low.vt0 = 0.1;

@@ -127,7 +127,9 @@ fn tune_subckt(design: &Design) -> String {
 
 // Shared diffusions are those of the layout, where each input device sits
 // in one diffusion with its enable device and the two NAND devices of a row
-// share theirs.
+// share theirs. The enable devices sit at the rails, so their drains are on a
+// node that stays near the rail while the ring runs, and only the input
+// devices' drains load the inverter output.
 fn stage_subckt(design: &Design) -> String {
     let mut text = format!(".subckt vcro_stage {}\n", design.ports.vcro_stage.join(" "));
 
@@ -136,30 +138,30 @@ fn stage_subckt(design: &Design) -> String {
         writeln!(text, "* HALF {}", half.suffix).unwrap();
         text += &device_line(
             design,
-            &name("input_p"),
-            "input_p",
-            [half.pull_up, half.input, "VDD", "VDD"],
+            &name("enable_p"),
+            "enable_p",
+            [half.pull_up, "ENB", "VDD", "VDD"],
             [Shared, Outer],
         );
         text += &device_line(
             design,
-            &name("enable_p"),
-            "enable_p",
-            [half.inner, "ENB", half.pull_up, "VDD"],
-            [Outer, Shared],
-        );
-        text += &device_line(
-            design,
-            &name("enable_n"),
-            "enable_n",
-            [half.inner, "EN", half.pull_down, "VSS"],
+            &name("input_p"),
+            "input_p",
+            [half.inner, half.input, half.pull_up, "VDD"],
             [Outer, Shared],
         );
         text += &device_line(
             design,
             &name("input_n"),
             "input_n",
-            [half.pull_down, half.input, "VSS", "VSS"],
+            [half.inner, half.input, half.pull_down, "VSS"],
+            [Outer, Shared],
+        );
+        text += &device_line(
+            design,
+            &name("enable_n"),
+            "enable_n",
+            [half.pull_down, "EN", "VSS", "VSS"],
             [Shared, Outer],
         );
         text += &tune_instance(design, half.tune, half.inner, half.output);
@@ -383,13 +385,13 @@ mod tests {
         let text = vcro_stage(&design());
         assert_eq!(
             line(&text, "XINPUT_N_P"),
-            "XINPUT_N_P PDP INP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 \
-             ad=0.29 as=0.58 pd=2.29 ps=4.58"
+            "XINPUT_N_P AP INP PDP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 \
+             ad=0.58 as=0.29 pd=4.58 ps=2.29"
         );
         assert_eq!(
             line(&text, "XENABLE_P_N"),
-            "XENABLE_P_N AN ENB PUN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 \
-             ad=1.16 as=0.58 pd=8.58 ps=4.29"
+            "XENABLE_P_N PUN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 \
+             ad=0.58 as=1.16 pd=4.29 ps=8.58"
         );
         assert_eq!(
             line(&text, "XNAND_RESET_N"),
@@ -491,10 +493,10 @@ mod tests {
     fn stacked_devices_share_their_middle_diffusion() {
         let text = vcro_stage(&design());
         for (instance, ending) in [
-            ("XINPUT_P_P", "ad=0.58 as=1.16 pd=4.29 ps=8.58"),
-            ("XENABLE_P_P", "ad=1.16 as=0.58 pd=8.58 ps=4.29"),
-            ("XENABLE_N_N", "ad=0.58 as=0.29 pd=4.58 ps=2.29"),
-            ("XINPUT_N_N", "ad=0.29 as=0.58 pd=2.29 ps=4.58"),
+            ("XINPUT_P_P", "ad=1.16 as=0.58 pd=8.58 ps=4.29"),
+            ("XENABLE_P_P", "ad=0.58 as=1.16 pd=4.29 ps=8.58"),
+            ("XENABLE_N_N", "ad=0.29 as=0.58 pd=2.29 ps=4.58"),
+            ("XINPUT_N_N", "ad=0.58 as=0.29 pd=4.58 ps=2.29"),
             ("XNAND_DATA_P", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),
             ("XNAND_RESET_P", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),
             ("XNAND_DATA_N", "ad=0.1218 as=0.0609 pd=1.42 ps=0.71"),

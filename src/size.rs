@@ -62,9 +62,9 @@ fn measured(delay: &crate::fit::Delay, edge: Edge) -> Option<f64> {
 /// Result of fitting one latch resistance
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct LatchFit {
-    pub resistance: f64, // ohm
+    pub resistance: f64,   // ohm
     pub static_value: f64, // ohm, from the DC sweep
-    pub rms: f64,        // RMS error of ln(delay) of this edge over the measured points
+    pub rms: f64,          // RMS error of ln(delay) of this edge over the measured points
 }
 
 // Range of the fitted latch resistances, as multiples of the DC values
@@ -211,10 +211,10 @@ pub struct Row {
     pub margin_three_sigma: Option<f64>,
     pub duty_min: Option<f64>, // percent over the tune points
     pub duty_max: Option<f64>,
-    pub linearity: Option<f64>,      // percent of span
-    pub current: Option<f64>,        // A at 1.7 V
-    pub jitter: Option<f64>,         // s rms at 1.7 V
-    pub spread: Option<f64>,         // sigma(f)/f at 1.2 V
+    pub linearity: Option<f64>, // percent of span
+    pub current: Option<f64>,   // A at 1.7 V
+    pub jitter: Option<f64>,    // s rms at 1.7 V
+    pub spread: Option<f64>,    // sigma(f)/f at 1.2 V
 }
 
 pub fn row(name: &str, point: &Point, sizes: &Sizes) -> Row {
@@ -300,10 +300,11 @@ pub struct Limits {
 impl Limits {
     pub fn read(path: &Path) -> Result<Limits, String> {
         let shown = path.display();
-        let text = fs::read_to_string(path).map_err(|error| format!("{shown}: cannot read: {error}"))?;
-        let table: Table = text
-            .parse()
-            .map_err(|error: toml::de::Error| format!("{shown}: not valid TOML: {}", error.message().trim_end()))?;
+        let text =
+            fs::read_to_string(path).map_err(|error| format!("{shown}: cannot read: {error}"))?;
+        let table: Table = text.parse().map_err(|error: toml::de::Error| {
+            format!("{shown}: not valid TOML: {}", error.message().trim_end())
+        })?;
         let rows = table
             .get("spec")
             .and_then(|spec| spec.as_array())
@@ -333,8 +334,10 @@ impl Limits {
 /// limit is missed and -1 where the ring stops. The latch margin at three sigma is
 /// held to 1, and mismatch is only a row at the typical corner.
 pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'static str, f64)> {
-    let above = |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (value - limit) / limit);
-    let below = |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (limit - value) / limit);
+    let above =
+        |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (value - limit) / limit);
+    let below =
+        |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (limit - value) / limit);
     let ratio = match (row.f_low, row.f_high) {
         (Some(low), Some(high)) => Some(high / low),
         _ => None,
@@ -345,7 +348,10 @@ pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'
         ("linearity", below(row.linearity, limits.linearity)),
         ("duty_low", above(row.duty_min, limits.duty_low)),
         ("duty_high", below(row.duty_max, limits.duty_high)),
-        ("supply_current", below(row.current.map(|i| i * 1e6), limits.supply_current)),
+        (
+            "supply_current",
+            below(row.current.map(|i| i * 1e6), limits.supply_current),
+        ),
         ("start at 3 sigma", above(row.margin_three_sigma, 1.0)),
     ];
     if point.process == "tt" {

@@ -400,9 +400,12 @@ pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
     writeln!(text, "VINP inp0 0 {}", swap(low, high)).unwrap();
     writeln!(text, "VINN inn0 0 {}", swap(high, low)).unwrap();
 
+    // The sources drive a spare stage first, so that S1 sees inputs shaped by two
+    // real stages, as it would in the ring
     text += "* CHAIN, S1 MEASURED\n";
     let stages = [
-        ("XS0", "inp0", "inn0", "outp0", "outn0"),
+        ("XSD", "inp0", "inn0", "outpd", "outnd"),
+        ("XS0", "outpd", "outnd", "outp0", "outn0"),
         ("XS1", "outp0", "outn0", "outp1", "outn1"),
         ("XS2", "outp1", "outn1", "outp2", "outn2"),
     ];
@@ -425,7 +428,7 @@ pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
         );
     }
     let load = format!("{}f", number(design.phase_load_ff));
-    for net in ["outp1", "outn1", "outp2", "outn2"] {
+    for net in ["outp0", "outn0", "outp1", "outn1", "outp2", "outn2"] {
         writeln!(text, "C{} {net} 0 {load}", net.to_uppercase()).unwrap();
     }
 

@@ -7,16 +7,16 @@ XTUNE_P A VSS Y VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 m=1 ad=0.435 as=0.
 
 .subckt vcro_stage INP INN OUTP OUTN EN ENB R TUNE VDD VSS
 * HALF P
-XINPUT_P_P PUP INP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-XENABLE_P_P AP ENB PUP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XENABLE_N_P AP EN PDP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XINPUT_N_P PDP INP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XENABLE_P_P PUP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XINPUT_P_P AP INP PUP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XINPUT_N_P AP INP PDP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XENABLE_N_P PDP EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XTP AP OUTN TUNE VDD VSS vcro_tune
 * HALF N
-XINPUT_P_N PUN INN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-XENABLE_P_N AN ENB PUN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XENABLE_N_N AN EN PDN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XINPUT_N_N PDN INN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XENABLE_P_N PUN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XINPUT_P_N AN INN PUN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XINPUT_N_N AN INN PDN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XENABLE_N_N PDN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XTN AN OUTP TUNE VDD VSS vcro_tune
 * LATCH
 XNAND_DATA_P OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
