@@ -23,8 +23,9 @@ item stands in ``signoff/pending``.
      - The output first heads for VDD R_eq/(R_V + R_eq), so each edge takes
        C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)). The model reports no oscillation when
        R_eq <= R_V, and Reqn and Reqp are fitted with this form.
-     - Not built yet: unit tests of the model (a 4x latch lowers f, R_eq <= R_V gives no
-       oscillation) and predict at TUNE = 0.8 V.
+     - Unit tests in src/model.rs: delay_form_of_the_review, stronger_latch_slows_the_ring,
+       latch_at_or_above_tune_element_stops_the_ring. predict at TUNE = 0.8 V is not built
+       yet. The stop condition was later refined for the pseudo-differential cell (row P1).
    * - R2
      - high
      - Eq. 6 placed both sources of the tune element on the cell output. At ff, 1.98 V, -40 C
@@ -34,8 +35,9 @@ item stands in ``signoff/pending``.
      - Eq. 6 is written per edge, with the conducting device's source on the inverter output and
        body effect on the other branch. beta, V_t(V_SB) and a velocity-saturation exponent are
        fitted at each corner.
-     - Not built yet: unit tests of G_f and G_r against a hand calculation, and predict at tt and
-       both extreme points.
+     - Unit tests conductance_per_edge_matches_hand_calculation and
+       threshold_follows_body_effect in src/model.rs, and alytune compare at tt and both
+       extreme points on the lumped ring. predict on the extracted ring is not built yet.
    * - R3
      - high
      - A ratio test on small figures fails a good model. A 1.2 % bow modelled within 0.5 % at
@@ -43,7 +45,9 @@ item stands in ``signoff/pending``.
        the latch, whose devices have 1.4 to 2.6 times the sigma(V_t) of the tune element.
      - Linearity is compared within 3 points of span and duty within 2.5 points of deviation from
        50 %. sigma(f)/mean is compared within 0.67 to 1.5 and counts every device of a cell.
-     - Not built yet: predict tests with a case just past each tolerance in both directions.
+     - The mismatch model counts the tune element, the clocked inverter and the latch
+       (unit test frequency_spread_agrees_with_a_central_difference). The predict tests with a
+       case just past each tolerance are not built yet.
    * - R4
      - high
      - Swapping the n and p mobilities in Eq. 6 moves G_f at TUNE = 1.7 V by only 0.8x with the
@@ -58,9 +62,10 @@ item stands in ``signoff/pending``.
        pitches made it worse.
      - Sizing uses 4.5 fF per phase in the lumped bench, at both slow-corner temperatures, and
        aims for 660 MHz. Ring wires are routed as mirror images instead of being padded.
-     - designs/vcro.toml carries the 4.5 fF allowance (phase_load_ff). The size table and f_max
-       after extraction are not built yet. The extracted wiring of one vcro_stage is 25.1 fF over
-       all its nets (signoff run, pex of vcro_stage).
+     - designs/vcro.toml carries the 4.5 fF allowance (phase_load_ff), which alytune size and
+       alytune compare use. f_max after extraction is not built yet. The extracted wiring of one
+       vcro_stage is 28.5 fF over all its nets (signoff run, pex of vcro_stage), about 5 fF of it
+       on each phase, so the allowance is used up by the cell before any ring wire.
    * - R6
      - high
      - The CI budget did not close. Three faults on the 20-point tune bench alone took 50 CPU
@@ -85,8 +90,9 @@ item stands in ``signoff/pending``.
      - Frequency is counted from crossings in a fixed window, and duty is a time average above
        VDD/2, so a stopped ring reads 0 MHz and 0 or 100 %. The latch factor of oversized_latch is
        the largest that still starts at every point.
-     - Not built yet: the tune bench, a bench case with the ring held in reset, and the two fault
-       entries.
+     - alytune compare counts PH0 crossings in a fixed window, and a stopped ring reads 0 Hz (unit
+       test stopped_ring_reads_zero). The tune bench, a bench case with the ring held in reset and
+       the two fault entries are not built yet.
    * - R9
      - high
      - A locked pending row vcro:* let any item stand as open, so a met f_max that later fell to
@@ -125,3 +131,51 @@ item stands in ``signoff/pending``.
      - No change. These are the project's own keys, and each is removed when its fault entry is
        added.
      - signoff/pending. faults:vcro:cut_poly_spacing was removed with its fault entry.
+   * - P1
+     - high
+     - Found while fitting the model, not in a review. With the latch at full gate drive, the
+       first cut has R_eq < R_V for both edges at TUNE = 0.8 V and -40 C, so the single-ended
+       stop condition of R1 says the ring stops. The cell runs there (445 ps falling and 358 ps
+       rising at tt, 1.62 V, -40 C).
+     - The two halves of a cell push against the latch together. The half that gets past its
+       latch device leads, its crossing takes the drive away from the device holding the other
+       half, and a cell only stops when neither half gets past. The model and its start margin
+       follow this (doc/model.md).
+     - Unit test stronger_half_flips_the_cell in src/model.rs, and alytune compare.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised three cases without simulation. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - Finding and fix
+     - Covered by
+   * - S1
+     - The phases drive the encoder, and PH0 also drives the ripple counter, but no bench or
+       model carries that load, so the ring is signed off faster than it runs in a pixel.
+     - Holds. 3 fF more on every phase took a lumped ring of the first cut from 634 to 567 MHz
+       at ss, 1.62 V, -40 C and TUNE = 1.7 V (a scratch run, not kept). The ring's ports now
+       state the external load, 3 fF on every phase and 6 fF on PH0, which every bench and the
+       model must carry.
+     - Not built yet: the benches and the model's load term. signoff/pending names the load on
+       the f_max row.
+   * - S2
+     - start_mismatch runs only at ss, 1.62 V, but the falling edge has less margin at sf,
+       1.98 V, where the latch pfet has its most gate drive.
+     - Holds in the model. Its start margin at three sigma is 1.89 at sf, 1.98 V, -40 C against
+       3.57 at ss, 1.62 V, -40 C, and it is lowest at fs, 1.62 V, 125 C (1.13). The project adds
+       the rows start_mismatch_sf and start_mismatch_fs, and the locked row stays as it is.
+     - Not built yet: the startup bench. Both rows stand in signoff/pending.
+   * - S3
+     - R_V left out the clocked inverter, so the model overstated the tuning ratio and printed a
+       start margin for a ring that is stopped.
+     - Fixed. R_V holds the inverter's two on devices for each edge, in the delay and in the stop
+       condition, and the model was compared with a schematic ring before layout.
+     - Unit test ring_matches_hand_calculation, and the alytune compare table in doc/model.md.

@@ -186,7 +186,7 @@ pub fn point(fit: &PointFit, design: &Design) -> Result<(Point, LatchFit, LatchF
     };
     let (rise, fall) = fit_latches(&point, &sizes, fit, static_n, static_p).map_err(failed)?;
     for (edge, latch) in [(Edge::Rise, rise), (Edge::Fall, fall)] {
-        if !(latch.rms <= LATCH_FIT_LIMIT) {
+        if latch.rms.is_nan() || latch.rms > LATCH_FIT_LIMIT {
             return Err(failed(format!(
                 "the ring form misses the measured {edge:?} delays by {:.1} % rms at best (R_eq = {:.0} ohm, {:.0} ohm static)",
                 100.0 * latch.rms,
@@ -358,4 +358,141 @@ pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'
         margins.push(("mismatch", below(row.spread, limits.mismatch)));
     }
     margins
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fit;
+
+    const LIMITS: &str = "signoff/vcro.limits.toml";
+
+    fn fixture() -> (PointFit, Design) {
+        let fit = fit::load(Path::new("tests/cases/fit/tt_1v98_m40.toml")).unwrap();
+        let design = Design::load(Path::new("tests/cases/design/good.toml")).unwrap();
+        (fit, design)
+    }
+
+    #[test]
+    fn limits_come_from_the_specification() {
+        let limits = Limits::read(Path::new(LIMITS)).unwrap();
+        assert_eq!(limits.f_max, 600.0);
+        assert_eq!(limits.tuning_ratio, 1.5);
+        assert_eq!(limits.linearity, 6.0);
+        assert_eq!((limits.duty_low, limits.duty_high), (45.0, 55.0));
+        assert_eq!(limits.supply_current, 700.0);
+        assert_eq!(limits.mismatch, 0.03);
+    }
+
+    #[test]
+    fn broken_limits_fail() {
+        let dir = std::env::temp_dir().join(format!("alytune_limits_{}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        let garbled = dir.join("garbled.toml");
+        fs::write(&garbled, "[[spec]\nname = ").unwrap();
+        assert!(Limits::read(&garbled)
+            .unwrap_err()
+            .contains("not valid TOML"));
+        let short = dir.join("short.toml");
+        fs::write(&short, "[[spec]]\nname = \"f_max\"\nmin = 600\n").unwrap();
+        assert!(Limits::read(&short).unwrap_err().contains("tuning_ratio"));
+        assert!(Limits::read(&dir.join("missing.toml"))
+            .unwrap_err()
+            .contains("cannot read"));
+        fs::remove_dir_all(&dir).unwrap();
+    }
+
+    fn row(f_high: f64, current: f64) -> Row {
+        Row {
+            name: "tt_1v98_m40".into(),
+            f_low: Some(400e6),
+            f_high: Some(f_high),
+            margin: 2.0,
+            margin_three_sigma: Some(1.5),
+            duty_min: Some(47.0),
+            duty_max: Some(53.0),
+            linearity: Some(3.0),
+            current: Some(current),
+            jitter: Some(1e-13),
+            spread: Some(0.01),
+        }
+    }
+
+    #[test]
+    fn margins_just_past_each_side_of_a_limit() {
+        let limits = Limits::read(Path::new(LIMITS)).unwrap();
+        let (fit, _) = fixture();
+        let margin = |row: &Row, figure: &str| {
+            margins(row, &fit.point, &limits)
+                .into_iter()
+                .find(|(name, _)| *name == figure)
+                .unwrap()
+                .1
+        };
+        assert!(margin(&row(601e6, 600e-6), "f_max") > 0.0);
+        assert!(margin(&row(599e6, 600e-6), "f_max") < 0.0);
+        assert!(margin(&row(700e6, 699e-6), "supply_current") > 0.0);
+        assert!(margin(&row(700e6, 701e-6), "supply_current") < 0.0);
+
+        // A stopped ring is the worst case, and mismatch counts at tt only
+        let mut stopped = row(700e6, 600e-6);
+        stopped.f_high = None;
+        assert_eq!(margin(&stopped, "f_max"), -1.0);
+        assert!(margins(&row(700e6, 600e-6), &fit.point, &limits)
+            .iter()
+            .any(|m| m.0 == "mismatch"));
+        let mut slow = fit.point.clone();
+        slow.process = "ss".into();
+        assert!(!margins(&row(700e6, 600e-6), &slow, &limits)
+            .iter()
+            .any(|m| m.0 == "mismatch"));
+    }
+
+    #[test]
+    fn latch_fit_on_committed_delays() {
+        let (fit, design) = fixture();
+        let (point, rise, fall) = point(&fit, &design).unwrap();
+
+        // The effective resistances never fall below the latch at full gate drive
+        assert!(rise.resistance >= rise.static_value * 0.999);
+        assert!(fall.resistance >= fall.static_value * 0.999);
+        assert!(rise.rms <= LATCH_FIT_LIMIT && fall.rms <= LATCH_FIT_LIMIT);
+
+        // Second route: the model's delays at 1.7 V against the measured ones
+        let sizes = Sizes::from_design(&design);
+        let delay = fit.cell.delays.iter().find(|d| d.tune == 1.7).unwrap();
+        let measured = 0.25
+            * (delay.outn_fall.unwrap()
+                + delay.outp_fall.unwrap()
+                + delay.outp_rise.unwrap()
+                + delay.outn_rise.unwrap());
+        let (model_rise, model_fall) = model::edge_delays(&point, &sizes, 1.7).unwrap();
+        let ratio = 0.5 * (model_rise + model_fall) / measured;
+        assert!((0.75..1.33).contains(&ratio), "{ratio}");
+    }
+
+    #[test]
+    fn delays_the_form_cannot_reach_fail() {
+        let (mut fit, design) = fixture();
+
+        // Ten times slower edges than the cell can give, whatever its latch does
+        for delay in &mut fit.cell.delays {
+            for value in [
+                &mut delay.outn_fall,
+                &mut delay.outp_rise,
+                &mut delay.outn_rise,
+                &mut delay.outp_fall,
+            ] {
+                *value = value.map(|t| t * 10.0);
+            }
+        }
+        let error = point(&fit, &design).unwrap_err();
+        assert!(error.message.contains("misses the measured"), "{error}");
+
+        fit.cell.delays.clear();
+        assert!(point(&fit, &design)
+            .unwrap_err()
+            .message
+            .contains("no delay"));
+    }
 }

@@ -4,7 +4,15 @@ alytune sizes, netlists and lays out a per-pixel voltage-controlled ring oscilla
 
 ```
 make        # builds the netlists, layout parameters and leaf GDS, then prints the device table
-make test   # runs cargo test, rebuilds every view from source and runs the whole sign-off, as CI does
+make test   # runs cargo test, rebuilds every view from source, fits the model and runs the whole sign-off, as CI does
+```
+
+The sizing model has three commands of its own (`doc/model.md` describes the model and its fit):
+
+```
+alytune fit designs/vcro.toml       # device and cell constants at every point of the specification
+alytune size designs/vcro.toml      # the model's figures at every point, and the weakest one
+alytune compare designs/vcro.toml   # the model beside a lumped ngspice ring at three points
 ```
 
 ## Tools
@@ -22,18 +30,32 @@ Only a `signoff run signoff/vcro.toml` whose last line is `SIGNOFF PASS` is sign
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | the crate: design file reader, netlister, layout parameters |
+| `src/` | the crate: design file reader, netlister, layout parameters, model, fit, size table |
 | `designs/` | `vcro.toml`, every device size of the ring |
 | `layout/` | Magic Tcl scripts for the leaf cells |
 | `signoff/` | `vcro.toml`, the locked `vcro.limits.toml` and `pending` |
-| `doc/` | the design review table |
+| `doc/` | the model, the design review table |
 | `tests/` | Rust tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
 Everything under `build/` is generated and never committed.
 
+## The ring
+
+Four delay cells form the ring, with the closing pair of wires crossed, and an enable cell buffers EN and makes ENB. PH[k] lags PH[0] by k T/8. PH0 to PH3 are OUTP of cells 1 to 4 and PH4 to PH7 their OUTN.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| TUNE | input, analog | control voltage, 0.8 to 1.7 V |
+| EN | input | run while high, freeze while low |
+| R | input | asynchronous reset, active low, applied while EN is low |
+| PH0 to PH7 | output | eight phases, each loaded by at most 3 fF outside the ring (encoder gate and wire), PH0 by at most 6 fF because it also clocks the ripple counter |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Every bench and the model must carry the external phase load. Neither does yet, so the f_max row in `signoff/pending` names it.
+
 ## The delay cell
 
-`vcro_stage` is drawn as one row of 8.6 um by 10.08 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
+Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The cell is drawn as one row of 8.6 um by 10.08 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
 
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |

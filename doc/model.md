@@ -1,0 +1,76 @@
+# Sizing model of the ring
+
+alytune predicts the ring from device constants that it fits in ngspice at every point of the specification, and from the sizes in `designs/vcro.toml`. The forms follow the reference VCRO paper ("CMOS pseudo-differential VCRO for an in-pixel TDC of a 64x64 d-ToF image sensor", Sections III to V). Where the circuit needed more than the paper's forms, the additions are stated below. Each function in `src/model.rs` names its equation.
+
+```
+alytune fit designs/vcro.toml        # 20 points into build/fit, about 75 s on 8 cores
+alytune size designs/vcro.toml       # fits, then the table below; --reuse reads build/fit
+alytune compare designs/vcro.toml    # model beside a lumped ngspice ring at three points
+```
+
+## What is fitted
+
+At each point the fit runs single devices at L = 0.15 um and one delay cell. Every run is a plain ngspice deck in its own folder under `build/fit/runs`, with one thread and seed 1.
+
+| Quantity | Run | Use |
+| --- | --- | --- |
+| beta, exponent a, V_t(V_SB) | DC sweep of I_D/V_DS at V_DS = VDD/2, five back biases | Eq. 6 |
+| weak-inversion slope | held at n = 1.4 | Eq. 6 below threshold |
+| gate, overlap and junction capacitance | `.op` outputs of a 2 um device | Eqs. 10 to 12 |
+| A_Vt | 200 instances with the kit's mismatch switched on | Eqs. 21 and 22 |
+| latch resistance at full drive | DC sweep of a forced output with the clocked inverters off | lower bound of Reqn and Reqp |
+| edge delays | a chain of four cells, the third one measured, at TUNE = 0.8 to 1.7 V | Reqn and Reqp |
+
+The kit's mismatch acts on V_t alone. The fitted abeta is what remains of the current spread once the V_t part is removed, and it is zero at several points.
+
+## Delay of a cell
+
+R_V is the tune element's resistance over the first half of the output swing, weighted as the node charges, with the clocked inverter's two devices in series. The inverter term follows the second review of the plan (case 3). The tune element is carried into weak inversion by a smoothed overdrive, because at -40 C the tune nfet's threshold is near 0.85 V and the ring still runs at TUNE = 0.8 V. Each edge also waits for its inverter output node (an Elmore term) and for its input ramp to pass the input device's threshold, with the coefficient of the alpha-power inverter delay (Sakurai and Newton, "Alpha-power law MOSFET model and its applications to CMOS inverter delay and other formulas", Section III).
+
+The plan treats the latch as one opposing resistance per edge, so the ring stops once R_eq <= R_V. The cell is pseudo-differential, and its two halves push against the latch together. The fit's delay chain shows what follows from that:
+
+- The half that gets past its latch device first (the leader) crosses VDD/2 with the paper's form, C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)).
+- That crossing removes the gate drive of the latch device holding the other half (the follower). The follower then finishes through R_V alone, from the level where its fight had left it.
+- The follower of one cell starts the leader of the next. In the steady ring the follower's delay is therefore t_leader + 2 Delta, and T = 2M (t_leader + Delta).
+- A cell only stops when neither half gets past its latch device. The start margin is therefore R_eq/R_V of the stronger half.
+
+At high TUNE the falling edge leads. At TUNE = 0.8 V and cold, the rising edge leads. At tt, 1.62 V, -40 C and TUNE = 1.7 V the chain gives 118 ps for the fall and 236 ps for the rise, so Delta is 59 ps and f is 706 MHz. That is the frequency a lumped ring of the same netlist gives.
+
+Reqn and Reqp are fitted to the measured delays of both edges together. Because the opposing device loses drive as its partner moves, the search runs from the latch resistance at full drive up to ten times it. A point whose remaining error exceeds 30 % rms is an error.
+
+## Model beside ngspice
+
+Run `alytune compare designs/vcro.toml` at commit d47a8c3 fits each point afresh and simulates the lumped ring netlist with 4.5 fF on every phase.
+
+| Point | TUNE (V) | Model (MHz) | ngspice (MHz) | Model/ngspice |
+| --- | --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 0.8 | 430 | 450 | 0.96 |
+| tt, 1.8 V, 27 C | 1.2 | 784 | 751 | 1.04 |
+| tt, 1.8 V, 27 C | 1.7 | 1012 | 964 | 1.05 |
+| ss, 1.62 V, 125 C | 0.8 | 372 | 362 | 1.03 |
+| ss, 1.62 V, 125 C | 1.2 | 624 | 557 | 1.12 |
+| ss, 1.62 V, 125 C | 1.7 | 866 | 692 | 1.25 |
+| ff, 1.98 V, -40 C | 0.8 | 568 | 577 | 0.98 |
+| ff, 1.98 V, -40 C | 1.2 | 998 | 1004 | 0.99 |
+| ff, 1.98 V, -40 C | 1.7 | 1236 | 1324 | 0.93 |
+
+Every point lies within 0.75 to 1.33. The model is fastest against ngspice at the slow and hot corner, where its drive is optimistic by 10 to 25 %. Its supply current is high by about 30 % at ff, 1.98 V, 125 C (892 uA from `alytune size` against 688 uA in the lumped ring at the same point). The direct-path term is the likely cause, and the current is not yet compared point by point.
+
+## Where the first cut stands
+
+The sizes are the plan's first cut (large variant), with the enable devices moved to the rails (see below). The figures come from `alytune size designs/vcro.toml --reuse` after `alytune fit` at commit d47a8c3.
+
+- f at TUNE = 1.7 V is 690 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points.
+- Linearity is the row that fails. The model gives 3.6 to 23.9 % of span against the 6 % limit, and only sf, 1.62 V, 125 C passes. It is worst at the cold corners. There f rises steeply above the tune nfet's threshold and then saturates, because the clocked inverter and the slower following edge set a floor on the period.
+- The tuning ratio is 1.81 or more, the duty cycle 45.9 to 51.6 %, and the start margin at three sigma 1.13 or more (lowest at fs, 1.62 V, 125 C).
+- The model's current passes 700 uA at six points, up to 892 uA. Given the model's known excess, this row needs ngspice figures before it is judged.
+
+## Decisions taken from these runs
+
+- The enable devices sit at the rails, and the input devices sit at the inverter output. In the other order their drains load the switching node. Lumped ring runs at the same sizes gave the following at TUNE = 1.7 V. The rail-order run kept the other order's diffusion areas, and a later run with the right areas gave 634 MHz at the same ss point. These runs used scratch decks that were not kept, so no committed command repeats them.
+
+| Order | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
+| --- | --- | --- |
+| Enable devices at the output | 577 MHz | 736 uA |
+| Enable devices at the rails | 658 MHz | 688 uA |
+- The stage layout has metal1 straps on every rail contact and on the inverter output, because Magic's resistance extraction showed li in the stack's current path.
