@@ -267,16 +267,7 @@ pub fn tune_resistance(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> f
     let mut sum = 0.0;
     for index in 0..SWING_STEPS {
         let travelled = (index as f64 + 0.5) * step;
-        let (conductance, remaining) = match edge {
-            Edge::Fall => {
-                let output = point.vdd - travelled;
-                (conductance_fall(point, sizes, tune, output), output)
-            }
-            Edge::Rise => (
-                conductance_rise(point, sizes, tune, travelled),
-                point.vdd - travelled,
-            ),
-        };
+        let (conductance, remaining) = tune_conductance(point, sizes, tune, edge, travelled);
         if conductance <= 0.0 {
             return f64::INFINITY;
         }
@@ -285,10 +276,16 @@ pub fn tune_resistance(point: &Point, sizes: &Sizes, tune: f64, edge: Edge) -> f
     sum / std::f64::consts::LN_2 + stack_resistance(point, sizes, edge)
 }
 
-/// Current that one half drives into its output once the output has travelled this
-/// far from its starting rail, with the clocked inverter in series, no latch
-pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travelled: f64) -> f64 {
-    let (conductance, remaining) = match edge {
+/// Eq. 6 once the output has travelled this far from its starting rail, with the
+/// voltage still left across the half
+fn tune_conductance(
+    point: &Point,
+    sizes: &Sizes,
+    tune: f64,
+    edge: Edge,
+    travelled: f64,
+) -> (f64, f64) {
+    match edge {
         Edge::Fall => {
             let output = point.vdd - travelled;
             (conductance_fall(point, sizes, tune, output), output)
@@ -297,7 +294,13 @@ pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travel
             conductance_rise(point, sizes, tune, travelled),
             point.vdd - travelled,
         ),
-    };
+    }
+}
+
+/// Current that one half drives into its output once the output has travelled this
+/// far from its starting rail, with the clocked inverter in series, no latch
+pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travelled: f64) -> f64 {
+    let (conductance, remaining) = tune_conductance(point, sizes, tune, edge, travelled);
     if conductance <= 0.0 {
         return 0.0;
     }

@@ -123,31 +123,14 @@ pub fn fit_latches(
         }
     }
     let (mut i, mut j) = (best.0, best.1);
-    let ratio = (5.0_f64.sqrt() - 1.0) / 2.0;
     let last = LATCH_FIT_STEPS as f64;
     for _ in 0..4 {
-        let (mut a, mut b) = ((i - 1.0).max(0.0), (i + 1.0).min(last));
-        for _ in 0..40 {
-            let c = b - ratio * (b - a);
-            let d = a + ratio * (b - a);
-            if total(at(static_n, c), at(static_p, j)) < total(at(static_n, d), at(static_p, j)) {
-                b = d;
-            } else {
-                a = c;
-            }
-        }
-        i = 0.5 * (a + b);
-        let (mut a, mut b) = ((j - 1.0).max(0.0), (j + 1.0).min(last));
-        for _ in 0..40 {
-            let c = b - ratio * (b - a);
-            let d = a + ratio * (b - a);
-            if total(at(static_n, i), at(static_p, c)) < total(at(static_n, i), at(static_p, d)) {
-                b = d;
-            } else {
-                a = c;
-            }
-        }
-        j = 0.5 * (a + b);
+        i = golden((i - 1.0).max(0.0), (i + 1.0).min(last), |x| {
+            total(at(static_n, x), at(static_p, j))
+        });
+        j = golden((j - 1.0).max(0.0), (j + 1.0).min(last), |y| {
+            total(at(static_n, i), at(static_p, y))
+        });
     }
 
     trial.latch_n = at(static_n, i);
@@ -164,6 +147,21 @@ pub fn fit_latches(
             rms: delay_error(&trial, sizes, fit, Edge::Fall),
         },
     ))
+}
+
+/// Minimum of a function on [a, b] by golden section
+fn golden(mut a: f64, mut b: f64, mut function: impl FnMut(f64) -> f64) -> f64 {
+    let ratio = (5.0_f64.sqrt() - 1.0) / 2.0;
+    for _ in 0..40 {
+        let c = b - ratio * (b - a);
+        let d = a + ratio * (b - a);
+        if function(c) < function(d) {
+            b = d;
+        } else {
+            a = c;
+        }
+    }
+    0.5 * (a + b)
 }
 
 /// Model point from one fit, with Reqn and Reqp fitted for the design's latch

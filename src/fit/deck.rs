@@ -293,6 +293,27 @@ fn stage_file(design: &Design) -> Vec<(String, String)> {
     vec![(STAGE_FILE.to_string(), netlist::vcro_stage(design))]
 }
 
+/// Nets of one cell of a test chain, with the shared controls and supplies
+fn stage_nets<'a>(
+    inp: &'a str,
+    inn: &'a str,
+    outp: &'a str,
+    outn: &'a str,
+) -> [(&'static str, &'a str); 10] {
+    [
+        ("INP", inp),
+        ("INN", inn),
+        ("OUTP", outp),
+        ("OUTN", outn),
+        ("EN", "en"),
+        ("ENB", "enb"),
+        ("R", "r"),
+        ("TUNE", "tune"),
+        ("VDD", "vdd"),
+        ("VSS", "0"),
+    ]
+}
+
 pub fn latch(design: &Design, models: &Models, point: &Point) -> Deck {
     let vdd = point.vdd;
     let mut text = header("latch", models, point, false);
@@ -304,22 +325,7 @@ pub fn latch(design: &Design, models: &Models, point: &Point) -> Deck {
     text += "VENB enb 0 {vdd}\n";
     text += "VIN in 0 0\n";
     for (instance, outp, outn) in [("XA", "outp_a", "outn_a"), ("XB", "outp_b", "outn_b")] {
-        text += &stage_instance(
-            design,
-            instance,
-            &[
-                ("INP", "in"),
-                ("INN", "in"),
-                ("OUTP", outp),
-                ("OUTN", outn),
-                ("EN", "en"),
-                ("ENB", "enb"),
-                ("R", "r"),
-                ("TUNE", "tune"),
-                ("VDD", "vdd"),
-                ("VSS", "0"),
-            ],
-        );
+        text += &stage_instance(design, instance, &stage_nets("in", "in", outp, outn));
     }
     text += "VFN outn_a 0 {vdd}\n";
     text += "VFP outp_b 0 {vdd}\n";
@@ -410,22 +416,7 @@ pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
         ("XS2", "outp1", "outn1", "outp2", "outn2"),
     ];
     for (instance, inp, inn, outp, outn) in stages {
-        text += &stage_instance(
-            design,
-            instance,
-            &[
-                ("INP", inp),
-                ("INN", inn),
-                ("OUTP", outp),
-                ("OUTN", outn),
-                ("EN", "en"),
-                ("ENB", "enb"),
-                ("R", "r"),
-                ("TUNE", "tune"),
-                ("VDD", "vdd"),
-                ("VSS", "0"),
-            ],
-        );
+        text += &stage_instance(design, instance, &stage_nets(inp, inn, outp, outn));
     }
     let load = format!("{}f", number(design.phase_load_ff));
     for net in ["outp0", "outn0", "outp1", "outn1", "outp2", "outn2"] {
