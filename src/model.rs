@@ -1060,7 +1060,7 @@ mod tests {
         let sizes = sizes();
         let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
 
-        // Second route: +-1 sigma of each device by hand, latch terms included
+        // Second route: a central difference of +-1 sigma for each device, latch terms included
         let half_cell = |sizes: &Sizes, point: &Point| {
             let ring = ring(point, sizes, 1.2).unwrap();
             ring.rise + ring.fall
