@@ -5,8 +5,8 @@ use crate::design::Design;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
 
-// Extension of a contacted diffusion past the gate, as the device generator draws it
-const DIFFUSION_EXTENSION: f64 = 0.29e-6;
+// Extension of a contacted diffusion past the gate, the netlister's, in metres
+const DIFFUSION_EXTENSION: f64 = crate::netlist::DIFFUSION_LENGTH * 1e-6;
 
 // Switched capacitance of one flip-flop of the ripple counter on PH0. No counter is
 // drawn yet, so this stands for a small kit-style DFF toggling its clock and output.

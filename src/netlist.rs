@@ -12,7 +12,7 @@ pub const RING_FILE: &str = "vcro.spice";
 
 // DIFFUSION GEOMETRY
 // Both values follow the diffusion drawn by the kit's device generator.
-const DIFFUSION_LENGTH: f64 = 0.29; // um, contacted diffusion past the gate edge
+pub const DIFFUSION_LENGTH: f64 = 0.29; // um, contacted diffusion past the gate edge
 const SHARED_PART: f64 = 0.5; // of a diffusion between two stacked gates
 
 #[derive(Debug, Clone, Copy, PartialEq)]
