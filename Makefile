@@ -2,7 +2,7 @@ DESIGN ?= designs/vcro.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ALYTUNE = target/release/alytune
-SOURCES = $(wildcard src/*.rs) Cargo.toml Cargo.lock
+SOURCES = $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 .PHONY: all netlist layout model test signoff clean
 
@@ -31,9 +31,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/params.tcl
 	@grep -E '^$*:' build/layout/$*.log
 
 # MODEL
-# Fits every point of the limits, prints the model's table, then the model beside a
-# lumped ngspice ring at three points. A comparison outside 0.75 to 1.33 is printed
-# as a listed miss and does not stop the build.
+# A comparison outside the agreement band is printed as a listed miss and does not
+# stop the build.
 model: $(ALYTUNE) netlist
 	$(ALYTUNE) size $(DESIGN)
 	$(ALYTUNE) compare $(DESIGN)

@@ -1,6 +1,5 @@
-# Drawing procs shared by the leaf cell scripts. Coordinates are in um and are
-# snapped to the 5 nm grid, so magic always runs with snap internal.
-
+# Switch box to internal units, since grid gives 5 nm units and the kit's
+# magicrc sets snap lambda
 snap internal
 
 proc grid {value} {

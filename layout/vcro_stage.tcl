@@ -76,95 +76,108 @@ foreach {track y} [list EN $en_y TUNE $tune_track_y R $reset_track_y ENB $enb_y]
 pin VSS metal1 0 0 $cell_width 0.48 $ports_vcro_stage
 pin VDD metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}] $ports_vcro_stage
 
-# CLOCKED INVERTER AND TUNE ELEMENT, ONE HALF
-proc half {side input output node} {
-    foreach name {input_n enable_n input_p enable_p tune_n tune_p cell_width input_x enable_x
-                  rail_contact_x node_contact_x tune_x tune_a_x tune_y_x tune_via_x n_bottom p_bottom
-                  stack_n_top stack_p_top tune_p_top en_y tune_track_y enb_y vss_tap_y vdd_tap_y
-                  input_gate_y pin_bottom pin_top ports_vcro_stage} {
+# TUNE ELEMENT
+# Give the A contacts no mcon, since the VSS strap of the pfet gate tie runs
+# over them on metal1. They reach the inverter output by the li plate in half.
+proc vcro_tune {side output} {
+    foreach name {tune_n tune_p tune_x tune_a_x tune_y_x tune_via_x n_bottom p_bottom tune_p_top
+                  en_y tune_track_y pin_bottom pin_top ports_vcro_stage} {
         global $name ${name}_w ${name}_l
     }
-    set xi [mirror $side $input_x]
-    set xe [mirror $side $enable_x]
-    set xr [mirror $side $rail_contact_x]
-    set xn [mirror $side $node_contact_x]
-    set xt [mirror $side $tune_x]
-    set xa [mirror $side $tune_a_x]
-    set xy [mirror $side $tune_y_x]
-    set xv [mirror $side $tune_via_x]
+    set gate_column [mirror $side $tune_x]
+    set a_column [mirror $side $tune_a_x]
+    set y_column [mirror $side $tune_y_x]
+    set via_column [mirror $side $tune_via_x]
+
+    device tune_n_$side nfet_01v8 $tune_n_w $tune_n_l $gate_column [expr {$n_bottom + $tune_n_w / 2.0}]
+    device tune_p_$side pfet_01v8 $tune_p_w $tune_p_l $gate_column [expr {$p_bottom + $tune_p_w / 2.0}]
+
+    # TUNE gate, taken sideways to its own via stack clear of the output
+    rect poly [expr {$gate_column - 0.075}] $en_y [expr {$gate_column + 0.075}] $n_bottom
+    poly_contact $gate_column $en_y x
+    rect li [expr {min($gate_column, $via_column) - 0.085}] [expr {$en_y - 0.085}] [expr {max($gate_column, $via_column) + 0.085}] [expr {$en_y + 0.085}]
+    li_via $via_column $en_y
+    rect metal1 [expr {$via_column - 0.16}] [expr {$en_y - 0.16}] [expr {$via_column + 0.16}] [expr {$tune_track_y + 0.16}]
+    m1_via $via_column $tune_track_y
+
+    # tune pfet gate tied to VSS by a metal1 strap down to the rail
+    set tie_y [expr {$tune_p_top + 0.32}]
+    rect poly [expr {$gate_column - 0.075}] $tune_p_top [expr {$gate_column + 0.075}] $tie_y
+    poly_contact $gate_column $tie_y x
+    rect li [expr {min($gate_column, $a_column) - 0.085}] [expr {$tie_y - 0.085}] [expr {max($gate_column, $a_column) + 0.085}] [expr {$tie_y + 0.085}]
+    li_via $a_column $tie_y
+    rect metal1 [expr {$a_column - 0.115}] 0 [expr {$a_column + 0.115}] [expr {$tie_y + 0.145}]
+
+    # cell output, tune nfet and pfet joined on metal1
+    rect mcon [expr {$y_column - 0.085}] [expr {$n_bottom + 0.06}] [expr {$y_column + 0.085}] [expr {$n_bottom + $tune_n_w - 0.06}]
+    rect mcon [expr {$y_column - 0.085}] [expr {$p_bottom + 0.06}] [expr {$y_column + 0.085}] [expr {$tune_p_top - 0.06}]
+    rect metal1 [expr {$y_column - 0.115}] $n_bottom [expr {$y_column + 0.115}] $tune_p_top
+    set pin_via_y [expr {$p_bottom - 0.5}]
+    m1_via $y_column $pin_via_y
+    pin $output metal2 [expr {$y_column - 0.13}] $pin_bottom [expr {$y_column + 0.13}] $pin_top $ports_vcro_stage
+}
+
+# CLOCKED INVERTER, ONE HALF
+proc half {side input output node} {
+    foreach name {input_n enable_n input_p enable_p tune_n tune_p input_x enable_x rail_contact_x
+                  node_contact_x tune_a_x n_bottom p_bottom stack_n_top stack_p_top en_y enb_y
+                  vdd_tap_y input_gate_y pin_bottom pin_top ports_vcro_stage} {
+        global $name ${name}_w ${name}_l
+    }
+    set input_column [mirror $side $input_x]
+    set enable_column [mirror $side $enable_x]
+    set rail_column [mirror $side $rail_contact_x]
+    set node_column [mirror $side $node_contact_x]
+    set tune_a_column [mirror $side $tune_a_x]
     set stack_n_y [expr {$n_bottom + $input_n_w / 2.0}]
     set stack_p_y [expr {$p_bottom + $input_p_w / 2.0}]
 
     # Input and enable devices share one diffusion, the middle contact
     # being the node between them
-    device input_n_$side nfet_01v8 $input_n_w $input_n_l $xi $stack_n_y
-    device enable_n_$side nfet_01v8 $enable_n_w $enable_n_l $xe $stack_n_y
-    device input_p_$side pfet_01v8 $input_p_w $input_p_l $xi $stack_p_y
-    device enable_p_$side pfet_01v8 $enable_p_w $enable_p_l $xe $stack_p_y
-    device tune_n_$side nfet_01v8 $tune_n_w $tune_n_l $xt [expr {$n_bottom + $tune_n_w / 2.0}]
-    device tune_p_$side pfet_01v8 $tune_p_w $tune_p_l $xt [expr {$p_bottom + $tune_p_w / 2.0}]
+    device input_n_$side nfet_01v8 $input_n_w $input_n_l $input_column $stack_n_y
+    device enable_n_$side nfet_01v8 $enable_n_w $enable_n_l $enable_column $stack_n_y
+    device input_p_$side pfet_01v8 $input_p_w $input_p_l $input_column $stack_p_y
+    device enable_p_$side pfet_01v8 $enable_p_w $enable_p_l $enable_column $stack_p_y
 
     # input gate, poly joined across the well edge, taken out on li to the pin
     # column over the enable gate, which has no poly between the rows
-    rect poly [expr {$xi - 0.075}] $stack_n_top [expr {$xi + 0.075}] $p_bottom
-    poly_contact $xi $input_gate_y y
-    rect li [expr {min($xi, $xe) - 0.085}] [expr {$input_gate_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$input_gate_y + 0.085}]
-    li_via $xe $input_gate_y
-    m1_via $xe $input_gate_y
-    pin $input metal2 [expr {$xe - 0.13}] $pin_bottom [expr {$xe + 0.13}] $pin_top $ports_vcro_stage
+    rect poly [expr {$input_column - 0.075}] $stack_n_top [expr {$input_column + 0.075}] $p_bottom
+    poly_contact $input_column $input_gate_y y
+    rect li [expr {min($input_column, $enable_column) - 0.085}] [expr {$input_gate_y - 0.085}] [expr {max($input_column, $enable_column) + 0.085}] [expr {$input_gate_y + 0.085}]
+    li_via $enable_column $input_gate_y
+    m1_via $enable_column $input_gate_y
+    pin $input metal2 [expr {$enable_column - 0.13}] $pin_bottom [expr {$enable_column + 0.13}] $pin_top $ports_vcro_stage
 
     # EN below the nfet stack, ENB above the pfet stack, each taken on li to a
     # via over the input gate so that it clears the rail strap
-    rect poly [expr {$xe - 0.075}] $en_y [expr {$xe + 0.075}] $n_bottom
-    poly_contact $xe $en_y x
-    rect li [expr {min($xi, $xe) - 0.085}] [expr {$en_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$en_y + 0.085}]
-    li_via $xi $en_y
-    m1_via $xi $en_y
-    rect poly [expr {$xe - 0.075}] $stack_p_top [expr {$xe + 0.075}] $enb_y
-    poly_contact $xe $enb_y x
-    rect li [expr {min($xi, $xe) - 0.085}] [expr {$enb_y - 0.085}] [expr {max($xi, $xe) + 0.085}] [expr {$enb_y + 0.085}]
-    li_via $xi $enb_y
-    m1_via $xi $enb_y
+    rect poly [expr {$enable_column - 0.075}] $en_y [expr {$enable_column + 0.075}] $n_bottom
+    poly_contact $enable_column $en_y x
+    rect li [expr {min($input_column, $enable_column) - 0.085}] [expr {$en_y - 0.085}] [expr {max($input_column, $enable_column) + 0.085}] [expr {$en_y + 0.085}]
+    li_via $input_column $en_y
+    m1_via $input_column $en_y
+    rect poly [expr {$enable_column - 0.075}] $stack_p_top [expr {$enable_column + 0.075}] $enb_y
+    poly_contact $enable_column $enb_y x
+    rect li [expr {min($input_column, $enable_column) - 0.085}] [expr {$enb_y - 0.085}] [expr {max($input_column, $enable_column) + 0.085}] [expr {$enb_y + 0.085}]
+    li_via $input_column $enb_y
+    m1_via $input_column $enb_y
 
     # rail contacts, strapped on metal1 so the stack's current does not run along li
-    rect mcon [expr {$xr - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_n_top - 0.06}]
-    rect metal1 [expr {$xr - 0.115}] 0 [expr {$xr + 0.115}] $stack_n_top
-    rect mcon [expr {$xr - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xr + 0.085}] [expr {$stack_p_top - 0.06}]
-    rect metal1 [expr {$xr - 0.115}] $p_bottom [expr {$xr + 0.115}] [expr {$vdd_tap_y + 0.24}]
+    rect mcon [expr {$rail_column - 0.085}] [expr {$n_bottom + 0.06}] [expr {$rail_column + 0.085}] [expr {$stack_n_top - 0.06}]
+    rect metal1 [expr {$rail_column - 0.115}] 0 [expr {$rail_column + 0.115}] $stack_n_top
+    rect mcon [expr {$rail_column - 0.085}] [expr {$p_bottom + 0.06}] [expr {$rail_column + 0.085}] [expr {$stack_p_top - 0.06}]
+    rect metal1 [expr {$rail_column - 0.115}] $p_bottom [expr {$rail_column + 0.115}] [expr {$vdd_tap_y + 0.24}]
 
     # inverter output node: a li plate joins the input drain to the tune element
     # over the shorter of the two devices in each row, and metal1 joins the rows
     set plate_n_top [expr {$n_bottom + min($input_n_w, $tune_n_w) + 0.02}]
     set plate_p_top [expr {$p_bottom + min($input_p_w, $tune_p_w) + 0.02}]
-    rect li [expr {min($xn, $xa) - 0.085}] [expr {$n_bottom - 0.02}] [expr {max($xn, $xa) + 0.085}] $plate_n_top
-    rect li [expr {min($xn, $xa) - 0.085}] [expr {$p_bottom - 0.02}] [expr {max($xn, $xa) + 0.085}] $plate_p_top
-    rect mcon [expr {$xn - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xn + 0.085}] [expr {$stack_n_top - 0.06}]
-    rect mcon [expr {$xn - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xn + 0.085}] [expr {$stack_p_top - 0.06}]
-    rect metal1 [expr {$xn - 0.115}] $n_bottom [expr {$xn + 0.115}] $stack_p_top
+    rect li [expr {min($node_column, $tune_a_column) - 0.085}] [expr {$n_bottom - 0.02}] [expr {max($node_column, $tune_a_column) + 0.085}] $plate_n_top
+    rect li [expr {min($node_column, $tune_a_column) - 0.085}] [expr {$p_bottom - 0.02}] [expr {max($node_column, $tune_a_column) + 0.085}] $plate_p_top
+    rect mcon [expr {$node_column - 0.085}] [expr {$n_bottom + 0.06}] [expr {$node_column + 0.085}] [expr {$stack_n_top - 0.06}]
+    rect mcon [expr {$node_column - 0.085}] [expr {$p_bottom + 0.06}] [expr {$node_column + 0.085}] [expr {$stack_p_top - 0.06}]
+    rect metal1 [expr {$node_column - 0.115}] $n_bottom [expr {$node_column + 0.115}] $stack_p_top
 
-    # TUNE gate, taken sideways to its own via stack clear of the output
-    rect poly [expr {$xt - 0.075}] $en_y [expr {$xt + 0.075}] $n_bottom
-    poly_contact $xt $en_y x
-    rect li [expr {min($xt, $xv) - 0.085}] [expr {$en_y - 0.085}] [expr {max($xt, $xv) + 0.085}] [expr {$en_y + 0.085}]
-    li_via $xv $en_y
-    rect metal1 [expr {$xv - 0.16}] [expr {$en_y - 0.16}] [expr {$xv + 0.16}] [expr {$tune_track_y + 0.16}]
-    m1_via $xv $tune_track_y
-
-    # tune pfet gate tied to VSS by a metal1 strap down to the rail
-    set tie_y [expr {$tune_p_top + 0.32}]
-    rect poly [expr {$xt - 0.075}] $tune_p_top [expr {$xt + 0.075}] $tie_y
-    poly_contact $xt $tie_y x
-    rect li [expr {min($xt, $xa) - 0.085}] [expr {$tie_y - 0.085}] [expr {max($xt, $xa) + 0.085}] [expr {$tie_y + 0.085}]
-    li_via $xa $tie_y
-    rect metal1 [expr {$xa - 0.115}] 0 [expr {$xa + 0.115}] [expr {$tie_y + 0.145}]
-
-    # cell output, tune nfet and pfet joined on metal1
-    rect mcon [expr {$xy - 0.085}] [expr {$n_bottom + 0.06}] [expr {$xy + 0.085}] [expr {$n_bottom + $tune_n_w - 0.06}]
-    rect mcon [expr {$xy - 0.085}] [expr {$p_bottom + 0.06}] [expr {$xy + 0.085}] [expr {$tune_p_top - 0.06}]
-    rect metal1 [expr {$xy - 0.115}] $n_bottom [expr {$xy + 0.115}] $tune_p_top
-    set pin_via_y [expr {$p_bottom - 0.5}]
-    m1_via $xy $pin_via_y
-    pin $output metal2 [expr {$xy - 0.13}] $pin_bottom [expr {$xy + 0.13}] $pin_top $ports_vcro_stage
+    vcro_tune $side $output
 }
 
 half P INP OUTN AP

@@ -3,7 +3,7 @@ use std::path::Path;
 use std::thread;
 
 use crate::design::Design;
-use crate::fit::deck::{self, Deck, Models};
+use crate::fit::deck::{self, Deck, Models, MAX_STEP, RAMP, RESET_END};
 use crate::fit::{self, spice, Error, Point};
 use crate::model::{self, Sizes};
 use crate::netlist;
@@ -11,13 +11,12 @@ use crate::size;
 
 pub const TUNES: [f64; 3] = [0.8, 1.2, 1.7];
 
-// Ring transient: R released at 1 ns, EN at 2 ns, periods counted from SKIP to STOP
-const RESET_END: f64 = 1e-9;
-const ENABLE: f64 = 2e-9;
-const RAMP: f64 = 50e-12;
+// RING TRANSIENT
+// R and EN ramp as in the fit's decks, EN one nanosecond after R. Periods are
+// counted from SKIP to STOP.
+const ENABLE: f64 = RESET_END + 1e-9;
 const SKIP: f64 = 6e-9;
 const STOP: f64 = 20e-9;
-const MAX_STEP: f64 = 2e-12;
 const MIN_CROSSINGS: usize = 3;
 
 /// Agreement the prediction table asks of a frequency
@@ -51,7 +50,7 @@ pub fn points(limits: &Path) -> Result<Vec<Point>, Error> {
 
 /// Lumped ring of the design's netlist with the wiring allowance on every phase
 pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
-    let mut text = deck::header("ring", models, point, false);
+    let mut text = deck::header("ring", "compare", models, point, false);
     text += ".include vcro.spice\n";
     writeln!(text, ".param tune={}", deck::number(TUNES[0])).unwrap();
     text += "VDD vdd 0 {vdd}\nVTUNE tune 0 {tune}\n";
@@ -95,9 +94,14 @@ pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
     }
 }
 
-/// Frequency from the rising VDD/2 crossings of PH0 after the settling time; zero
-/// when the ring gives fewer than three crossings, so a stopped ring reads 0 Hz
-pub fn frequency(times: &[f64], volts: &[f64], vdd: f64) -> f64 {
+/// Frequency from the rising VDD/2 crossings of PH0 after the settling time, 0 Hz
+/// when the ring gives fewer than three crossings. A run that ends before STOP is an
+/// error, so a cut run never reads as a stopped ring.
+pub fn frequency(times: &[f64], volts: &[f64], vdd: f64) -> Result<f64, String> {
+    let end = times.last().copied().unwrap_or(0.0);
+    if end < STOP - MAX_STEP {
+        return Err(format!("the ring run ends at {end:e} s, before {STOP:e} s"));
+    }
     let level = 0.5 * vdd;
     let mut crossings = Vec::new();
     for index in 1..times.len() {
@@ -108,9 +112,9 @@ pub fn frequency(times: &[f64], volts: &[f64], vdd: f64) -> f64 {
         }
     }
     if crossings.len() < MIN_CROSSINGS {
-        return 0.0;
+        return Ok(0.0);
     }
-    (crossings.len() - 1) as f64 / (crossings[crossings.len() - 1] - crossings[0])
+    Ok((crossings.len() - 1) as f64 / (crossings[crossings.len() - 1] - crossings[0]))
 }
 
 /// One line of the comparison
@@ -153,15 +157,15 @@ fn one_point(design: &Design, point: &Point, dir: &Path) -> Result<Vec<Line>, Er
 
     let mut lines = Vec::new();
     for (index, &tune) in TUNES.iter().enumerate() {
-        let table = spice::read_table(
-            &ring_dir.join(format!("ring_{index}.dat")),
-            &["time", "v(ph0)"],
-        )?;
+        let path = ring_dir.join(format!("ring_{index}.dat"));
+        let table = spice::read_table(&path, &["time", "v(ph0)"])?;
+        let spice = frequency(&table.column(0), &table.column(1), point.vdd)
+            .map_err(|message| Error::new(&path, message))?;
         lines.push(Line {
             point: point.name(),
             tune,
             model: model::ring(&model_point, &sizes, tune).map(|ring| ring.frequency),
-            spice: frequency(&table.column(0), &table.column(1), point.vdd),
+            spice,
         });
     }
     Ok(lines)
@@ -188,8 +192,9 @@ pub fn run(design: &Design, limits: &Path, out: &Path) -> Result<Vec<Line>, Erro
 }
 
 pub fn table(lines: &[Line]) -> String {
-    let mut text = String::from(
-        "| Point | TUNE (V) | Model (MHz) | ngspice (MHz) | Model/ngspice | Within 0.75 to 1.33 |\n| --- | --- | --- | --- | --- | --- |\n",
+    let mut text = format!(
+        "| Point | TUNE (V) | Model (MHz) | ngspice (MHz) | Model/ngspice | Within {} to {} |\n| --- | --- | --- | --- | --- | --- |\n",
+        AGREEMENT.0, AGREEMENT.1
     );
     for line in lines {
         let model = line
@@ -224,7 +229,7 @@ mod tests {
 
     fn square(period: f64, high: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
         let step = period / 100.0;
-        let count = (stop / step) as usize;
+        let count = (stop / step).round() as usize + 1;
         let times: Vec<f64> = (0..count).map(|i| i as f64 * step).collect();
         let volts = times
             .iter()
@@ -242,7 +247,7 @@ mod tests {
     #[test]
     fn frequency_of_a_square_wave() {
         let (times, volts) = square(1.25e-9, 1.8, STOP);
-        let f = frequency(&times, &volts, 1.8);
+        let f = frequency(&times, &volts, 1.8).unwrap();
         assert!((f - 800e6).abs() / 800e6 < 1e-3, "{f}");
     }
 
@@ -250,11 +255,27 @@ mod tests {
     fn stopped_ring_reads_zero() {
         let (times, _) = square(1e-9, 1.8, STOP);
         let flat = vec![1.8; times.len()];
-        assert_eq!(frequency(&times, &flat, 1.8), 0.0);
+        assert_eq!(frequency(&times, &flat, 1.8), Ok(0.0));
 
         // Two crossings after the settling time are one short of a period count
         let (times, volts) = square(7e-9, 1.8, STOP);
-        assert_eq!(frequency(&times, &volts, 1.8), 0.0);
+        assert_eq!(frequency(&times, &volts, 1.8), Ok(0.0));
+    }
+
+    #[test]
+    fn cut_run_is_an_error() {
+        let (times, volts) = square(1.25e-9, 1.8, 5e-9);
+        let error = frequency(&times, &volts, 1.8).unwrap_err();
+        assert!(error.contains("before"), "{error}");
+        assert!(frequency(&[], &[], 1.8).is_err());
+
+        // Just short of the end and just at it
+        let (mut times, volts) = square(1.25e-9, 1.8, STOP);
+        let last = times.len() - 1;
+        times[last] = STOP - 1.1 * MAX_STEP;
+        assert!(frequency(&times, &volts, 1.8).is_err());
+        times[last] = STOP;
+        assert!(frequency(&times, &volts, 1.8).is_ok());
     }
 
     #[test]

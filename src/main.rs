@@ -203,31 +203,34 @@ fn size_table(request: &Request, design: &Design) -> Result<String, String> {
     let limits = size::Limits::read(request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE)))?;
     let mut text = format!("{}: model at every point of the limits\n\n", design.path);
     text.push_str(size::HEADER);
-    let mut weakest: Option<(f64, String)> = None;
+    let mut all_margins = Vec::new();
     let mut fitted = String::from(
         "| Point | Reqn (ohm) | rms (%) | Reqp (ohm) | rms (%) |\n| --- | --- | --- | --- | --- |\n",
     );
     for fit in fits(request, design)? {
         let (point, rise, fall) = size::point(&fit, design).map_err(|error| error.to_string())?;
-        let row = size::row(&fit.point.name(), &point, &sizes);
+        let unbounded = [rise.found, fall.found].contains(&size::Found::Unbounded);
+        let row = size::row(&fit.point.name(), &point, &sizes, unbounded);
         text.push_str(&size::format_row(&row));
         fitted.push_str(&format!(
-            "| {} | {:.0} | {:.1} | {:.0} | {:.1} |\n",
+            "| {} | {} | {:.1} | {} | {:.1} |\n",
             row.name,
-            rise.resistance,
+            rise.shown(),
             100.0 * rise.rms,
-            fall.resistance,
+            fall.shown(),
             100.0 * fall.rms
         ));
         for (figure, value) in size::margins(&row, &fit.point, &limits) {
-            if weakest.as_ref().is_none_or(|(worst, _)| value < *worst) {
-                weakest = Some((value, format!("{figure} at {}", row.name)));
-            }
+            all_margins.push((format!("{figure} at {}", row.name), value));
         }
     }
     text.push_str("\nLatch resistances fitted with the delay form\n\n");
     text.push_str(&fitted);
-    if let Some((value, place)) = weakest {
+    text.push_str(&format!(
+        "\n\"static\" is the latch at full gate drive, the floor of the search. \"> R\" is the top of the\nsearch ({} times the static value), where the delays no longer bound R_eq, so the\npoint's start margin is a lower bound.\n",
+        size::LATCH_FIT_SPAN
+    ));
+    if let Some((place, value)) = size::weakest(&all_margins) {
         let side = if value < 0.0 { "past" } else { "inside" };
         text.push_str(&format!(
             "\nWeakest point: {place}, {:.1} % {side} its limit\n",

@@ -1,6 +1,3 @@
-//! Frequency, duty, mismatch, jitter and power of the ring, after "CMOS pseudo-differential
-//! VCRO for an in-pixel TDC of a 64x64 d-ToF image sensor" (Sections III to V), in SI units.
-
 use crate::design::Design;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
@@ -342,16 +339,18 @@ pub fn node_capacitance(point: &Point, sizes: &Sizes) -> f64 {
     0.5 * (outn + outp) + sizes.wire
 }
 
-/// Inverter output node between the enable devices and the tune element
+/// Inverter output node: the input devices' drains and the tune element's A side.
+/// The input gates swing against this node, so their overlap counts twice.
 pub fn internal_capacitance(point: &Point, sizes: &Sizes) -> f64 {
     let n = &point.nfet;
     let p = &point.pfet;
-    n.junction(sizes.enable_n)
-        + p.junction(sizes.enable_p)
+    n.junction(sizes.input_n)
+        + p.junction(sizes.input_p)
         + n.junction(sizes.tune_n)
         + p.junction(sizes.tune_p)
-        + n.coverlap * (sizes.enable_n + sizes.tune_n)
-        + p.coverlap * (sizes.enable_p + sizes.tune_p)
+        + 2.0 * (n.coverlap * sizes.input_n + p.coverlap * sizes.input_p)
+        + n.coverlap * sizes.tune_n
+        + p.coverlap * sizes.tune_p
 }
 
 // DELAY
@@ -518,7 +517,7 @@ pub struct Ring {
     pub fall: f64,
     pub frequency: f64,
     pub duty: f64,   // percent
-    pub margin: f64, // R_eq / R_V of the weaker edge
+    pub margin: f64, // R_eq / R_V of the stronger half
 }
 
 /// f = 1/(2 M t_d) with t_d the mean of the two edges. A node is high for T/2 plus
@@ -641,7 +640,7 @@ pub fn frequency_spread(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> 
     Some(root_sum_square(&terms) / (halves.sqrt() * base))
 }
 
-/// 1-sigma spread of ln(R_eq/R_V) of the weaker edge
+/// 1-sigma spread of ln(R_eq/R_V) of the stronger half
 pub fn margin_spread(point: &Point, sizes: &Sizes, tune: f64) -> Option<f64> {
     let log_margin = |point: &Point, sizes: &Sizes| {
         let margin = latch_margin(point, sizes, tune);
@@ -1054,55 +1053,283 @@ mod tests {
         assert!(linearity(&[(0.8, 400e6), (1.2, 500e6), (1.7, 625e6)]) < 1e-9);
     }
 
-    #[test]
-    fn frequency_spread_agrees_with_a_central_difference() {
-        let point = point(curved());
-        let sizes = sizes();
-        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
-
-        // Second route: a central difference of +-1 sigma for each device, latch terms included
-        let half_cell = |sizes: &Sizes, point: &Point| {
-            let ring = ring(point, sizes, 1.2).unwrap();
-            ring.rise + ring.fall
-        };
-        let base = half_cell(&sizes, &point);
+    // Second route for the mismatch terms: a central difference of +-1 sigma for the
+    // threshold and the conductance factor of every device, and for each latch
+    // resistance, on any figure of the cell
+    fn central_variance(
+        point: &Point,
+        sizes: &Sizes,
+        figure: &dyn Fn(&Point, &Sizes) -> f64,
+    ) -> f64 {
         let mut variance = 0.0;
         for part in PARTS {
-            let sigma = 5e-9 / (sizes.width(part) * 0.15e-6).sqrt();
-            let mut up = sizes.clone();
-            let mut down = sizes.clone();
-            up.spread.vt[part as usize] = sigma;
-            down.spread.vt[part as usize] = -sigma;
-            variance += ((half_cell(&up, &point) - half_cell(&down, &point)) / 2.0).powi(2);
+            let device = kind(point, part);
+            let root_area = (sizes.width(part) * 0.15e-6).sqrt();
+            let sigma_vt = device.avt / root_area;
+            let sigma_beta = device.abeta / root_area;
+            let (mut up, mut down) = (sizes.clone(), sizes.clone());
+            up.spread.vt[part as usize] = sigma_vt;
+            down.spread.vt[part as usize] = -sigma_vt;
+            variance += ((figure(point, &up) - figure(point, &down)) / 2.0).powi(2);
+            let (mut up, mut down) = (sizes.clone(), sizes.clone());
+            up.spread.beta[part as usize] = 1.0 + sigma_beta;
+            down.spread.beta[part as usize] = 1.0 - sigma_beta;
+            variance += ((figure(point, &up) - figure(point, &down)) / 2.0).powi(2);
         }
         let latch = sizes.latch_width();
-        for (width, device_vt) in [(latch.n, point.nfet.vt0), (latch.p, point.pfet.vt0)] {
-            let relative = 1.5 * 5e-9 / (width * 0.15e-6).sqrt() / (1.8 - device_vt);
-            let mut up = point.clone();
-            let mut down = point.clone();
-            if width == latch.n {
-                up.latch_n *= 1.0 + relative;
-                down.latch_n *= 1.0 - relative;
-            } else {
-                up.latch_p *= 1.0 + relative;
-                down.latch_p *= 1.0 - relative;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (width, device) = match edge {
+                Edge::Rise => (latch.n, &point.nfet),
+                Edge::Fall => (latch.p, &point.pfet),
+            };
+            let relative =
+                device.exponent * device.avt / (width * 0.15e-6).sqrt() / (point.vdd - device.vt0);
+            let (mut up, mut down) = (point.clone(), point.clone());
+            match edge {
+                Edge::Rise => {
+                    up.latch_n *= 1.0 + relative;
+                    down.latch_n *= 1.0 - relative;
+                }
+                Edge::Fall => {
+                    up.latch_p *= 1.0 + relative;
+                    down.latch_p *= 1.0 - relative;
+                }
             }
-            variance += ((half_cell(&sizes, &up) - half_cell(&sizes, &down)) / 2.0).powi(2);
+            variance += ((figure(&up, sizes) - figure(&down, sizes)) / 2.0).powi(2);
         }
-        let expected = variance.sqrt() / (8.0_f64.sqrt() * base);
-        close(spread, expected, 0.05);
-        assert!(spread > 0.0);
+        variance
+    }
+
+    fn half_cell(tune: f64) -> impl Fn(&Point, &Sizes) -> f64 {
+        move |point: &Point, sizes: &Sizes| {
+            let ring = ring(point, sizes, tune).unwrap();
+            ring.rise + ring.fall
+        }
     }
 
     #[test]
-    fn margin_three_sigma_is_below_the_margin() {
-        let point = point(curved());
+    fn frequency_spread_agrees_with_a_central_difference() {
+        let mut device = curved();
+        device.abeta = 1e-8;
+        let point = point(device);
+        let sizes = sizes();
+        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
+        let figure = half_cell(1.2);
+        let expected = central_variance(&point, &sizes, &figure).sqrt()
+            / (8.0_f64.sqrt() * figure(&point, &sizes));
+        close(spread, expected, 0.02);
+    }
+
+    #[test]
+    fn frequency_spread_of_the_conductance_factor_alone() {
+        // No threshold spread, so the latch terms vanish too and only abeta is left
+        let mut device = curved();
+        device.avt = 0.0;
+        device.abeta = 1e-8;
+        let point = point(device);
+        let sizes = sizes();
+        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
+        let figure = half_cell(1.2);
+        let expected = central_variance(&point, &sizes, &figure).sqrt()
+            / (8.0_f64.sqrt() * figure(&point, &sizes));
+        assert!(expected > 1e-4, "{expected}");
+        close(spread, expected, 0.02);
+    }
+
+    #[test]
+    fn frequency_spread_of_the_devices_without_the_latch() {
+        // Latches far out of reach, so the device terms alone carry the spread
+        let mut point = point(curved());
+        point.latch_n = 1e15;
+        point.latch_p = 1e15;
+        let sizes = sizes();
+        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
+        let figure = half_cell(1.2);
+        let expected = central_variance(&point, &sizes, &figure).sqrt()
+            / (8.0_f64.sqrt() * figure(&point, &sizes));
+        assert!(expected > 1e-4, "{expected}");
+        close(spread, expected, 0.02);
+    }
+
+    #[test]
+    fn margin_three_sigma_matches_a_central_difference() {
+        let mut device = curved();
+        device.avt = 1e-8;
+        device.abeta = 1e-8;
+        let point = point(device);
         let sizes = sizes();
         let margin = latch_margin(&point, &sizes, 0.8);
+        let log_margin = |point: &Point, sizes: &Sizes| latch_margin(point, sizes, 0.8).ln();
+        let sigma = central_variance(&point, &sizes, &log_margin).sqrt();
+        assert!(sigma > 0.03, "{sigma}");
+        close(margin_spread(&point, &sizes, 0.8).unwrap(), sigma, 0.02);
+
+        // Three sigma below, not two or six
         let lowered = margin_three_sigma(&point, &sizes, 0.8).unwrap();
-        assert!(
-            lowered < margin && lowered > 0.0,
-            "{lowered} against {margin}"
+        close(lowered, margin * (-3.0 * sigma).exp(), 0.005);
+        assert!(lowered < margin);
+    }
+
+    // Flat devices with junctions and overlaps, and a latch of six different widths
+    fn loaded() -> (Point, Sizes) {
+        let device = Device {
+            coverlap: 3e-10,
+            cj_area: 1e-3,
+            cj_perimeter: 1e-10,
+            ..flat()
+        };
+        let sizes = Sizes {
+            nand_data_p: 0.5e-6,
+            nand_reset_p: 0.6e-6,
+            nand_data_n: 0.7e-6,
+            nand_reset_n: 0.8e-6,
+            latch_inv_p: 0.9e-6,
+            latch_inv_n: 1.0e-6,
+            enable_n: 6e-6,
+            enable_p: 12e-6,
+            ..sizes()
+        };
+        let mut point = point(device);
+        point.latch_width = sizes.latch_width();
+        (point, sizes)
+    }
+
+    #[test]
+    fn node_capacitances_match_hand_calculation() {
+        let (point, sizes) = loaded();
+
+        // A drain junction of width w um is 0.29 w fF of area and 0.2 (w + 0.29) fF of
+        // edge, 0.49 w + 0.058 fF in all. Both phase nodes carry 6 fF of next input
+        // gates and the tune element's Y side, 2.205 + 0.116 fF of junction and
+        // 1.35 fF of overlap.
+        // OUTN: latch inverter gates 1.9, NAND drains 0.882 + 0.174, overlaps
+        // 2 x 0.15 + 0.18 + 2 x 0.21 = 0.9, in all 13.527 fF
+        // OUTP: NAND data gates 1.2, inverter drains 0.931 + 0.116, overlaps
+        // 2 x 0.57 = 1.14, in all 13.058 fF
+        close(
+            node_capacitance(&point, &sizes),
+            0.5 * (13.527e-15 + 13.058e-15) + 4.5e-15,
+            1e-9,
         );
+
+        // Inverter output: input drains 2 and 4 um, tune drains 3 and 1.5 um, 5.377 fF
+        // of junction; input overlaps doubled, 3.6 fF, tune overlaps 1.35 fF. The
+        // 6 and 12 um enable devices sit at the rails and add nothing.
+        close(internal_capacitance(&point, &sizes), 10.327e-15, 1e-9);
+    }
+
+    #[test]
+    fn latch_widths_by_hand() {
+        // Pull-down: NAND nfets of 0.7 and 0.8 um in series, 0.3733 um, beside the
+        // 1.0 um inverter nfet. Pull-up: 0.5 um NAND data pfet beside the 0.9 um one.
+        let (_, sizes) = loaded();
+        let width = sizes.latch_width();
+        close(width.n, 0.5 * (0.56 / 1.5 + 1.0) * 1e-6, 1e-12);
+        close(width.p, 0.7e-6, 1e-12);
+    }
+
+    #[test]
+    fn sizes_from_the_design_file() {
+        let design = Design::load(std::path::Path::new("tests/cases/design/good.toml")).unwrap();
+        let sizes = Sizes::from_design(&design);
+        close(sizes.length, design.device("tune_n").l * 1e-6, 1e-12);
+        assert!((1e-7..1e-6).contains(&sizes.length), "{}", sizes.length);
+        close(
+            sizes.tune_n,
+            design.device("tune_n").w * design.device("tune_n").m as f64 * 1e-6,
+            1e-12,
+        );
+    }
+
+    #[test]
+    fn power_with_a_latch_on_one_edge() {
+        let mut point = point(flat());
+        point.latch_n = 5000.0;
+        point.latch_p = 1e15;
+        let sizes = sizes();
+        let ring = ring(&point, &sizes, 1.7).unwrap();
+        let power = power(&point, &sizes, 1.7).unwrap();
+        let f = ring.frequency;
+
+        // Crossover as in the case without a latch, and the rising tune element
+        // (722.2 ohm) against the 5 kohm latch for the length of the rise
+        let ramp = 9.0_f64.ln() / 2.0_f64.ln();
+        let crossover = |stack: f64, delay: f64| {
+            1.0 / (stack * 1.5) / 12.0 * 1.2_f64.powi(3) * ramp * delay * f
+        };
+        let fight = 1.8 * 1.8 / (1.0 / 4.5e-3 + 500.0 + 5000.0) * ring.rise * f;
+        let direct = 8.0 * (crossover(1000.0, ring.fall) + crossover(500.0, ring.rise) + fight);
+        close(power.direct_path, direct, 1e-6);
+        assert!(8.0 * fight > 0.3 * power.direct_path);
+    }
+
+    #[test]
+    fn jitter_with_a_latch_on_one_edge() {
+        let sizes = sizes();
+        let capacitance = FLAT_CAPACITANCE;
+        let noise = (3.0 * BOLTZMANN * 300.15 / capacitance).sqrt();
+        let sigma = |resistance: f64| noise * 9.0_f64.ln() * capacitance * resistance / 1.8;
+        let tune = 1.0 / 4.5e-3;
+        let (rise, fall) = (tune + 500.0, tune + 1000.0);
+        let parallel = |a: f64, b: f64| a * b / (a + b);
+
+        // A 5 kohm latch against the rise only: the rise slopes with R_V || R_eq
+        let mut point = point(flat());
+        point.latch_n = 5000.0;
+        point.latch_p = 1e15;
+        let expected = 8.0_f64.sqrt() * 0.5 * (sigma(parallel(rise, 5000.0)) + sigma(fall));
+        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-5);
+
+        // A 1.2 kohm latch under the falling R_V: the fall follows and runs through
+        // R_V alone, and the rise keeps its own latch
+        point.latch_p = 1200.0;
+        let expected = 8.0_f64.sqrt() * 0.5 * (sigma(parallel(rise, 5000.0)) + sigma(fall));
+        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-5);
+
+        // The same latch on the fall alone
+        point.latch_n = 1e15;
+        point.latch_p = 5000.0;
+        let expected = 8.0_f64.sqrt() * 0.5 * (sigma(rise) + sigma(parallel(fall, 5000.0)));
+        close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-5);
+    }
+
+    #[test]
+    fn follower_matches_a_second_calculation() {
+        // The rise (R_V 722.2 ohm) leads past its 5 kohm latch, and the fall (R_V
+        // 1222.2 ohm) cannot pass its 1.2 kohm latch on its own. The fall heads for
+        // 1.8 x 1200/2422.2 = 0.892 V, short of mid-swing, until the rise crosses.
+        let mut point = point(flat());
+        point.latch_n = 5000.0;
+        point.latch_p = 1200.0;
+        let sizes = sizes();
+        let capacitance = FLAT_CAPACITANCE;
+        let (rise_rv, fall_rv) = (1.0 / 4.5e-3 + 500.0, 1.0 / 4.5e-3 + 1000.0);
+        let lead = capacitance
+            * (rise_rv * 5000.0 / (rise_rv + 5000.0))
+            * (10000.0 / (5000.0 - rise_rv)).ln();
+
+        // Fight towards the settled level, then a free run through R_V alone, whose
+        // time from x to mid-swing is C R_V ln((VDD - x)/(VDD/2))
+        let settled = 1.8 * 1200.0 / (fall_rv + 1200.0);
+        let tau = capacitance * fall_rv * 1200.0 / (fall_rv + 1200.0);
+        let completion = |delta: f64| {
+            let reached = settled * (1.0 - (-(delta + lead) / tau).exp());
+            capacitance * fall_rv * ((1.8 - reached) / 0.9).ln()
+        };
+        let (mut low, mut high) = (0.0, 1e-9);
+        for _ in 0..100 {
+            let middle = 0.5 * (low + high);
+            if completion(middle) > middle {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let delta = 0.5 * (low + high);
+
+        let ring = ring(&point, &sizes, 1.7).unwrap();
+        close(ring.rise, lead, 1e-4);
+        close(ring.fall, lead + 2.0 * delta, 1e-3);
+        assert!(delta > 0.2 * lead, "{delta} against {lead}");
     }
 }

@@ -14,8 +14,8 @@ pub const TUNE_LOW: f64 = 0.8;
 pub const TUNE_HIGH: f64 = 1.7;
 
 // Worst RMS error of ln(delay) that the latch fit accepts, about 30 %, just past the
-// ratio of 1.33 that the prediction table allows on a frequency
-const LATCH_FIT_LIMIT: f64 = 0.3;
+// upper ratio that the comparison allows on a frequency
+pub const LATCH_FIT_LIMIT: f64 = 0.3;
 
 #[derive(Debug)]
 pub struct Error {
@@ -59,17 +59,40 @@ fn measured(delay: &crate::fit::Delay, edge: Edge) -> Option<f64> {
     Some(0.5 * (a? + b?))
 }
 
+/// Where a fitted latch resistance ended in its search range
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Found {
+    Inside,
+    Static,    // on the DC value, the latch at full gate drive
+    Unbounded, // on the top of the range, where the delays no longer bound it
+}
+
 /// Result of fitting one latch resistance
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct LatchFit {
     pub resistance: f64,   // ohm
     pub static_value: f64, // ohm, from the DC sweep
     pub rms: f64,          // RMS error of ln(delay) of this edge over the measured points
+    pub found: Found,
+}
+
+impl LatchFit {
+    /// Resistance for the table, a lower bound where the fit is unbounded
+    pub fn shown(&self) -> String {
+        match self.found {
+            Found::Inside => format!("{:.0}", self.resistance),
+            Found::Static => format!("{:.0} (static)", self.resistance),
+            Found::Unbounded => format!("> {:.0}", self.resistance),
+        }
+    }
 }
 
 // Range of the fitted latch resistances, as multiples of the DC values
-const LATCH_FIT_SPAN: f64 = 10.0;
+pub const LATCH_FIT_SPAN: f64 = 10.0;
 const LATCH_FIT_STEPS: usize = 24;
+
+// Grid steps from either end of the range within which a fit counts as on that end
+const LATCH_FIT_EDGE: f64 = 1e-3;
 
 /// RMS error of ln(delay) of one edge over the measured TUNE points. A point where the
 /// cell stopped must stop in the model too, and counts as an error of ln 2 where it
@@ -91,7 +114,8 @@ fn delay_error(point: &Point, sizes: &Sizes, fit: &PointFit, edge: Edge) -> f64 
 /// form of model::edge_delays over the measured TUNE points. Both halves switch
 /// together and the latch device opposing an edge loses gate drive as its partner
 /// moves, so the effective resistance is searched from the DC value (the latch at
-/// full drive) up to ten times it.
+/// full drive) up to LATCH_FIT_SPAN times it. A result on the top of that range is
+/// no value, only a lower bound (Found::Unbounded).
 pub fn fit_latches(
     point: &Point,
     sizes: &Sizes,
@@ -135,18 +159,42 @@ pub fn fit_latches(
 
     trial.latch_n = at(static_n, i);
     trial.latch_p = at(static_p, j);
+    let found = |index: f64| {
+        if index >= last - LATCH_FIT_EDGE {
+            Found::Unbounded
+        } else if index <= LATCH_FIT_EDGE {
+            Found::Static
+        } else {
+            Found::Inside
+        }
+    };
     Ok((
         LatchFit {
             resistance: trial.latch_n,
             static_value: static_n,
             rms: delay_error(&trial, sizes, fit, Edge::Rise),
+            found: found(i),
         },
         LatchFit {
             resistance: trial.latch_p,
             static_value: static_p,
             rms: delay_error(&trial, sizes, fit, Edge::Fall),
+            found: found(j),
         },
     ))
+}
+
+/// A latch fit whose delays miss the ring form by more than LATCH_FIT_LIMIT is refused
+pub fn accept(latch: &LatchFit, edge: Edge) -> Result<(), String> {
+    if latch.rms.is_nan() || latch.rms > LATCH_FIT_LIMIT {
+        return Err(format!(
+            "the ring form misses the measured {edge:?} delays by {:.1} % rms at best (R_eq = {:.0} ohm, {:.0} ohm static)",
+            100.0 * latch.rms,
+            latch.resistance,
+            latch.static_value
+        ));
+    }
+    Ok(())
 }
 
 /// Minimum of a function on [a, b] by golden section
@@ -184,14 +232,7 @@ pub fn point(fit: &PointFit, design: &Design) -> Result<(Point, LatchFit, LatchF
     };
     let (rise, fall) = fit_latches(&point, &sizes, fit, static_n, static_p).map_err(failed)?;
     for (edge, latch) in [(Edge::Rise, rise), (Edge::Fall, fall)] {
-        if latch.rms.is_nan() || latch.rms > LATCH_FIT_LIMIT {
-            return Err(failed(format!(
-                "the ring form misses the measured {edge:?} delays by {:.1} % rms at best (R_eq = {:.0} ohm, {:.0} ohm static)",
-                100.0 * latch.rms,
-                latch.resistance,
-                latch.static_value
-            )));
-        }
+        accept(&latch, edge).map_err(failed)?;
     }
     point.latch_n = rise.resistance;
     point.latch_p = fall.resistance;
@@ -205,9 +246,10 @@ pub struct Row {
     pub name: String,
     pub f_low: Option<f64>,  // Hz at TUNE = 0.8 V
     pub f_high: Option<f64>, // Hz at TUNE = 1.7 V
-    pub margin: f64,         // R_eq/R_V at 0.8 V, weaker edge
+    pub margin: f64,         // R_eq/R_V at 0.8 V, stronger half
     pub margin_three_sigma: Option<f64>,
-    pub duty_min: Option<f64>, // percent over the tune points
+    pub margin_lower_bound: bool, // a latch fit is unbounded, so the margin is at least this
+    pub duty_min: Option<f64>,    // percent over the tune points
     pub duty_max: Option<f64>,
     pub linearity: Option<f64>, // percent of span
     pub current: Option<f64>,   // A at 1.7 V
@@ -215,25 +257,36 @@ pub struct Row {
     pub spread: Option<f64>,    // sigma(f)/f at 1.2 V
 }
 
-pub fn row(name: &str, point: &Point, sizes: &Sizes) -> Row {
+/// Least and greatest of a list, None for an empty one
+pub fn extremes(values: &[f64]) -> Option<(f64, f64)> {
+    let first = *values.first()?;
+    Some(values.iter().fold((first, first), |(low, high), &value| {
+        (low.min(value), high.max(value))
+    }))
+}
+
+/// One line of the table. `unbounded` says that a latch fit of this point is a lower
+/// bound, which makes the start margin one too.
+pub fn row(name: &str, point: &Point, sizes: &Sizes, unbounded: bool) -> Row {
     let rings: Vec<Option<model::Ring>> = TUNE_POINTS
         .iter()
         .map(|&tune| model::ring(point, sizes, tune))
         .collect();
     let all: Option<Vec<model::Ring>> = rings.iter().copied().collect();
     let frequency = |index: usize| rings[index].map(|ring| ring.frequency);
-    let duty = |pick: fn(f64, f64) -> f64| {
-        all.as_ref()
-            .map(|rings| rings.iter().map(|ring| ring.duty).fold(rings[0].duty, pick))
-    };
+    let duties = all.as_ref().and_then(|rings| {
+        let duties: Vec<f64> = rings.iter().map(|ring| ring.duty).collect();
+        extremes(&duties)
+    });
     Row {
         name: name.to_string(),
         f_low: frequency(0),
         f_high: frequency(TUNE_POINTS.len() - 1),
         margin: model::latch_margin(point, sizes, TUNE_LOW),
         margin_three_sigma: model::margin_three_sigma(point, sizes, TUNE_LOW),
-        duty_min: duty(f64::min),
-        duty_max: duty(f64::max),
+        margin_lower_bound: unbounded,
+        duty_min: duties.map(|(low, _)| low),
+        duty_max: duties.map(|(_, high)| high),
         linearity: all.as_ref().map(|rings| {
             let points: Vec<(f64, f64)> = TUNE_POINTS
                 .iter()
@@ -266,8 +319,9 @@ pub fn format_row(row: &Row) -> String {
         (Some(low), Some(high)) => format!("{low:.1} to {high:.1}"),
         _ => "stops".to_string(),
     };
+    let bound = if row.margin_lower_bound { "> " } else { "" };
     format!(
-        "| {} | {} | {} | {} | {:.2} | {} | {} | {} | {} | {} | {} |\n",
+        "| {} | {} | {} | {} | {bound}{:.2} | {bound}{} | {} | {} | {} | {} | {} |\n",
         row.name,
         show(row.f_low, 1e-6, 0),
         show(row.f_high, 1e-6, 0),
@@ -358,6 +412,18 @@ pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'
     margins
 }
 
+/// The least margin of all, with the figure and point it belongs to. The first of
+/// equal margins is kept.
+pub fn weakest(margins: &[(String, f64)]) -> Option<(String, f64)> {
+    let mut worst: Option<&(String, f64)> = None;
+    for margin in margins {
+        if worst.is_none_or(|(_, value)| margin.1 < *value) {
+            worst = Some(margin);
+        }
+    }
+    worst.cloned()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -407,6 +473,7 @@ mod tests {
             f_high: Some(f_high),
             margin: 2.0,
             margin_three_sigma: Some(1.5),
+            margin_lower_bound: false,
             duty_min: Some(47.0),
             duty_max: Some(53.0),
             linearity: Some(3.0),
@@ -416,26 +483,75 @@ mod tests {
         }
     }
 
-    #[test]
-    fn margins_just_past_each_side_of_a_limit() {
+    fn margin_of(row: &Row, point: &fit::Point, figure: &str) -> f64 {
         let limits = Limits::read(Path::new(LIMITS)).unwrap();
-        let (fit, _) = fixture();
-        let margin = |row: &Row, figure: &str| {
-            margins(row, &fit.point, &limits)
-                .into_iter()
-                .find(|(name, _)| *name == figure)
-                .unwrap()
-                .1
-        };
-        assert!(margin(&row(601e6, 600e-6), "f_max") > 0.0);
-        assert!(margin(&row(599e6, 600e-6), "f_max") < 0.0);
-        assert!(margin(&row(700e6, 699e-6), "supply_current") > 0.0);
-        assert!(margin(&row(700e6, 701e-6), "supply_current") < 0.0);
+        margins(row, point, &limits)
+            .into_iter()
+            .find(|(name, _)| *name == figure)
+            .unwrap_or_else(|| panic!("no margin {figure}"))
+            .1
+    }
 
-        // A stopped ring is the worst case, and mismatch counts at tt only
+    #[test]
+    fn margins_just_past_each_side_of_every_limit() {
+        let (fit, _) = fixture();
+        let base = row(700e6, 600e-6);
+        for (name, value) in margins(&base, &fit.point, &Limits::read(Path::new(LIMITS)).unwrap()) {
+            assert!(value > 0.0, "{name} fails on the base row");
+        }
+
+        // Each case: the figure, a row just inside its limit and one just past it
+        type Change = fn(&mut Row, bool);
+        let cases: [(&str, Change); 8] = [
+            ("f_max", |row, past| {
+                row.f_high = Some(if past { 599.4e6 } else { 600.6e6 })
+            }),
+            ("tuning_ratio", |row, past| {
+                row.f_low = Some(700e6 / if past { 1.499 } else { 1.501 })
+            }),
+            ("linearity", |row, past| {
+                row.linearity = Some(if past { 6.01 } else { 5.99 })
+            }),
+            ("duty_low", |row, past| {
+                row.duty_min = Some(if past { 44.99 } else { 45.01 })
+            }),
+            ("duty_high", |row, past| {
+                row.duty_max = Some(if past { 55.01 } else { 54.99 })
+            }),
+            ("supply_current", |row, past| {
+                row.current = Some(if past { 700.1e-6 } else { 699.9e-6 })
+            }),
+            ("start at 3 sigma", |row, past| {
+                row.margin_three_sigma = Some(if past { 0.999 } else { 1.001 })
+            }),
+            ("mismatch", |row, past| {
+                row.spread = Some(if past { 0.0301 } else { 0.0299 })
+            }),
+        ];
+        for (figure, change) in cases {
+            for past in [false, true] {
+                let mut changed = base.clone();
+                change(&mut changed, past);
+                let margin = margin_of(&changed, &fit.point, figure);
+                assert_eq!(margin < 0.0, past, "{figure}, past {past}: {margin}");
+                assert!(
+                    margin.abs() < 0.005,
+                    "{figure}: {margin} is not just at the limit"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn stopped_ring_and_mismatch_at_tt_only() {
+        let (fit, _) = fixture();
         let mut stopped = row(700e6, 600e-6);
         stopped.f_high = None;
-        assert_eq!(margin(&stopped, "f_max"), -1.0);
+        assert_eq!(margin_of(&stopped, &fit.point, "f_max"), -1.0);
+        stopped.margin_three_sigma = None;
+        assert_eq!(margin_of(&stopped, &fit.point, "start at 3 sigma"), -1.0);
+
+        let limits = Limits::read(Path::new(LIMITS)).unwrap();
         assert!(margins(&row(700e6, 600e-6), &fit.point, &limits)
             .iter()
             .any(|m| m.0 == "mismatch"));
@@ -444,6 +560,125 @@ mod tests {
         assert!(!margins(&row(700e6, 600e-6), &slow, &limits)
             .iter()
             .any(|m| m.0 == "mismatch"));
+    }
+
+    #[test]
+    fn weakest_is_the_least_margin_in_either_order() {
+        let low = ("linearity at ss_1v62_m40".to_string(), -0.2);
+        let high = ("f_max at tt_1v8_27".to_string(), 0.1);
+        for list in [
+            vec![low.clone(), high.clone()],
+            vec![high.clone(), low.clone()],
+        ] {
+            assert_eq!(weakest(&list), Some(low.clone()));
+        }
+        let positive = ("duty_low at ff_1v98_m40".to_string(), 0.05);
+        for list in [
+            vec![positive.clone(), high.clone()],
+            vec![high.clone(), positive.clone()],
+        ] {
+            assert_eq!(weakest(&list), Some(positive.clone()));
+        }
+        assert_eq!(weakest(&[]), None);
+    }
+
+    #[test]
+    fn extremes_in_either_order() {
+        assert_eq!(extremes(&[47.0, 53.0]), Some((47.0, 53.0)));
+        assert_eq!(extremes(&[53.0, 47.0]), Some((47.0, 53.0)));
+        assert_eq!(extremes(&[50.0, 46.0, 54.0, 49.0]), Some((46.0, 54.0)));
+        assert_eq!(extremes(&[]), None);
+    }
+
+    #[test]
+    fn row_takes_duty_extremes_over_the_tune_points() {
+        let (fit, design) = fixture();
+        let (point, _, _) = point(&fit, &design).unwrap();
+        let sizes = Sizes::from_design(&design);
+        let table = super::row("tt_1v98_m40", &point, &sizes, false);
+        let duties: Vec<f64> = TUNE_POINTS
+            .iter()
+            .map(|&tune| model::ring(&point, &sizes, tune).unwrap().duty)
+            .collect();
+        let low = duties.iter().cloned().fold(f64::INFINITY, f64::min);
+        let high = duties.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        assert!(high - low > 0.1, "duty hardly moves: {low} to {high}");
+        assert_eq!(table.duty_min, Some(low));
+        assert_eq!(table.duty_max, Some(high));
+        assert!(!table.margin_lower_bound);
+        assert!(!format_row(&table).contains("> "));
+
+        let bounded = super::row("tt_1v98_m40", &point, &sizes, true);
+        assert!(format_row(&bounded).contains(&format!("| > {:.2} |", bounded.margin)));
+    }
+
+    #[test]
+    fn residual_just_past_the_latch_fit_limit_fails() {
+        let latch = |rms: f64| LatchFit {
+            resistance: 5e3,
+            static_value: 4e3,
+            rms,
+            found: Found::Inside,
+        };
+        assert!(accept(&latch(0.299), Edge::Rise).is_ok());
+        let error = accept(&latch(0.301), Edge::Fall).unwrap_err();
+        assert!(error.contains("Fall delays by 30.1 %"), "{error}");
+        assert!(accept(&latch(f64::NAN), Edge::Rise).is_err());
+    }
+
+    // Delays that the model itself gives with the latches at the given multiples of
+    // their static values, so the fit must find those multiples again
+    fn synthetic(fit: &PointFit, design: &Design, n: f64, p: f64) -> (PointFit, Point, f64, f64) {
+        let (mut point, rise, fall) = point(fit, design).unwrap();
+        let sizes = Sizes::from_design(design);
+        point.latch_n = rise.static_value * n;
+        point.latch_p = fall.static_value * p;
+        let mut made = fit.clone();
+        for delay in &mut made.cell.delays {
+            let edges = model::edge_delays(&point, &sizes, delay.tune);
+            let (up, down) = (edges.map(|e| e.0), edges.map(|e| e.1));
+            delay.outp_rise = up;
+            delay.outn_rise = up;
+            delay.outn_fall = down;
+            delay.outp_fall = down;
+        }
+        (made, point, rise.static_value, fall.static_value)
+    }
+
+    #[test]
+    fn latch_fit_on_the_bounds_of_its_search() {
+        let (fit, design) = fixture();
+        let sizes = Sizes::from_design(&design);
+        let fitted = |n: f64, p: f64| {
+            let (made, point, static_n, static_p) = synthetic(&fit, &design, n, p);
+            fit_latches(&point, &sizes, &made, static_n, static_p).unwrap()
+        };
+
+        // Just inside the top of the range, both found again
+        let (rise, fall) = fitted(3.0, 9.0);
+        assert_eq!((rise.found, fall.found), (Found::Inside, Found::Inside));
+        assert!(
+            (rise.resistance / rise.static_value / 3.0 - 1.0).abs() < 0.02,
+            "{rise:?}"
+        );
+        assert!(
+            (fall.resistance / fall.static_value / 9.0 - 1.0).abs() < 0.02,
+            "{fall:?}"
+        );
+        assert!(!fall.shown().contains('>'));
+
+        // On the top and past it the fit only bounds R_eq from below
+        for p in [LATCH_FIT_SPAN, 3.0 * LATCH_FIT_SPAN] {
+            let (rise, fall) = fitted(3.0, p);
+            assert_eq!(fall.found, Found::Unbounded, "{p}");
+            assert_eq!(rise.found, Found::Inside, "{p}");
+            assert!(fall.shown().starts_with("> "), "{}", fall.shown());
+        }
+
+        // On the floor, the latch at full drive
+        let (rise, _) = fitted(1.0, 3.0);
+        assert_eq!(rise.found, Found::Static);
+        assert!(rise.shown().ends_with("(static)"));
     }
 
     #[test]
@@ -466,7 +701,8 @@ mod tests {
                 + delay.outn_rise.unwrap());
         let (model_rise, model_fall) = model::edge_delays(&point, &sizes, 1.7).unwrap();
         let ratio = 0.5 * (model_rise + model_fall) / measured;
-        assert!((0.75..1.33).contains(&ratio), "{ratio}");
+        let (low, high) = crate::compare::AGREEMENT;
+        assert!((low..=high).contains(&ratio), "{ratio}");
     }
 
     #[test]

@@ -29,12 +29,23 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
+// Fixtures open with a `*` line naming their generator
+fn stamped(path: &Path) -> String {
+    let text = fs::read_to_string(path).unwrap();
+    let first = text.lines().next().unwrap();
+    assert!(
+        first.starts_with("* written by tests/cases/fit/fixtures.py from the tt_1v98_m40 run"),
+        "{}: {first}",
+        path.display()
+    );
+    text
+}
+
 // Second reading of a wrdata file, independent of spice::read_table
 fn raw_rows(path: &Path) -> Vec<Vec<f64>> {
-    fs::read_to_string(path)
-        .unwrap()
+    stamped(path)
         .lines()
-        .skip(1)
+        .skip(2)
         .map(|line| {
             line.split_whitespace()
                 .map(|field| field.parse().unwrap())
@@ -44,9 +55,9 @@ fn raw_rows(path: &Path) -> Vec<Vec<f64>> {
 }
 
 fn raw_values(path: &Path) -> Vec<f64> {
-    fs::read_to_string(path)
-        .unwrap()
+    stamped(path)
         .lines()
+        .skip(1)
         .map(|line| line.rsplit('=').next().unwrap().trim().parse().unwrap())
         .collect()
 }
@@ -608,6 +619,7 @@ fn latch_that_does_not_hold_fails() {
 
 // DELAYS
 fn delay_table() -> spice::Table {
+    stamped(&case("delay/delay_0.dat"));
     spice::read_table(
         &case("delay/delay_0.dat"),
         &["time", "v(outp0)", "v(outn0)", "v(outp1)", "v(outn1)"],
@@ -704,18 +716,11 @@ fn driver_that_does_not_switch_fails() {
 }
 
 // NGSPICE RUNS
-#[test]
-fn real_log_has_no_error_line() {
-    let log = fs::read_to_string(case("delay/ngspice.log")).unwrap();
-    assert!(log.contains("Circuit: * delay at tt_1v98_m40"));
-    assert_eq!(spice::error_line(&log), None);
-}
-
 fn tiny_deck(body: &str) -> deck::Deck {
     deck::Deck {
         name: "tiny".to_string(),
         text: format!(
-            "* tiny\nV1 a 0 1\nR1 a 0 1k\n{body}.control\nop\nprint v(a) > a.txt\n.endc\n.end\n"
+            "* tiny\nV1 a 0 1\nR1 a 0 1k\n{body}.control\nset num_threads=1\nop\nprint v(a) > a.txt\n.endc\n.end\n"
         ),
         files: Vec::new(),
     }
@@ -738,7 +743,7 @@ fn failed_runs_name_the_deck() {
     let dir = scratch("run_error_line");
     let deck = deck::Deck {
         name: "tiny".to_string(),
-        text: "* tiny\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n".to_string(),
+        text: "* tiny\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(b)\n.endc\n.end\n".to_string(),
         files: Vec::new(),
     };
     let error = spice::run(&dir, &deck).unwrap_err();
@@ -903,7 +908,12 @@ fn real_point_reproduces_committed_device_fits() {
         "delay",
     ] {
         assert!(dir.join(deck).join("deck.sp").is_file(), "{deck}");
-        assert!(dir.join(deck).join("ngspice.log").is_file(), "{deck}");
+        let log = fs::read_to_string(dir.join(deck).join("ngspice.log")).unwrap();
+        assert!(
+            log.contains(&format!("Circuit: * {deck} at tt_1v98_m40")),
+            "{deck}"
+        );
+        assert_eq!(spice::error_line(&log), None, "{deck}");
     }
     let expected = committed();
     assert_eq!(found.point, expected.point);

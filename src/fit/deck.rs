@@ -91,8 +91,18 @@ fn rescap(setting: &str) -> &str {
     }
 }
 
-pub fn header(title: &str, models: &Models, point: &Point, mismatch: bool) -> String {
-    let mut text = format!("* {title} at {}, written by alytune fit\n", point.name());
+/// Title line, models and point of a deck that `alytune PROGRAM` writes
+pub fn header(
+    title: &str,
+    program: &str,
+    models: &Models,
+    point: &Point,
+    mismatch: bool,
+) -> String {
+    let mut text = format!(
+        "* {title} at {}, written by alytune {program}\n",
+        point.name()
+    );
     writeln!(text, ".param MC_MM_SWITCH={}", u8::from(mismatch)).unwrap();
     text += ".param MC_PR_SWITCH=0\n";
     text += ".param corner_factor=1\n";
@@ -143,7 +153,7 @@ pub fn conductance(design: &Design, models: &Models, point: &Point, kind: Kind) 
     let name = deck_name(kind, "iv");
     let sign = polarity(kind);
     let subckt = kind.subckt(design.kit);
-    let mut text = header(&name, models, point, false);
+    let mut text = header(&name, "fit", models, point, false);
     text += "VG g 0 0\n";
     for (index, bias) in BODY_BIAS.iter().enumerate() {
         writeln!(
@@ -198,7 +208,7 @@ pub fn capacitance(design: &Design, models: &Models, point: &Point, kind: Kind) 
         number(FIT_WIDTH),
         number(LENGTH)
     );
-    let mut text = header(&name, models, point, false);
+    let mut text = header(&name, "fit", models, point, false);
     writeln!(text, "VON on 0 {}", number(sign * point.vdd)).unwrap();
     writeln!(text, "VMID mid 0 {}", number(sign * point.vdd / 2.0)).unwrap();
 
@@ -244,7 +254,7 @@ pub fn mismatch(design: &Design, models: &Models, point: &Point, kind: Kind) -> 
     let name = deck_name(kind, "mismatch");
     let sign = polarity(kind);
     let subckt = kind.subckt(design.kit);
-    let mut text = header(&name, models, point, true);
+    let mut text = header(&name, "fit", models, point, true);
     writeln!(text, "VG g 0 {}", number(sign * point.vdd)).unwrap();
     writeln!(text, "VD d 0 {}", number(sign * point.vdd / 2.0)).unwrap();
     let mut prints = String::from("op\n");
@@ -316,7 +326,7 @@ fn stage_nets<'a>(
 
 pub fn latch(design: &Design, models: &Models, point: &Point) -> Deck {
     let vdd = point.vdd;
-    let mut text = header("latch", models, point, false);
+    let mut text = header("latch", "fit", models, point, false);
     writeln!(text, ".include {STAGE_FILE}").unwrap();
     text += "VDD vdd 0 {vdd}\n";
     writeln!(text, "VTUNE tune 0 {}", number(LATCH_TUNE)).unwrap();
@@ -367,7 +377,7 @@ fn seconds(time: f64) -> String {
 }
 
 pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
-    let mut text = header("delay", models, point, false);
+    let mut text = header("delay", "fit", models, point, false);
     writeln!(text, ".include {STAGE_FILE}").unwrap();
     writeln!(text, ".param tune={}", number(TUNES[0])).unwrap();
     text += "VDD vdd 0 {vdd}\n";

@@ -97,13 +97,19 @@ fn read(path: &Path) -> Result<String, Error> {
     fs::read_to_string(path).map_err(|error| Error::new(path, format!("missing output: {error}")))
 }
 
+// Test fixtures open with `*` lines naming their generator. ngspice never writes
+// them, so only the leading ones are skipped and any later one fails to parse.
+fn data_lines(text: &str) -> impl Iterator<Item = (usize, &str)> {
+    text.lines()
+        .enumerate()
+        .skip_while(|(_, line)| line.starts_with('*') || line.trim().is_empty())
+        .filter(|(_, line)| !line.trim().is_empty())
+}
+
 /// Reads a wrdata file written with wr_singlescale and wr_vecnames
 pub fn read_table(path: &Path, columns: &[&str]) -> Result<Table, Error> {
     let text = read(path)?;
-    let mut lines = text
-        .lines()
-        .enumerate()
-        .filter(|(_, line)| !line.trim().is_empty());
+    let mut lines = data_lines(&text);
     let (_, header) = lines
         .next()
         .ok_or_else(|| Error::new(path, "empty output"))?;
@@ -149,18 +155,18 @@ pub fn read_table(path: &Path, columns: &[&str]) -> Result<Table, Error> {
 pub fn read_values(path: &Path, names: &[String]) -> Result<Vec<f64>, Error> {
     let text = read(path)?;
     let mut values = HashMap::new();
-    for (index, line) in text.lines().enumerate() {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let parsed = line.split_once('=').and_then(|(name, value)| {
-            let value = value
-                .trim()
-                .parse::<f64>()
-                .ok()
-                .filter(|value| value.is_finite())?;
-            Some((name.trim().to_lowercase(), value))
-        });
+    for (index, line) in data_lines(&text) {
+        let parsed = line
+            .split_once('=')
+            .filter(|_| !line.starts_with('*'))
+            .and_then(|(name, value)| {
+                let value = value
+                    .trim()
+                    .parse::<f64>()
+                    .ok()
+                    .filter(|value| value.is_finite())?;
+                Some((name.trim().to_lowercase(), value))
+            });
         let Some((name, value)) = parsed else {
             return Err(Error::new(
                 path,
@@ -188,7 +194,93 @@ pub fn read_values(path: &Path, names: &[String]) -> Result<Vec<f64>, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::PathBuf;
 
+    const STAMP: &str = "* written by tests/cases/fit/fixtures.py\n";
+    const TABLE: &str = " time  v(a)\n 0.0  1.0\n 1.0e-9  0.5\n";
+    const VALUES: &str = "v(a) = 1.0\n@m.x1.m1[vth] = 7.1e-01\n";
+    const COLUMNS: [&str; 2] = ["time", "v(a)"];
+
+    fn scratch(test: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("alytune_{test}_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&dir);
+        fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn names() -> Vec<String> {
+        vec!["v(a)".to_string(), "@m.x1.m1[vth]".to_string()]
+    }
+
+    // COMMENT LINES
+    #[test]
+    fn leading_comments_are_skipped() {
+        let dir = scratch("stamped");
+        let path = dir.join("table.dat");
+        fs::write(&path, format!("{STAMP}* second note\n\n{TABLE}")).unwrap();
+        let table = read_table(&path, &COLUMNS).unwrap();
+        assert_eq!(table.rows, [vec![0.0, 1.0], vec![1.0e-9, 0.5]]);
+
+        let path = dir.join("values.txt");
+        fs::write(&path, format!("{STAMP}{VALUES}")).unwrap();
+        assert_eq!(read_values(&path, &names()).unwrap(), [1.0, 0.71]);
+        fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn later_comments_and_garbled_lines_fail() {
+        let dir = scratch("garbled");
+        let path = dir.join("table.dat");
+        let cases = [
+            (format!("{TABLE}{STAMP}"), "line 4 does not parse"),
+            (
+                format!("{STAMP} time  v(a)\n* inside\n 0.0  1.0\n 1.0e-9  0.5\n"),
+                "line 3 does not parse",
+            ),
+            (
+                format!("{STAMP}{}", TABLE.replace("0.5", "0.5x")),
+                "line 4 does not parse",
+            ),
+            (format!(" *\n{TABLE}"), "columns are *, expected time v(a)"),
+        ];
+        for (text, message) in cases {
+            fs::write(&path, text).unwrap();
+            let error = read_table(&path, &COLUMNS).unwrap_err();
+            assert!(error.message.contains(message), "{error}");
+        }
+
+        let path = dir.join("values.txt");
+        let cases = [
+            (format!("{VALUES}{STAMP}"), "line 3 does not parse"),
+            (
+                "v(a) = 1.0\n* v(b) = 2.0\n@m.x1.m1[vth] = 7.1e-01\n".to_string(),
+                "line 2 does not parse",
+            ),
+            (
+                format!("{STAMP}{}", VALUES.replace("7.1e-01", "7.1e-0.1")),
+                "line 3 does not parse",
+            ),
+        ];
+        for (text, message) in cases {
+            fs::write(&path, text).unwrap();
+            let error = read_values(&path, &names()).unwrap_err();
+            assert!(error.message.contains(message), "{error}");
+        }
+        fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn missing_output_fails() {
+        let dir = scratch("missing");
+        let path = dir.join("absent.dat");
+        let error = read_table(&path, &COLUMNS).unwrap_err();
+        assert!(error.message.contains("missing output"), "{error}");
+        let error = read_values(&path, &names()).unwrap_err();
+        assert!(error.message.contains("missing output"), "{error}");
+        fs::remove_dir_all(&dir).unwrap();
+    }
+
+    // ERROR LINES
     #[test]
     fn normal_log_has_no_error_line() {
         let log = "Warning: Eta0 = -0.0286127 is negative.\n\

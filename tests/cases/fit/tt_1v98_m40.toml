@@ -35,42 +35,42 @@ avt = 0.005214865323132121
 abeta = 0.003809585862461239
 
 [cell]
-latch_p_outn = 10564.997583401127
-latch_n_outn = 4566.61868599395
-latch_p_outp = 10576.447051496589
-latch_n_outp = 2614.680073242237
+latch_p_outn = 10564.997329124448
+latch_n_outn = 4566.6187698326585
+latch_p_outp = 10576.44678522196
+latch_n_outp = 2614.680101134956
 
 [[cell.delay]]
 tune = 0.8
-outn_fall = 3.0489808738042904e-10
-outp_rise = 2.5613422214101206e-10
-outn_rise = 2.2990520714401712e-10
-outp_fall = 2.751322581400569e-10
+outn_fall = 3.090611042472214e-10
+outp_rise = 2.5740608642799464e-10
+outn_rise = 2.2510978356373987e-10
+outp_fall = 2.7517106033234107e-10
 
 [[cell.delay]]
 tune = 1.0
-outn_fall = 1.5807695418142384e-10
-outp_rise = 2.273006376993032e-10
-outn_rise = 2.179037322110721e-10
-outp_fall = 1.5447622642950552e-10
+outn_fall = 1.5416877690456818e-10
+outp_rise = 2.1953835326256468e-10
+outn_rise = 2.04661462039539e-10
+outp_fall = 1.506940535007889e-10
 
 [[cell.delay]]
 tune = 1.2
-outn_fall = 1.0981579811464098e-10
-outp_rise = 2.064628725979066e-10
-outn_rise = 1.9845007272780795e-10
-outp_fall = 1.0836939885448175e-10
+outn_fall = 1.0624326704250477e-10
+outp_rise = 1.9044802944487166e-10
+outn_rise = 1.7832176816693187e-10
+outp_fall = 1.052205930443209e-10
 
 [[cell.delay]]
 tune = 1.4
-outn_fall = 9.22591822149038e-11
-outp_rise = 1.8962894058597116e-10
-outn_rise = 1.8229662356687592e-10
-outp_fall = 9.152136573774449e-11
+outn_fall = 8.86587872640366e-11
+outp_rise = 1.701735190862264e-10
+outn_rise = 1.5954118440405427e-10
+outp_fall = 8.804792376686528e-11
 
 [[cell.delay]]
 tune = 1.7
-outn_fall = 8.056098883507993e-11
-outp_rise = 1.69978578867441e-10
-outn_rise = 1.6294485487312711e-10
-outp_fall = 8.018986124840466e-11
+outn_fall = 7.827743545294271e-11
+outp_rise = 1.4626590498001615e-10
+outn_rise = 1.3730811072276754e-10
+outp_fall = 7.79597295626984e-11
