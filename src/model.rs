@@ -440,20 +440,18 @@ pub fn edge_delays(point: &Point, sizes: &Sizes, tune: f64) -> Option<(f64, f64)
     let half_swing = 0.5 * point.vdd;
     let excess =
         |travelled: f64| drive_current(point, sizes, tune, edge, travelled) - travelled / latch;
-    let settled = if excess(half_swing) > 0.0 {
-        point.vdd * latch / (resistance + latch)
-    } else {
-        let (mut low, mut high) = (0.0, half_swing);
-        for _ in 0..60 {
-            let middle = 0.5 * (low + high);
-            if excess(middle) > 0.0 {
-                low = middle;
-            } else {
-                high = middle;
-            }
+    // The level is searched over the whole swing. A closed form past mid-swing would
+    // not meet the searched level at mid-swing, and the period would jump there.
+    let (mut low, mut high) = (0.0, point.vdd);
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        if excess(middle) > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
         }
-        low
-    };
+    }
+    let settled = low;
     let fight_tau = capacitance * resistance * latch / (resistance + latch);
 
     // Time left from each point of the swing to VDD/2, running free
@@ -1291,6 +1289,37 @@ mod tests {
         point.latch_p = 5000.0;
         let expected = 8.0_f64.sqrt() * 0.5 * (sigma(rise) + sigma(parallel(fall, 5000.0)));
         close(period_jitter(&point, &sizes, 1.7).unwrap(), expected, 1e-5);
+    }
+
+    #[test]
+    fn period_has_no_step_as_the_follower_latch_weakens() {
+        // The follower's latch swept through the level at which it lets go at
+        // mid-swing. A step in the period there would show as one difference far
+        // larger than its neighbours.
+        let mut point = point(curved());
+        let sizes = sizes();
+        point.latch_n = 1e5;
+        let periods: Vec<f64> = (0..400)
+            .map(|index| {
+                point.latch_p = 300.0 * 1.01_f64.powi(index);
+                let ring = ring(&point, &sizes, 1.2).unwrap();
+                ring.rise + ring.fall
+            })
+            .collect();
+        let steps: Vec<f64> = periods
+            .windows(2)
+            .map(|pair| (pair[1] - pair[0]).abs())
+            .collect();
+        for index in 1..steps.len() - 1 {
+            let around = steps[index - 1].max(steps[index + 1]);
+            assert!(
+                steps[index] <= 3.0 * around + 1e-16,
+                "step of {:e} s at latch {:.0} ohm, {:e} s around it",
+                steps[index],
+                300.0 * 1.01_f64.powi(index as i32 + 1),
+                around
+            );
+        }
     }
 
     #[test]
