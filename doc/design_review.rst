@@ -23,7 +23,7 @@ item stands in ``signoff/pending``.
      - The output first heads for VDD R_eq/(R_V + R_eq), so each edge takes
        C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)). The model reports no oscillation when
        R_eq <= R_V, and Reqn and Reqp are fitted with this form.
-     - Unit tests in src/model.rs: delay_form_of_the_review, stronger_latch_slows_the_ring,
+     - Unit tests in src/model.rs: delay_form_of_the_review and
        latch_at_or_above_tune_element_stops_the_ring. predict at TUNE = 0.8 V is not built
        yet. The stop condition was later refined for the pseudo-differential cell (row P1).
    * - R2
@@ -64,8 +64,9 @@ item stands in ``signoff/pending``.
        aims for 660 MHz. Ring wires are routed as mirror images instead of being padded.
      - designs/vcro.toml carries the 4.5 fF allowance (phase_load_ff), which alytune size and
        alytune compare use. f_max after extraction is not built yet. The extracted wiring of one
-       vcro_stage is 28.5 fF over all its nets (signoff run, pex of vcro_stage), about 5 fF of it
-       on each phase, so the allowance is used up by the cell before any ring wire.
+       vcro_stage is 28.53 fF over all its nets (figure vcro_stage.wiring_fF of
+       ``signoff run signoff/vcro.toml`` at commit f69e90b), so the allowance is used up by the
+       cell before any ring wire.
    * - R6
      - high
      - The CI budget did not close. Three faults on the 20-point tune bench alone took 50 CPU
@@ -135,8 +136,9 @@ item stands in ``signoff/pending``.
      - high
      - Found while fitting the model, not in a review. With the latch at full gate drive, the
        first cut has R_eq < R_V for both edges at TUNE = 0.8 V and -40 C, so the single-ended
-       stop condition of R1 says the ring stops. The cell runs there (445 ps falling and 358 ps
-       rising at tt, 1.62 V, -40 C).
+       stop condition of R1 says the ring stops. The cell runs there (453.8 ps falling and
+       355.3 ps rising at tt, 1.62 V, -40 C, from the delay chain of
+       ``alytune fit designs/vcro.toml`` at commit 17c64d3).
      - The two halves of a cell push against the latch together. The half that gets past its
        latch device leads, its crossing takes the drive away from the device holding the other
        half, and a cell only stops when neither half gets past. The model and its start margin
@@ -160,18 +162,20 @@ shortest run that shows it.
    * - S1
      - The phases drive the encoder, and PH0 also drives the ripple counter, but no bench or
        model carries that load, so the ring is signed off faster than it runs in a pixel.
-     - Holds. 3 fF more on every phase took a lumped ring of the first cut from 634 to 567 MHz
-       at ss, 1.62 V, -40 C and TUNE = 1.7 V (a scratch run, not kept). The ring's ports now
-       state the external load, 3 fF on every phase and 6 fF on PH0, which every bench and the
-       model must carry.
+     - Holds. 3 fF more on every phase slowed a lumped ring of the first cut at ss, 1.62 V,
+       -40 C and TUNE = 1.7 V, in a scratch run whose deck was not kept. The ring's
+       ports now state the external load, 3 fF on every phase and 6 fF on PH0, which every
+       bench and the model must carry.
      - Not built yet: the benches and the model's load term. signoff/pending names the load on
        the f_max row.
    * - S2
      - start_mismatch runs only at ss, 1.62 V, but the falling edge has less margin at sf,
        1.98 V, where the latch pfet has its most gate drive.
-     - Holds in the model. Its start margin at three sigma is 1.89 at sf, 1.98 V, -40 C against
-       3.57 at ss, 1.62 V, -40 C, and it is lowest at fs, 1.62 V, 125 C (1.13). The project adds
-       the rows start_mismatch_sf and start_mismatch_fs, and the locked row stays as it is.
+     - Holds in the model. Its start margin at three sigma is 1.94 at sf, 1.98 V, -40 C. At
+       ss, 1.62 V, -40 C the latch fit is unbounded and the margin is only known to exceed 3.57.
+       It is lowest at fs, 1.62 V, 125 C (1.13). These come from ``alytune size designs/vcro.toml``
+       at commit 17c64d3. The project adds the rows start_mismatch_sf and start_mismatch_fs, and
+       the locked row stays as it is.
      - Not built yet: the startup bench. Both rows stand in signoff/pending.
    * - S3
      - R_V left out the clocked inverter, so the model overstated the tuning ratio and printed a

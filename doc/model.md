@@ -3,7 +3,7 @@
 alytune predicts the ring from device constants that it fits in ngspice at every point of the specification, and from the sizes in `designs/vcro.toml`. The forms follow the reference VCRO paper ("CMOS pseudo-differential VCRO for an in-pixel TDC of a 64x64 d-ToF image sensor", Sections III to V). Where the circuit needed more than the paper's forms, the additions are stated below. Each function in `src/model.rs` names its equation.
 
 ```
-alytune fit designs/vcro.toml        # 20 points into build/fit, about 75 s on 8 cores
+alytune fit designs/vcro.toml        # 20 points into build/fit
 alytune size designs/vcro.toml       # fits, then the table below; --reuse reads build/fit
 alytune compare designs/vcro.toml    # model beside a lumped ngspice ring at three points
 ```
@@ -34,43 +34,44 @@ The plan treats the latch as one opposing resistance per edge, so the ring stops
 - The follower of one cell starts the leader of the next. In the steady ring the follower's delay is therefore t_leader + 2 Delta, and T = 2M (t_leader + Delta).
 - A cell only stops when neither half gets past its latch device. The start margin is therefore R_eq/R_V of the stronger half.
 
-At high TUNE the falling edge leads. At TUNE = 0.8 V and cold, the rising edge leads. At tt, 1.62 V, -40 C and TUNE = 1.7 V the chain gives 118 ps for the fall and 236 ps for the rise, so Delta is 59 ps and f is 706 MHz. That is the frequency a lumped ring of the same netlist gives.
+At high TUNE the falling edge leads. At TUNE = 0.8 V and cold, the rising edge leads. At tt, 1.62 V, -40 C the fit's delay chain gives 120.5 ps for the fall and 197.7 ps for the rise at TUNE = 1.7 V, so Delta is 38.6 ps. At TUNE = 0.8 V it gives 453.8 ps for the fall and 355.3 ps for the rise. These are the means of the two outputs of the measured cell, from `alytune fit designs/vcro.toml` at commit 17c64d3 (build/fit/tt_1v62_m40.toml).
 
-Reqn and Reqp are fitted to the measured delays of both edges together. Because the opposing device loses drive as its partner moves, the search runs from the latch resistance at full drive up to ten times it. A point whose remaining error exceeds 30 % rms is an error.
+The follower heads for the level where its drive and its latch device carry the same current. That level is found over the whole swing, so the period moves smoothly as a latch lets go of its half at mid-swing. An earlier closed form past mid-swing made the period step there, and a 1 mV threshold step read as 12.6 % sigma(f)/f at fs, 1.98 V, -40 C.
+
+Reqn and Reqp are fitted to the measured delays of both edges together. Because the opposing device loses drive as its partner moves, the search runs from the latch resistance at full drive (its DC value) up to ten times it. A point whose remaining error exceeds 30 % rms is an error. A fit that ends on either end of the search is marked in the size table:
+
+- "static" means the delays ask for a latch at least as strong as the DC value. The model keeps the DC value, which is the strongest the latch can be, so the start margin there is the least it can be.
+- "> R" means the delays no longer move as R_eq grows, so they bound it only from below. The size table then prints the start margin as a lower bound. At ss, 1.62 V, -40 C Reqp ends on the top of the range, and its margin reads "> 5.47".
 
 ## Model beside ngspice
 
-Run `alytune compare designs/vcro.toml` at commit d47a8c3 fits each point afresh and simulates the lumped ring netlist with 4.5 fF on every phase.
+`alytune compare designs/vcro.toml` at commit 17c64d3 fits each point afresh and simulates the lumped ring netlist with 4.5 fF on every phase.
 
 | Point | TUNE (V) | Model (MHz) | ngspice (MHz) | Model/ngspice |
 | --- | --- | --- | --- | --- |
-| tt, 1.8 V, 27 C | 0.8 | 430 | 450 | 0.96 |
-| tt, 1.8 V, 27 C | 1.2 | 784 | 751 | 1.04 |
-| tt, 1.8 V, 27 C | 1.7 | 1012 | 964 | 1.05 |
-| ss, 1.62 V, 125 C | 0.8 | 372 | 362 | 1.03 |
-| ss, 1.62 V, 125 C | 1.2 | 624 | 557 | 1.12 |
-| ss, 1.62 V, 125 C | 1.7 | 866 | 692 | 1.25 |
-| ff, 1.98 V, -40 C | 0.8 | 568 | 577 | 0.98 |
-| ff, 1.98 V, -40 C | 1.2 | 998 | 1004 | 0.99 |
-| ff, 1.98 V, -40 C | 1.7 | 1236 | 1324 | 0.93 |
+| tt, 1.8 V, 27 C | 0.8 | 431 | 450 | 0.96 |
+| tt, 1.8 V, 27 C | 1.2 | 782 | 751 | 1.04 |
+| tt, 1.8 V, 27 C | 1.7 | 1004 | 964 | 1.04 |
+| ss, 1.62 V, 125 C | 0.8 | 370 | 362 | 1.02 |
+| ss, 1.62 V, 125 C | 1.2 | 619 | 557 | 1.11 |
+| ss, 1.62 V, 125 C | 1.7 | 827 | 692 | 1.20 |
+| ff, 1.98 V, -40 C | 0.8 | 569 | 577 | 0.99 |
+| ff, 1.98 V, -40 C | 1.2 | 995 | 1004 | 0.99 |
+| ff, 1.98 V, -40 C | 1.7 | 1227 | 1324 | 0.93 |
 
-Every point lies within 0.75 to 1.33. The model is fastest against ngspice at the slow and hot corner, where its drive is optimistic by 10 to 25 %. Its supply current is high by about 30 % at ff, 1.98 V, 125 C (892 uA from `alytune size` against 688 uA in the lumped ring at the same point). The direct-path term is the likely cause, and the current is not yet compared point by point.
+Every point lies within the agreement band of `alytune compare`. The model is fastest against ngspice at the slow and hot corner, where its drive is optimistic by 10 to 20 %. Its supply current has not been compared with ngspice point by point.
 
 ## Where the first cut stands
 
-The sizes are the plan's first cut (large variant), with the enable devices moved to the rails (see below). The figures come from `alytune size designs/vcro.toml --reuse` after `alytune fit` at commit d47a8c3.
+The sizes are the plan's first cut (large variant), with the enable devices moved to the rails. The figures come from `alytune size designs/vcro.toml` at commit 17c64d3.
 
-- f at TUNE = 1.7 V is 690 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points.
-- Linearity is the row that fails. The model gives 3.6 to 23.9 % of span against the 6 % limit, and only sf, 1.62 V, 125 C passes. It is worst at the cold corners. There f rises steeply above the tune nfet's threshold and then saturates, because the clocked inverter and the slower following edge set a floor on the period.
-- The tuning ratio is 1.81 or more, the duty cycle 45.9 to 51.6 %, and the start margin at three sigma 1.13 or more (lowest at fs, 1.62 V, 125 C).
-- The model's current passes 700 uA at six points, up to 892 uA. Given the model's known excess, this row needs ngspice figures before it is judged.
+- f at TUNE = 1.7 V is 686 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points.
+- Linearity is the row that fails. The model gives 3.5 to 24.1 % of span against the 6 % limit, and it is worst at ss, 1.98 V, -40 C, the weakest point of the table. Only sf, 1.62 V, 125 C passes. At the cold corners f rises steeply above the tune nfet's threshold and then saturates, because the clocked inverter and the slower following edge set a floor on the period.
+- The model's current passes 700 uA at six points, up to 900 uA at ff, 1.98 V, 125 C.
+- The tuning ratio is 1.80 or more and the duty cycle 45.9 to 51.6 %.
+- The start margin at three sigma is 1.13 or more, lowest at fs, 1.62 V, 125 C. At ss, 1.62 V, -40 C, ss, 1.98 V, -40 C and fs, 1.62 V, -40 C a latch fit is unbounded, so the margins there (> 3.57, > 4.10 and > 3.11) are lower bounds.
 
 ## Decisions taken from these runs
 
-- The enable devices sit at the rails, and the input devices sit at the inverter output. In the other order their drains load the switching node. Lumped ring runs at the same sizes gave the following at TUNE = 1.7 V. The rail-order run kept the other order's diffusion areas, and a later run with the right areas gave 634 MHz at the same ss point. These runs used scratch decks that were not kept, so no committed command repeats them.
-
-| Order | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C |
-| --- | --- | --- |
-| Enable devices at the output | 577 MHz | 736 uA |
-| Enable devices at the rails | 658 MHz | 688 uA |
+- The enable devices sit at the rails, and the input devices sit at the inverter output. In the other order their drains load the switching node. The runs that showed it used scratch decks that were not kept, so their figures are not repeated here. The ring benches in sign-off will measure the chosen order.
 - The stage layout has metal1 straps on every rail contact and on the inverter output, because Magic's resistance extraction showed li in the stack's current path.
