@@ -65,7 +65,7 @@ item stands in ``signoff/pending``.
      - designs/vcro.toml carries the 4.5 fF allowance (phase_load_ff), which alytune size and
        alytune compare use. f_max after extraction is not built yet. The extracted wiring of one
        vcro_stage is 28.53 fF over all its nets (figure vcro_stage.wiring_fF of
-       ``signoff run signoff/vcro.toml`` at commit f69e90b), so the allowance is used up by the
+       ``signoff run signoff/vcro.toml`` in .ci/run at commit 4cf5f8a), so the allowance is used up by the
        cell before any ring wire.
    * - R6
      - high
