@@ -13,7 +13,7 @@ $(ALYTUNE): $(SOURCES)
 	cargo build --release --locked
 
 # NETLISTS
-NETLISTS = $(addprefix build/spice/,vcro_tune.spice vcro_stage.spice vcro_enable.spice vcro.spice)
+NETLISTS = $(addprefix build/spice/,vcro_tune.spice vcro_stage.spice vcro_enable.spice vcro.spice vcro_bench.spice)
 
 netlist: $(NETLISTS)
 

@@ -48,7 +48,7 @@ pub fn points(limits: &Path) -> Result<Vec<Point>, Error> {
     ])
 }
 
-/// Lumped ring of the design's netlist with the wiring allowance on every phase
+/// Lumped ring of the design's netlist with the benches' load and wiring allowance
 pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
     let mut text = deck::header("ring", "compare", models, point, false);
     text += ".include vcro.spice\n";
@@ -67,17 +67,8 @@ pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
             other => other.to_lowercase(),
         })
         .collect();
-    writeln!(text, "XRING {} vcro", nets.join(" ")).unwrap();
-    let load = format!("{}f", deck::number(design.phase_load_ff));
-    for port in design
-        .ports
-        .vcro
-        .iter()
-        .filter(|port| port.starts_with("PH"))
-    {
-        writeln!(text, "C{port} {} 0 {load}", port.to_lowercase()).unwrap();
-    }
-
+    writeln!(text, "{} {} vcro", netlist::BENCH_RING, nets.join(" ")).unwrap();
+    text += &netlist::vcro_bench(design);
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     for (index, tune) in TUNES.iter().enumerate() {
         if index > 0 {

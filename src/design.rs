@@ -66,14 +66,17 @@ pub const ENABLE_DEVICES: [&str; 4] =
 
 pub const MIN_STAGES: i64 = 2;
 
-const TOP_KEYS: [&str; 6] = [
+const TOP_KEYS: [&str; 7] = [
     "kit",
     "stages",
-    "phase_load_ff",
+    "load",
+    "allowance",
     "corners",
     "ports",
     "device",
 ];
+const LOAD_KEYS: [&str; 2] = ["phase_ff", "ph0_ff"];
+const ALLOWANCE_KEYS: [&str; 2] = ["phase_ff", "inverter_ff"];
 const PORT_KEYS: [&str; 4] = ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"];
 const DEVICE_KEYS: [&str; 5] = ["kind", "w", "l", "nf", "m"];
 
@@ -160,12 +163,27 @@ pub struct Ports {
     pub vcro: Vec<String>,
 }
 
+/// Capacitance that every bench hangs on the ring's phases from outside it
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Load {
+    pub phase_ff: f64, // every phase
+    pub ph0_ff: f64,   // PH0, in place of phase_ff
+}
+
+/// Wiring per node that the benches carry until the ring is laid out
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Allowance {
+    pub phase_ff: f64,
+    pub inverter_ff: f64, // each inverter output inside a stage
+}
+
 #[derive(Debug)]
 pub struct Design {
     pub path: String,
     pub kit: &'static Kit,
     pub stages: u32,
-    pub phase_load_ff: f64,
+    pub load: Load,
+    pub allowance: Allowance,
     pub corners: Vec<String>,
     pub ports: Ports,
     pub devices: Vec<Device>, // in DEVICES order
@@ -207,8 +225,13 @@ impl Design {
     /// Markdown table of every device, with its count in one delay cell and in the whole ring
     pub fn table(&self) -> String {
         let mut text = format!(
-            "{}: {} stages, {} fF wiring allowance per phase\n\n",
-            self.path, self.stages, self.phase_load_ff
+            "{}: {} stages, {} fF load on each phase and {} fF on PH0, wiring allowance {} fF per phase and {} fF per inverter output\n\n",
+            self.path,
+            self.stages,
+            self.load.phase_ff,
+            self.load.ph0_ff,
+            self.allowance.phase_ff,
+            self.allowance.inverter_ff
         );
         text.push_str("| Device | Kind | W (um) | L (um) | nf | m | Per cell | Per ring |\n");
         text.push_str("| --- | --- | --- | --- | --- | --- | --- | --- |\n");
@@ -300,11 +323,16 @@ impl Checker<'_> {
         let stages = u32::try_from(stages)
             .map_err(|_| self.error("stages", format!("{stages} is too large")))?;
 
-        let phase_load_ff =
-            self.number(self.required(table, "", "phase_load_ff")?, "phase_load_ff")?;
-        if phase_load_ff < 0.0 {
-            return Err(self.error("phase_load_ff", format!("{phase_load_ff} fF is negative")));
-        }
+        let load = self.capacitances(table, "load", &LOAD_KEYS)?;
+        let load = Load {
+            phase_ff: load[0],
+            ph0_ff: load[1],
+        };
+        let allowance = self.capacitances(table, "allowance", &ALLOWANCE_KEYS)?;
+        let allowance = Allowance {
+            phase_ff: allowance[0],
+            inverter_ff: allowance[1],
+        };
 
         let corners = self.corners(self.required(table, "", "corners")?)?;
         let ports = self.ports(self.required(table, "", "ports")?, stages)?;
@@ -314,11 +342,28 @@ impl Checker<'_> {
             path: self.path.to_string(),
             kit,
             stages,
-            phase_load_ff,
+            load,
+            allowance,
             corners,
             ports,
             devices,
         })
+    }
+
+    /// A table of capacitances in fF, every key present and none negative
+    fn capacitances(&self, table: &Table, name: &str, keys: &[&str]) -> Result<Vec<f64>, Error> {
+        let section = self.table(self.required(table, "", name)?, name)?;
+        self.known_keys(section, name, keys)?;
+        keys.iter()
+            .map(|key| {
+                let full = format!("{name}.{key}");
+                let value = self.number(self.required(section, name, key)?, &full)?;
+                if value < 0.0 {
+                    return Err(self.error(&full, format!("{value} fF is negative")));
+                }
+                Ok(value)
+            })
+            .collect()
     }
 
     fn corners(&self, value: &Value) -> Result<Vec<String>, Error> {
@@ -683,7 +728,20 @@ mod tests {
         let design = check(&good()).unwrap();
         assert_eq!(design.kit.name, "sky130");
         assert_eq!(design.stages, 4);
-        assert_eq!(design.phase_load_ff, 4.5);
+        assert_eq!(
+            design.load,
+            Load {
+                phase_ff: 3.0,
+                ph0_ff: 6.0
+            }
+        );
+        assert_eq!(
+            design.allowance,
+            Allowance {
+                phase_ff: 5.0,
+                inverter_ff: 2.7
+            }
+        );
         assert_eq!(design.corners, ["tt", "ss", "ff", "sf", "fs"]);
         assert_eq!(design.ports.vcro_stage, STAGE_PORTS);
         assert_eq!(design.ports.vcro_tune, TUNE_PORTS);
@@ -1030,14 +1088,41 @@ mod tests {
         assert_eq!(check(&table).unwrap().ports.vcro.len(), 9);
     }
 
-    #[test]
-    fn phase_load_limit() {
-        let mut table = good();
-        table.insert("phase_load_ff".to_string(), Value::Float(-0.01));
-        fails(&table, "phase_load_ff", "-0.01 fF is negative");
+    fn set_capacitance(table: &mut Table, section: &str, key: &str, value: Value) {
+        table[section]
+            .as_table_mut()
+            .unwrap()
+            .insert(key.to_string(), value);
+    }
 
-        table.insert("phase_load_ff".to_string(), Value::Float(0.0));
-        assert_eq!(check(&table).unwrap().phase_load_ff, 0.0);
+    #[test]
+    fn load_and_allowance_limits() {
+        for (section, key) in [
+            ("load", "phase_ff"),
+            ("load", "ph0_ff"),
+            ("allowance", "phase_ff"),
+            ("allowance", "inverter_ff"),
+        ] {
+            let full = format!("{section}.{key}");
+            let mut table = good();
+            set_capacitance(&mut table, section, key, Value::Float(-0.01));
+            fails(&table, &full, "-0.01 fF is negative");
+            set_capacitance(&mut table, section, key, Value::Float(f64::INFINITY));
+            fails(&table, &full, "not a finite number");
+            set_capacitance(&mut table, section, key, Value::Float(0.0));
+            assert!(check(&table).is_ok(), "{full}");
+
+            let mut table = good();
+            table[section].as_table_mut().unwrap().remove(key);
+            fails(&table, &full, "missing");
+        }
+
+        let mut table = good();
+        set_capacitance(&mut table, "load", "ph1_ff", Value::Float(3.0));
+        fails(&table, "load.ph1_ff", "unknown key");
+        let mut table = good();
+        table.remove("allowance");
+        fails(&table, "allowance", "missing");
     }
 
     #[test]
@@ -1045,10 +1130,6 @@ mod tests {
         let mut table = good();
         set_device(&mut table, "tune_p", "w", Value::Float(f64::NAN));
         fails(&table, "device.tune_p.w", "not a finite number");
-
-        let mut table = good();
-        table.insert("phase_load_ff".to_string(), Value::Float(f64::INFINITY));
-        fails(&table, "phase_load_ff", "not a finite number");
     }
 
     // CORNERS

@@ -109,7 +109,8 @@ pub struct Sizes {
     pub latch_inv_n: f64,
     pub length: f64,
     pub stages: u32,
-    pub wire: f64, // F per phase
+    pub wire: f64,       // F per phase, wiring and the mean load outside the ring
+    pub inner_wire: f64, // F per inverter output
     pub spread: Spread,
 }
 
@@ -150,6 +151,13 @@ pub const PARTS: [Part; 6] = [
     Part::EnableP,
 ];
 
+/// Load outside the ring averaged over the phases, in fF. Every phase carries one
+/// edge of each half period, so the ring sees the mean.
+pub fn mean_load(design: &Design) -> f64 {
+    let phases = 2.0 * design.stages as f64;
+    (design.load.ph0_ff + (phases - 1.0) * design.load.phase_ff) / phases
+}
+
 impl Sizes {
     pub fn from_design(design: &Design) -> Sizes {
         let w = |name: &str| design.device(name).w * 1e-6 * design.device(name).m as f64;
@@ -168,7 +176,8 @@ impl Sizes {
             latch_inv_n: w("latch_inv_n"),
             length: design.device("tune_n").l * 1e-6,
             stages: design.stages,
-            wire: design.phase_load_ff * 1e-15,
+            wire: (design.allowance.phase_ff + mean_load(design)) * 1e-15,
+            inner_wire: design.allowance.inverter_ff * 1e-15,
             spread: Spread::default(),
         }
     }
@@ -344,7 +353,8 @@ pub fn node_capacitance(point: &Point, sizes: &Sizes) -> f64 {
 pub fn internal_capacitance(point: &Point, sizes: &Sizes) -> f64 {
     let n = &point.nfet;
     let p = &point.pfet;
-    n.junction(sizes.input_n)
+    sizes.inner_wire
+        + n.junction(sizes.input_n)
         + p.junction(sizes.input_p)
         + n.junction(sizes.tune_n)
         + p.junction(sizes.tune_p)
@@ -812,6 +822,7 @@ mod tests {
             length: 0.15e-6,
             stages: 4,
             wire: 4.5e-15,
+            inner_wire: 0.0,
             spread: Spread::default(),
         }
     }
@@ -1214,6 +1225,18 @@ mod tests {
         // of junction; input overlaps doubled, 3.6 fF, tune overlaps 1.35 fF. The
         // 6 and 12 um enable devices sit at the rails and add nothing.
         close(internal_capacitance(&point, &sizes), 10.327e-15, 1e-9);
+
+        // The wiring allowance adds to the inverter output alone
+        let wired = Sizes {
+            inner_wire: 2.7e-15,
+            ..sizes.clone()
+        };
+        close(internal_capacitance(&point, &wired), 13.027e-15, 1e-9);
+        close(
+            node_capacitance(&point, &wired),
+            node_capacitance(&point, &sizes),
+            1e-12,
+        );
     }
 
     #[test]
@@ -1237,6 +1260,11 @@ mod tests {
             design.device("tune_n").w * design.device("tune_n").m as f64 * 1e-6,
             1e-12,
         );
+
+        // 5 fF of wiring and the load outside, 6 fF on PH0 and 3 fF on the other
+        // seven phases, 3.375 fF on average; 2.7 fF on each inverter output
+        close(sizes.wire, 8.375e-15, 1e-12);
+        close(sizes.inner_wire, 2.7e-15, 1e-12);
     }
 
     #[test]

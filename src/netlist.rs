@@ -9,6 +9,10 @@ pub const TUNE_FILE: &str = "vcro_tune.spice";
 pub const STAGE_FILE: &str = "vcro_stage.spice";
 pub const ENABLE_FILE: &str = "vcro_enable.spice";
 pub const RING_FILE: &str = "vcro.spice";
+pub const BENCH_FILE: &str = "vcro_bench.spice";
+
+// Instance name of the ring in every bench, which the allowance's inner nets follow
+pub const BENCH_RING: &str = "XRING";
 
 // DIFFUSION GEOMETRY
 // Both values follow the diffusion drawn by the kit's device generator.
@@ -22,6 +26,9 @@ enum Diffusion {
 }
 
 use Diffusion::{Outer, Shared};
+
+/// Inverter outputs of the two halves of a stage, inside vcro_stage
+pub const INVERTER_OUTPUTS: [&str; 2] = ["AP", "AN"];
 
 // Nets of each clocked inverter half
 struct Half {
@@ -39,7 +46,7 @@ const HALVES: [Half; 2] = [
         suffix: "P",
         input: "INP",
         pull_up: "PUP",
-        inner: "AP",
+        inner: INVERTER_OUTPUTS[0],
         pull_down: "PDP",
         output: "OUTN",
         tune: "XTP",
@@ -48,7 +55,7 @@ const HALVES: [Half; 2] = [
         suffix: "N",
         input: "INN",
         pull_up: "PUN",
-        inner: "AN",
+        inner: INVERTER_OUTPUTS[1],
         pull_down: "PDN",
         output: "OUTP",
         tune: "XTN",
@@ -84,12 +91,62 @@ pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
         (STAGE_FILE, vcro_stage(design)),
         (ENABLE_FILE, vcro_enable(design)),
         (RING_FILE, vcro(design)),
+        (BENCH_FILE, vcro_bench(design)),
     ] {
         let path = dir.join(name);
         fs::write(&path, text)?;
         written.push(path);
     }
     Ok(written)
+}
+
+/// Capacitors that every bench hangs on its ring instance: the load outside the
+/// ring on each phase and, until the ring is laid out, the wiring allowance on each
+/// phase and each inverter output
+pub fn vcro_bench(design: &Design) -> String {
+    let mut text = format!(
+        "* vcro_bench, written by alytune netlist from {}\n",
+        design.path
+    );
+    let femto = |value: f64| format!("{}f", crate::fit::deck::number(value));
+    let phases = 2 * design.stages;
+
+    text += "\n* LOAD OUTSIDE THE RING\n";
+    for index in 0..phases {
+        let load = if index == 0 {
+            design.load.ph0_ff
+        } else {
+            design.load.phase_ff
+        };
+        let net = phase(index);
+        writeln!(text, "CLOAD_{net} {} 0 {}", net.to_lowercase(), femto(load)).unwrap();
+    }
+
+    text += "\n* WIRING ALLOWANCE\n";
+    for index in 0..phases {
+        let net = phase(index);
+        writeln!(
+            text,
+            "CWIRE_{net} {} 0 {}",
+            net.to_lowercase(),
+            femto(design.allowance.phase_ff)
+        )
+        .unwrap();
+    }
+    for k in 1..=design.stages {
+        for half in &HALVES {
+            writeln!(
+                text,
+                "CWIRE_{}{k} {}.xstage{k}.{} 0 {}",
+                half.inner,
+                BENCH_RING.to_lowercase(),
+                half.inner.to_lowercase(),
+                femto(design.allowance.inverter_ff)
+            )
+            .unwrap();
+        }
+    }
+    text
 }
 
 fn file(cell: &str, design: &Design, subckts: &[fn(&Design) -> String]) -> String {

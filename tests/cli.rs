@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const BAD_DESIGNS: [(&str, &str); 8] = [
-    ("garbled.toml", "not valid TOML: line 34"),
+    ("garbled.toml", "not valid TOML: line 41"),
     ("nokit.toml", "kit: unknown kit nokit"),
     ("unknown_key.toml", "device.tune_p.width: unknown key"),
     ("missing_device.toml", "device.latch_inv_n: missing device"),
@@ -22,11 +22,12 @@ const BAD_DESIGNS: [(&str, &str); 8] = [
     ),
 ];
 
-const NETLISTS: [&str; 4] = [
+const NETLISTS: [&str; 5] = [
     "vcro_tune.spice",
     "vcro_stage.spice",
     "vcro_enable.spice",
     "vcro.spice",
+    "vcro_bench.spice",
 ];
 
 fn alytune(args: &[&str], dir: &Path) -> Output {

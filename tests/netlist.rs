@@ -159,6 +159,7 @@ fn output_matches_expected_files() {
         ("vcro_tune.spice", netlist::vcro_tune(&design)),
         ("vcro_enable.spice", netlist::vcro_enable(&design)),
         ("vcro.spice", netlist::vcro(&design)),
+        ("vcro_bench.spice", netlist::vcro_bench(&design)),
     ] {
         let expected = fs::read_to_string(Path::new("tests/cases").join(name)).unwrap();
         assert!(
@@ -171,7 +172,13 @@ fn output_matches_expected_files() {
 
 #[test]
 fn expected_files_name_their_generator() {
-    for name in ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"] {
+    for name in [
+        "vcro_stage",
+        "vcro_tune",
+        "vcro_enable",
+        "vcro",
+        "vcro_bench",
+    ] {
         let text = fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
         let title = text.lines().next().unwrap();
         assert_eq!(
@@ -472,6 +479,7 @@ fn write_creates_every_file() {
             dir.join("spice/vcro_stage.spice"),
             dir.join("spice/vcro_enable.spice"),
             dir.join("spice/vcro.spice"),
+            dir.join("spice/vcro_bench.spice"),
         ]
     );
     assert_eq!(
@@ -482,4 +490,55 @@ fn write_creates_every_file() {
         fs::read_to_string(&written[3]).unwrap(),
         netlist::vcro(&design)
     );
+}
+
+// BENCH LOAD
+#[test]
+fn bench_load_reaches_every_phase_and_inverter_output() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let text = netlist::vcro_bench(&design);
+    let capacitors: Vec<Vec<&str>> = text
+        .lines()
+        .filter(|line| line.starts_with('C'))
+        .map(|line| line.split_whitespace().collect())
+        .collect();
+    let on = |net: &str| -> Vec<&str> {
+        capacitors
+            .iter()
+            .filter(|fields| fields[1] == net)
+            .map(|fields| fields[3])
+            .collect()
+    };
+
+    // Load outside the ring and the wiring allowance on each phase
+    assert_eq!(on("ph0"), ["6f", "5f"]);
+    for index in 1..8 {
+        assert_eq!(on(&phase(index).to_lowercase()), ["3f", "5f"], "PH{index}");
+    }
+
+    // The allowance on the inverter outputs names nets that the ring and the stage
+    // really have: stage instances of vcro, and the inner net of each tune element
+    let ring = read_subckts(&netlist::vcro(&design));
+    let stage = &ring["vcro_stage"];
+    for k in 1..=4 {
+        assert!(
+            ring["vcro"]
+                .lines
+                .iter()
+                .any(|line| line[0] == format!("XSTAGE{k}")),
+            "XSTAGE{k}"
+        );
+        for inner in ["AP", "AN"] {
+            let net = format!("xring.xstage{k}.{}", inner.to_lowercase());
+            assert_eq!(on(&net), ["2.7f"], "{net}");
+            assert!(
+                stage
+                    .lines
+                    .iter()
+                    .any(|line| line[0].starts_with("XT") && line[1] == inner),
+                "no tune element on {inner}"
+            );
+        }
+    }
+    assert_eq!(capacitors.len(), 8 + 8 + 8);
 }

@@ -428,9 +428,17 @@ pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
     for (instance, inp, inn, outp, outn) in stages {
         text += &stage_instance(design, instance, &stage_nets(inp, inn, outp, outn));
     }
-    let load = format!("{}f", number(design.phase_load_ff));
+    // Each phase carries the ring's load and wiring allowance, and each inverter
+    // output its allowance, as in the benches
+    let load = number(design.load.phase_ff + design.allowance.phase_ff);
     for net in ["outp0", "outn0", "outp1", "outn1", "outp2", "outn2"] {
-        writeln!(text, "C{} {net} 0 {load}", net.to_uppercase()).unwrap();
+        writeln!(text, "C{} {net} 0 {load}f", net.to_uppercase()).unwrap();
+    }
+    let inner = number(design.allowance.inverter_ff);
+    for (instance, ..) in stages {
+        for net in netlist::INVERTER_OUTPUTS {
+            writeln!(text, "C{instance}_{net} {instance}.{net} 0 {inner}f").unwrap();
+        }
     }
 
     let mut body = String::new();

@@ -1,7 +1,14 @@
 kit = "sky130"
 stages = 4
-phase_load_ff = 4.5
 corners = ["tt", "ss", "ff", "sf", "fs"]
+
+[load]
+phase_ff = 3.0
+ph0_ff = 6.0
+
+[allowance]
+phase_ff = 5.0
+inverter_ff = 2.7
 
 [ports]
 vcro_stage = ["INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS"]
