@@ -1,0 +1,230 @@
+mod common;
+
+use std::fs;
+
+use alytune::fit::{self, spice};
+use alytune::model;
+use common::*;
+
+// TUNE BENCH ON THE STAND-IN
+#[test]
+fn tune_reads_a_known_ring() {
+    let mut standin = StandIn::even();
+    standin.bow = 200e6;
+    standin.duty[2] = 0.552;
+    standin.duty[5] = 0.449;
+    standin.shift[3] = 0.05;
+    let run = run("tune", "tune_known", &standin.netlist(), &[]).unwrap();
+
+    let points = ten_points(&standin);
+    close(run.figure("f_0v8_mhz"), 400.0, 0.05, "f_0v8_mhz");
+    close(
+        run.figure("f_ratio"),
+        standin.frequency(1.7) / standin.frequency(0.8),
+        1e-4,
+        "f_ratio",
+    );
+    close(
+        run.figure("lin_dev_pct"),
+        model::linearity(&points),
+        0.01,
+        "lin_dev_pct",
+    );
+    close(
+        run.figure("kvco_mhz_per_v"),
+        slope(&points) / 1e6,
+        0.1,
+        "kvco_mhz_per_v",
+    );
+    close(run.figure("duty_min_pct"), 44.9, 0.02, "duty_min_pct");
+    close(run.figure("duty_max_pct"), 55.2, 0.02, "duty_max_pct");
+    close(run.figure("idd_1v7_ua"), 400.0, 0.1, "idd_1v7_ua");
+
+    // PH3 sits 5 % of T/8 late, so the interval before it is 5 % long and the one
+    // after it 5 % short
+    close(run.figure("phase_err_pct"), 5.0, 0.05, "phase_err_pct");
+}
+
+#[test]
+fn tune_picks_extremes_in_either_order() {
+    // The low and high duties and the displaced phase swap ends of the ring
+    let mut standin = StandIn::even();
+    standin.duty[1] = 0.449;
+    standin.duty[6] = 0.552;
+    standin.shift[6] = -0.08;
+    let run = run("tune", "tune_swapped", &standin.netlist(), &[]).unwrap();
+    close(run.figure("duty_min_pct"), 44.9, 0.02, "duty_min_pct");
+    close(run.figure("duty_max_pct"), 55.2, 0.02, "duty_max_pct");
+    close(run.figure("phase_err_pct"), 8.0, 0.05, "phase_err_pct");
+    close(run.figure("lin_dev_pct"), 0.0, 0.01, "lin_dev_pct");
+}
+
+#[test]
+fn tune_of_a_falling_ring() {
+    // f falling with TUNE: the ratio falls under 1 and the span is taken whole
+    let mut standin = StandIn::even();
+    standin.f0 = 900e6;
+    standin.slope = -400e6;
+    standin.bow = -150e6;
+    let run = run("tune", "tune_falling", &standin.netlist(), &[]).unwrap();
+    let points = ten_points(&standin);
+    close(run.figure("f_ratio"), 540.0 / 900.0, 1e-4, "f_ratio");
+    close(
+        run.figure("lin_dev_pct"),
+        model::linearity(&points),
+        0.01,
+        "lin_dev_pct",
+    );
+    close(
+        run.figure("kvco_mhz_per_v"),
+        slope(&points) / 1e6,
+        0.1,
+        "kvco_mhz_per_v",
+    );
+}
+
+#[test]
+fn tune_run_cut_short_is_an_error() {
+    let mut standin = StandIn::even();
+    standin.cut_at = Some(5e-9);
+    let error = run("tune", "tune_cut", &standin.netlist(), &[])
+        .err()
+        .unwrap();
+    assert!(error.message.contains("before"), "{error}");
+}
+
+#[test]
+fn tune_without_its_cell_is_an_error() {
+    let error = run("tune", "tune_no_cell", "* no ring here\n", &[])
+        .err()
+        .unwrap();
+    assert!(error.message.contains("ngspice"), "{error}");
+}
+
+// TUNE BENCH ON THE RING
+#[test]
+fn tune_on_the_ring_agrees_with_its_waveforms() {
+    let run = run("tune", "tune_ring", &ring_netlist(), &["set waveform"]).unwrap();
+    let columns = [
+        "time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)", "v(ph5)", "v(ph6)", "v(ph7)",
+        "i(vdd)",
+    ];
+    let read =
+        |k: usize| spice::read_table(&run.dir.join(format!("tune_{k}.dat")), &columns).unwrap();
+
+    // Second measurement from the printed waves, over their settled second half
+    let mut points = Vec::new();
+    let (mut duty_low, mut duty_high, mut phase_worst) = (100.0_f64, 0.0_f64, 0.0_f64);
+    let mut current = 0.0;
+    for (k, &tune) in TUNES.iter().enumerate() {
+        let table = read(k);
+        let end = table.rows.last().unwrap()[0];
+        let ph0 = rising(&table, 1, 0.5 * end);
+        let period = (ph0[ph0.len() - 1] - ph0[0]) / (ph0.len() - 1) as f64;
+        points.push((tune, 1.0 / period));
+        for column in 1..=8 {
+            let edges = rising(&table, column, 0.5 * end);
+            let (from, to) = (edges[0], edges[edges.len() - 1]);
+            let duty = 100.0 * time_above(&table, column, from, to) / (to - from);
+            duty_low = duty_low.min(duty);
+            duty_high = duty_high.max(duty);
+
+            // Place of this phase after the one before it, against T/8
+            let before = rising(&table, if column == 1 { 8 } else { column - 1 }, 0.5 * end);
+            let after = edges.iter().find(|&&t| t > before[0]).unwrap();
+            let interval = after - before[0];
+            phase_worst = phase_worst.max(100.0 * (interval / (period / 8.0) - 1.0).abs());
+        }
+        if k == TUNES.len() - 1 {
+            let (from, to) = (ph0[0], ph0[ph0.len() - 1]);
+            let charge: f64 = table
+                .rows
+                .windows(2)
+                .filter(|pair| pair[0][0] >= from && pair[1][0] <= to)
+                .map(|pair| -0.5 * (pair[0][9] + pair[1][9]) * (pair[1][0] - pair[0][0]))
+                .sum();
+            current = charge / (to - from);
+        }
+    }
+
+    let f_low = points[0].1;
+    close(
+        run.figure("f_0v8_mhz"),
+        f_low / 1e6,
+        0.002 * f_low / 1e6,
+        "f_0v8_mhz",
+    );
+    close(run.figure("f_ratio"), points[9].1 / f_low, 0.003, "f_ratio");
+    close(
+        run.figure("lin_dev_pct"),
+        model::linearity(&points),
+        0.1,
+        "lin_dev_pct",
+    );
+    close(run.figure("duty_min_pct"), duty_low, 0.2, "duty_min_pct");
+    close(run.figure("duty_max_pct"), duty_high, 0.2, "duty_max_pct");
+    close(
+        run.figure("phase_err_pct"),
+        phase_worst,
+        0.5,
+        "phase_err_pct",
+    );
+    close(
+        run.figure("idd_1v7_ua"),
+        current * 1e6,
+        0.005 * current * 1e6,
+        "idd_1v7_ua",
+    );
+
+    // Current against C V f: every phase and inverter output swings rail to rail
+    // once a period. C comes from the model's node sums with the fitted device
+    // capacitances; what the current holds beyond it is crossover and the fight
+    // of the tune element against the latch.
+    let design = design();
+    let fitted = fit::load(&root().join("tests/cases/fit/tt_1v98_m40.toml")).unwrap();
+    let (point, _, _) = alytune::size::point(&fitted, &design).unwrap();
+    let sizes = model::Sizes::from_design(&design);
+    let switched = 8.0
+        * (model::node_capacitance(&point, &sizes) + model::internal_capacitance(&point, &sizes));
+    let cvf = switched * VDD * points[9].1;
+    let ratio = run.figure("idd_1v7_ua") * 1e-6 / cvf;
+    eprintln!(
+        "tt, 1.8 V, 27 C: f {:.1} MHz, duty {duty_low:.2} to {duty_high:.2} %, phase {phase_worst:.2} %, idd {:.1} uA, C V f {:.1} uA",
+        points[9].1 / 1e6,
+        current * 1e6,
+        cvf * 1e6
+    );
+    assert!(
+        (1.0..1.5).contains(&ratio),
+        "current is {ratio} times C V f, C = {switched:e} F"
+    );
+}
+
+#[test]
+fn tune_with_the_ring_held_in_reset() {
+    let dir_name = "tune_reset";
+    let text = fs::read_to_string(root().join("benches/tune.sp")).unwrap();
+    assert!(text.contains("\nVR r 0 PWL("), "the reset source moved");
+    let run = run_edited("tune", dir_name, &ring_netlist(), |deck| {
+        deck.lines()
+            .map(|line| {
+                if line.starts_with("VR r 0 ") {
+                    "VR r 0 0"
+                } else {
+                    line
+                }
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    })
+    .unwrap();
+    assert_eq!(run.figure("f_0v8_mhz"), 0.0);
+    assert_eq!(run.figure("f_ratio"), 0.0);
+    assert_eq!(run.figure("phase_err_pct"), 100.0);
+    for name in ["duty_min_pct", "duty_max_pct"] {
+        let duty = run.figure(name);
+        assert!(duty < 0.5 || duty > 99.5, "{name} = {duty}");
+    }
+    // Held in reset, PH0 to PH3 sit low and PH4 to PH7 high
+    assert!(run.figure("duty_min_pct") < 0.5 && run.figure("duty_max_pct") > 99.5);
+}
