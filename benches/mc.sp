@@ -3,8 +3,9 @@
 .include build/spice/vcro.spice
 .include $ROOT/build/spice/vcro_bench.spice
 
+.param tune=1.2
 VDD vdd 0 {vdd}
-VTUNE tune 0 1.2
+VTUNE tune 0 {tune}
 VR r 0 PWL(0 0 0.2n 0 0.25n {vdd})
 VEN en 0 PWL(0 0 0.5n 0 0.55n {vdd})
 XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro

@@ -277,12 +277,12 @@ mod tests {
             model,
             spice,
         };
-        assert!(line(Some(749e6), 1000e6).agrees() == false);
+        assert!(!line(Some(749e6), 1000e6).agrees());
         assert!(line(Some(751e6), 1000e6).agrees());
         assert!(line(Some(1329e6), 1000e6).agrees());
-        assert!(line(Some(1331e6), 1000e6).agrees() == false);
+        assert!(!line(Some(1331e6), 1000e6).agrees());
         assert!(line(None, 0.0).agrees());
-        assert!(line(None, 500e6).agrees() == false);
-        assert!(line(Some(500e6), 0.0).agrees() == false);
+        assert!(!line(None, 500e6).agrees());
+        assert!(!line(Some(500e6), 0.0).agrees());
     }
 }

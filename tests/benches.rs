@@ -1,7 +1,5 @@
 mod common;
 
-use std::fs;
-
 use alytune::fit::{self, spice};
 use alytune::model;
 use common::*;
@@ -202,29 +200,131 @@ fn tune_on_the_ring_agrees_with_its_waveforms() {
 
 #[test]
 fn tune_with_the_ring_held_in_reset() {
-    let dir_name = "tune_reset";
-    let text = fs::read_to_string(root().join("benches/tune.sp")).unwrap();
-    assert!(text.contains("\nVR r 0 PWL("), "the reset source moved");
-    let run = run_edited("tune", dir_name, &ring_netlist(), |deck| {
-        deck.lines()
-            .map(|line| {
-                if line.starts_with("VR r 0 ") {
-                    "VR r 0 0"
-                } else {
-                    line
-                }
-            })
-            .collect::<Vec<_>>()
-            .join("\n")
-    })
-    .unwrap();
+    let run = run_edited("tune", "tune_reset", &ring_netlist(), held_in_reset).unwrap();
     assert_eq!(run.figure("f_0v8_mhz"), 0.0);
     assert_eq!(run.figure("f_ratio"), 0.0);
     assert_eq!(run.figure("phase_err_pct"), 100.0);
-    for name in ["duty_min_pct", "duty_max_pct"] {
-        let duty = run.figure(name);
-        assert!(duty < 0.5 || duty > 99.5, "{name} = {duty}");
-    }
+    assert_eq!(run.figure("idd_1v7_ua").round(), 0.0);
+
     // Held in reset, PH0 to PH3 sit low and PH4 to PH7 high
-    assert!(run.figure("duty_min_pct") < 0.5 && run.figure("duty_max_pct") > 99.5);
+    assert!(run.figure("duty_min_pct") < 0.5, "{:?}", run.figures);
+    assert!(run.figure("duty_max_pct") > 99.5, "{:?}", run.figures);
+}
+
+// FMAX AND MC BENCHES
+// R held low with EN low, as the ring's ports ask of a reset. With EN high the
+// tune elements overpower the reset NAND at TUNE = 1.7 V and the ring runs.
+fn held_in_reset(deck: &str) -> String {
+    assert!(deck.contains("\nVR r 0 PWL("), "the reset source moved");
+    assert!(deck.contains("\nVEN en 0 PWL("), "the enable source moved");
+    deck.lines()
+        .map(|line| {
+            if line.starts_with("VR r 0 ") {
+                "VR r 0 0"
+            } else if line.starts_with("VEN en 0 ") {
+                "VEN en 0 0"
+            } else {
+                line
+            }
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+#[test]
+fn fmax_reads_a_known_ring() {
+    // At 1.8 V the second point sits at VDD - 0.15 = 1.65 V
+    let standin = StandIn::even();
+    let run = run("fmax", "fmax_known", &standin.netlist(), &[]).unwrap();
+    close(
+        run.figure("f_1v7_mhz"),
+        standin.frequency(1.7) / 1e6,
+        0.05,
+        "f_1v7_mhz",
+    );
+    close(
+        run.figure("f_rail_mhz"),
+        standin.frequency(1.65) / 1e6,
+        0.05,
+        "f_rail_mhz",
+    );
+
+    // At 1.98 V the rail is above 1.7 V, so both points are 1.7 V
+    let run = run_at_supply("fmax", "fmax_known_high", &standin.netlist(), 1.98).unwrap();
+    close(
+        run.figure("f_rail_mhz"),
+        standin.frequency(1.7) / 1e6,
+        0.05,
+        "f_rail_mhz",
+    );
+    close(
+        run.figure("f_1v7_mhz"),
+        standin.frequency(1.7) / 1e6,
+        0.05,
+        "f_1v7_mhz",
+    );
+}
+
+#[test]
+fn fmax_and_mc_of_a_ring_held_in_reset_read_zero() {
+    let run = run_edited("fmax", "fmax_reset", &ring_netlist(), held_in_reset).unwrap();
+    assert_eq!(run.figure("f_1v7_mhz"), 0.0);
+    assert_eq!(run.figure("f_rail_mhz"), 0.0);
+    let run = run_edited("mc", "mc_reset", &ring_netlist(), held_in_reset).unwrap();
+    assert_eq!(run.figure("f_1v2_mhz"), 0.0);
+}
+
+#[test]
+fn mc_reads_a_known_ring() {
+    let standin = StandIn::even();
+    let run = run("mc", "mc_known", &standin.netlist(), &[]).unwrap();
+    close(
+        run.figure("f_1v2_mhz"),
+        standin.frequency(1.2) / 1e6,
+        0.05,
+        "f_1v2_mhz",
+    );
+}
+
+#[test]
+fn fmax_and_mc_agree_with_the_tune_bench_on_the_ring() {
+    // Three benches count the same PH0 crossings in their own windows, so the
+    // ring must read the same f in each, to the step of the transient
+    let tune = run("tune", "agree_tune", &ring_netlist(), &["set waveform"]).unwrap();
+    let columns = [
+        "time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)", "v(ph5)", "v(ph6)", "v(ph7)",
+        "i(vdd)",
+    ];
+    let frequency = |k: usize| {
+        let table = spice::read_table(&tune.dir.join(format!("tune_{k}.dat")), &columns).unwrap();
+        let end = table.rows.last().unwrap()[0];
+        let edges = rising(&table, 1, 0.5 * end);
+        (edges.len() - 1) as f64 / (edges[edges.len() - 1] - edges[0]) / 1e6
+    };
+    let fmax = run("fmax", "agree_fmax", &ring_netlist(), &[]).unwrap();
+    let mc = run("mc", "agree_mc", &ring_netlist(), &[]).unwrap();
+    close(
+        fmax.figure("f_1v7_mhz"),
+        frequency(9),
+        0.003 * frequency(9),
+        "f_1v7_mhz",
+    );
+    close(
+        mc.figure("f_1v2_mhz"),
+        frequency(4),
+        0.003 * frequency(4),
+        "f_1v2_mhz",
+    );
+}
+
+#[test]
+fn fmax_and_mc_runs_cut_short_are_errors() {
+    let mut standin = StandIn::even();
+    standin.cut_at = Some(5e-9);
+    for bench in ["fmax", "mc"] {
+        let error = run(bench, &format!("{bench}_cut"), &standin.netlist(), &[])
+            .err()
+            .unwrap();
+        assert!(error.message.contains("before"), "{bench}: {error}");
+    }
 }

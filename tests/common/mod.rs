@@ -48,6 +48,18 @@ pub fn run(bench: &str, name: &str, cell: &str, settings: &[&str]) -> Result<Run
     run_with(bench, name, cell, settings, |deck| deck.to_string())
 }
 
+// The same at another supply
+pub fn run_at_supply(bench: &str, name: &str, cell: &str, vdd: f64) -> Result<Run, fit::Error> {
+    run_point(
+        bench,
+        name,
+        cell,
+        &[],
+        |deck| deck.to_string(),
+        &Point { vdd, ..typical() },
+    )
+}
+
 // The same with the deck's text edited first, for cases the deck does not offer
 pub fn run_edited(
     bench: &str,
@@ -65,12 +77,23 @@ pub fn run_with(
     settings: &[&str],
     edit: impl Fn(&str) -> String,
 ) -> Result<Run, fit::Error> {
+    run_point(bench, name, cell, settings, edit, &typical())
+}
+
+pub fn run_point(
+    bench: &str,
+    name: &str,
+    cell: &str,
+    settings: &[&str],
+    edit: impl Fn(&str) -> String,
+    point: &Point,
+) -> Result<Run, fit::Error> {
     let dir = scratch(name);
     let text =
         edit(&fs::read_to_string(root().join("benches").join(format!("{bench}.sp"))).unwrap());
     let (title, body) = text.split_once('\n').unwrap();
-    let models = deck::Models::find(&fit::pdk_root(), &typical()).unwrap();
-    let header = deck::header(bench, "a test", &models, &typical(), false);
+    let models = deck::Models::find(&fit::pdk_root(), point).unwrap();
+    let header = deck::header(bench, "a test", &models, point, false);
     let mut deck_text = format!("{title}\n");
     deck_text += header.split_once('\n').unwrap().1;
     if !settings.is_empty() {
