@@ -31,10 +31,11 @@ Only a `signoff run signoff/vcro.toml` whose last line is `SIGNOFF PASS` is sign
 | Folder | Contents |
 | --- | --- |
 | `src/` | the crate: design file reader, netlister, layout parameters, model, fit, size table |
-| `designs/` | `vcro.toml`, every device size of the ring |
+| `designs/` | `vcro.toml`, every device size of the ring, the load outside it and the wiring allowance |
+| `benches/` | the ngspice decks that signoff runs |
 | `layout/` | Magic Tcl scripts for the leaf cells |
 | `signoff/` | `vcro.toml`, the locked `vcro.limits.toml` and `pending` |
-| `doc/` | the model, the design review table |
+| `doc/` | the model, the benches, the design review table |
 | `tests/` | Rust tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
 Everything under `build/` is generated and never committed.
@@ -51,7 +52,22 @@ Four delay cells form the ring, with the closing pair of wires crossed, and an e
 | PH0 to PH7 | output | eight phases, each loaded by at most 3 fF outside the ring (encoder gate and wire), PH0 by at most 6 fF because it also clocks the ripple counter |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-Every bench and the model must carry the external phase load. Neither does yet, so the f_max row in `signoff/pending` names it.
+Every bench and the model carry the load outside the ring, and, until the ring is laid out, a wiring allowance of 5 fF on every phase and 2.7 fF on each inverter output inside a stage. Both are stated once in `designs/vcro.toml`, and `alytune netlist` writes them for the benches as `build/spice/vcro_bench.spice`. The ring's layout must stay within the allowance.
+
+## Benches
+
+Four ngspice decks in `benches/` measure every binding row at the 20 points of the specification (`doc/benches.md`). signoff runs them whole, and while designing one bench can be run on its own:
+
+```
+signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
+```
+
+| Bench | Figures |
+| --- | --- |
+| tune | f at 0.8 V, tuning ratio, linearity, Kvco, duty cycle of all eight phases, supply current at 1.7 V, phase spacing |
+| fmax | f at TUNE = 1.7 V and at min(1.7, VDD - 0.15) V |
+| startup | start from reset in phase order, first edge, freeze with EN low |
+| mc | f at TUNE = 1.2 V, one mismatch sample per run |
 
 ## The delay cell
 

@@ -1,0 +1,37 @@
+# Benches of the ring
+
+Every binding row of the specification is measured by one of four ngspice decks in `benches/`. Each deck instantiates the ring as `XRING`, takes its supply from `{vdd}`, sweeps TUNE in its `.control` block and prints its figures as `name = number`. signoff runs each deck at the 20 points of the limits (tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40 and 125 C), with the kit's combined models, and holds the figures to the rows. Until the ring is laid out, signoff simulates its schematic (items ROW/schematic).
+
+| Bench | TUNE (V) | Figures | Rows |
+| --- | --- | --- | --- |
+| tune | 0.8 to 1.7 in 0.1 V steps | f_0v8_mhz, f_ratio, lin_dev_pct, kvco_mhz_per_v, duty_min_pct, duty_max_pct, idd_1v7_ua, phase_err_pct | tuning_ratio, linearity, duty_low, duty_high, supply_current, phase_spacing |
+| fmax | 1.7 and min(1.7, VDD - 0.15) | f_1v7_mhz, f_rail_mhz | f_max, f_at_rail |
+| startup | 0.8 and 1.7 | start_ok, first_edge_ps, freeze_ok | startup, start_mismatch (and the project's rows at sf and fs), freeze |
+| mc | 1.2 | f_1v2_mhz, one mismatch sample per run | mismatch |
+
+## Load on the ring
+
+Every deck includes `build/spice/vcro_bench.spice`, which `alytune netlist` writes from `designs/vcro.toml`. It holds the load outside the ring, 3 fF on every phase and 6 fF on PH0 (the encoder and the ripple counter), and, until the ring is laid out, the wiring allowance of 5 fF on every phase and 2.7 fF on each inverter output. The allowance reaches the inverter outputs by their hierarchical names (`xring.xstage1.ap`). It never enters the netlists that LVS compares, and it leaves the benches in the change that brings the ring's layout.
+
+## Windows and measures
+
+R is released at 0.25 ns and EN rises at 0.5 ns. Each run then skips three periods of the slowest ring expected at its TUNE and counts over the next eight. The slowest expected ring runs at 150 MHz at 0.8 V and 450 MHz at 1.7 V, with a straight line between. The windows are fixed, so a ring that stops reads 0 MHz and a duty cycle of 0 or 100 %, and its rows fail on a figure.
+
+- f is the number of rising VDD/2 crossings of PH0 in the window, less one, over the time from the first to the last. Crossings are interpolated between samples.
+- Duty is the time a phase spends above VDD/2 from its first to its last rising crossing in the window, so it is taken over whole periods. A phase with fewer than two rising crossings reads its time above VDD/2 over the whole window.
+- The supply current is the mean of the VDD current over the whole periods of PH0 at TUNE = 1.7 V.
+- Linearity is the largest deviation of the ten f values from their least-squares line, in percent of f(1.7 V) - f(0.8 V). Kvco is the slope of that line.
+- Phase spacing takes the first rising crossing of each phase in the window and gives the worst interval between neighbouring phases against T/8.
+- startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, and after one period of the slowest expected ring every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch, which takes a few nanoseconds at TUNE = 0.8 V.
+
+A run that ends before its stop time prints an error and quits with a non-zero status, so signoff voids it.
+
+R resets the ring only while EN is low, as the ring's ports state. With EN high and R low the tune elements overpower the reset NAND at TUNE = 1.7 V and the ring runs.
+
+## Checks of the measures
+
+The measures are tested in `tests/benches.rs` and `tests/startup.rs`, which run the decks with plain ngspice at tt, 1.8 V, 27 C.
+
+- A stand-in for the ring, with pulse or PWL sources on the phases whose timing follows TUNE, gives exactly known figures. The tests hold f, the ratio, linearity, Kvco, the duty cycles, the current and the phase spacing to them, with the least and greatest duty and the displaced phase at either end of the ring. The startup cases sit just inside and just past each of its limits.
+- On the ring itself, every figure of the tune bench is compared with a second measurement from the printed waveforms, and the current with C V f of the switched capacitance (the current is 1.35 times C V f at TUNE = 1.7 V). fmax and mc must read the tune bench's f at 1.7 and 1.2 V, and startup's first edge and decisions must agree with its waveforms.
+- A ring held in reset (R and EN low) reads 0 MHz, a ratio of 0, phase spacing of 100 % and duty cycles of 0 and 100 %. A run cut short by the stand-in is an error in every deck.
