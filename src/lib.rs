@@ -1,3 +1,4 @@
+pub mod beside;
 pub mod compare;
 pub mod design;
 pub mod fit;

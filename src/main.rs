@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 use alytune::design::Design;
 use alytune::model::Sizes;
-use alytune::{compare, fit, netlist, params, size};
+use alytune::{beside, compare, fit, netlist, params, size};
 
 const USAGE: &str = "\
 usage: alytune netlist DESIGN [--out DIR]
@@ -13,6 +13,7 @@ usage: alytune netlist DESIGN [--out DIR]
        alytune fit DESIGN [--out DIR] [--limits FILE]
        alytune size DESIGN [--out DIR] [--limits FILE] [--reuse]
        alytune compare DESIGN [--out DIR] [--limits FILE]
+       alytune beside DESIGN VALUES [--out DIR] [--limits FILE]
        alytune --help
 
   netlist   write the tune element, delay cell, enable cell and ring netlists to DIR
@@ -25,6 +26,9 @@ usage: alytune netlist DESIGN [--out DIR]
             the fits already in DIR instead of running ngspice
   compare   fit and simulate the lumped ring (DIR default build/compare) at tt,
             ss 1.62 V 125 C and ff 1.98 V -40 C, and print the model beside ngspice
+  beside    read the bench figures that signoff wrote to VALUES (its spec/values.csv),
+            fit the model at the worst point of each row that steers the sizing
+            (DIR default build/beside) and print the model beside the bench
 
 The design is checked in full before any file or folder is written.
 ";
@@ -33,6 +37,7 @@ const NETLIST_DIR: &str = "build/spice";
 const PARAMS_FILE: &str = "build/layout/params.tcl";
 const FIT_DIR: &str = "build/fit";
 const COMPARE_DIR: &str = "build/compare";
+const BESIDE_DIR: &str = "build/beside";
 const LIMITS_FILE: &str = "signoff/vcro.limits.toml";
 
 #[derive(Debug, PartialEq)]
@@ -43,11 +48,13 @@ enum Command {
     Fit,
     Size,
     Compare,
+    Beside,
 }
 
 struct Request {
     command: Command,
     design: PathBuf,
+    values: Option<PathBuf>,
     out: Option<PathBuf>,
     limits: Option<PathBuf>,
     reuse: bool,
@@ -86,11 +93,13 @@ fn parse(args: &[String]) -> Result<Request, String> {
         Some("fit") => Command::Fit,
         Some("size") => Command::Size,
         Some("compare") => Command::Compare,
+        Some("beside") => Command::Beside,
         Some(other) => return Err(format!("unknown command {other}")),
         None => return Err("no command given".to_string()),
     };
 
     let mut design = None;
+    let mut values = None;
     let mut out = None;
     let mut limits = None;
     let mut reuse = false;
@@ -109,6 +118,10 @@ fn parse(args: &[String]) -> Result<Request, String> {
             _ if option.starts_with('-') => return Err(format!("unknown option {word}")),
             _ if design.is_none() => {
                 design = Some(PathBuf::from(word));
+                continue;
+            }
+            _ if command == Command::Beside && values.is_none() => {
+                values = Some(PathBuf::from(word));
                 continue;
             }
             _ => return Err(format!("unexpected argument {word}")),
@@ -130,18 +143,27 @@ fn parse(args: &[String]) -> Result<Request, String> {
     }
 
     let design = design.ok_or("no design file given")?;
+    if command == Command::Beside && values.is_none() {
+        return Err("beside needs the values file that signoff wrote".to_string());
+    }
     if command == Command::Table && out.is_some() {
         return Err("table prints to the terminal and takes no --out".to_string());
     }
     if reuse && command != Command::Size {
         return Err("--reuse goes with size".to_string());
     }
-    if limits.is_some() && !matches!(command, Command::Fit | Command::Size | Command::Compare) {
-        return Err("--limits goes with fit, size and compare".to_string());
+    if limits.is_some()
+        && !matches!(
+            command,
+            Command::Fit | Command::Size | Command::Compare | Command::Beside
+        )
+    {
+        return Err("--limits goes with fit, size, compare and beside".to_string());
     }
     Ok(Request {
         command,
         design,
+        values,
         out,
         limits,
         reuse,
@@ -177,6 +199,17 @@ fn run(request: &Request) -> Result<(), String> {
             let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
             let lines = compare::run(&design, limits, dir).map_err(|error| error.to_string())?;
             print!("{}", compare::table(&lines));
+        }
+        Command::Beside => {
+            let dir = request.out.as_deref().unwrap_or(Path::new(BESIDE_DIR));
+            let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
+            let values = request
+                .values
+                .as_deref()
+                .expect("parse checks the values file");
+            let text =
+                beside::run(&design, limits, values, dir).map_err(|error| error.to_string())?;
+            print!("{text}");
         }
     }
     Ok(())
@@ -263,6 +296,11 @@ mod tests {
         let request = parse(&args(&["params", "d.toml"])).unwrap();
         assert_eq!(request.out, None);
 
+        let request = parse(&args(&["beside", "d.toml", "v.csv", "--out", "b"])).unwrap();
+        assert_eq!(request.command, Command::Beside);
+        assert_eq!(request.values.as_deref(), Some(Path::new("v.csv")));
+        assert_eq!(request.out.as_deref(), Some(Path::new("b")));
+
         let request = parse(&args(&["size", "d.toml", "--reuse", "--limits=l.toml"])).unwrap();
         assert_eq!(request.command, Command::Size);
         assert!(request.reuse);
@@ -271,7 +309,7 @@ mod tests {
 
     #[test]
     fn rejects_bad_arguments() {
-        let cases: [(&[&str], &str); 12] = [
+        let cases: [(&[&str], &str); 13] = [
             (&[], "no command"),
             (&["sizes", "d.toml"], "unknown command sizes"),
             (&["fit", "d.toml", "--reuse"], "--reuse goes with size"),
@@ -286,6 +324,7 @@ mod tests {
             (&["netlist", "d.toml", "--out", "a", "--out", "b"], "twice"),
             (&["netlist", "d.toml", "--force"], "unknown option --force"),
             (&["table", "d.toml", "--out", "t.md"], "takes no --out"),
+            (&["beside", "d.toml"], "needs the values file"),
             (
                 &["netlist", "d.toml", "e.toml"],
                 "unexpected argument e.toml",

@@ -1,0 +1,334 @@
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+use std::thread;
+
+use crate::design::Design;
+use crate::fit::{self, Error, Point};
+use crate::model::Sizes;
+use crate::size;
+
+/// Rows the sizing is steered by, with the sense of their worst value
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Worst {
+    Least,
+    Greatest,
+}
+
+pub const ROWS: [(&str, Worst); 6] = [
+    ("f_max", Worst::Least),
+    ("tuning_ratio", Worst::Least),
+    ("linearity", Worst::Greatest),
+    ("duty_low", Worst::Least),
+    ("duty_high", Worst::Greatest),
+    ("supply_current", Worst::Greatest),
+];
+
+/// One figure of signoff's spec/values.csv
+#[derive(Debug, Clone, PartialEq)]
+pub struct Value {
+    pub row: String,
+    pub point: Point,
+    pub value: f64,
+}
+
+/// Reads the schematic figures of the steering rows from a values.csv that signoff
+/// wrote. Rows of other names, mismatch samples and extracted netlists are left out.
+pub fn read(path: &Path) -> Result<Vec<Value>, Error> {
+    let text = fs::read_to_string(path)
+        .map_err(|error| Error::new(path, format!("cannot read: {error}")))?;
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, "row,where,value,unit,netlist")) => {}
+        Some((_, other)) => {
+            return Err(Error::new(path, format!("unexpected header: {other}")));
+        }
+        None => return Err(Error::new(path, "empty file")),
+    }
+
+    let mut values = Vec::new();
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        let garbled = || Error::new(path, format!("line {} does not parse: {line}", index + 1));
+        if fields.len() != 5 {
+            return Err(garbled());
+        }
+        let steering = ROWS.iter().any(|(row, _)| *row == fields[0]);
+        if !steering || fields[4] != "schematic" || fields[1].contains("sample") {
+            continue;
+        }
+        let value: f64 = fields[2].parse().map_err(|_| garbled())?;
+        let point = parse_point(fields[1]).ok_or_else(garbled)?;
+        values.push(Value {
+            row: fields[0].to_string(),
+            point,
+            value,
+        });
+    }
+    Ok(values)
+}
+
+/// A point as signoff names it, for example "ss temp=-40 vdd=1.62"
+pub fn parse_point(text: &str) -> Option<Point> {
+    let mut words = text.split_whitespace();
+    let process = words.next()?;
+    if !crate::design::CORNERS.contains(&process) {
+        return None;
+    }
+    let (mut temp, mut vdd) = (None, None);
+    for word in words {
+        let (key, value) = word.split_once('=')?;
+        let value: f64 = value.parse().ok()?;
+        match key {
+            "temp" => temp = Some(value),
+            "vdd" => vdd = Some(value),
+            _ => return None,
+        }
+    }
+    Some(Point {
+        process: process.to_string(),
+        vdd: vdd?,
+        temp: temp?,
+        res: "nom".to_string(),
+        cap: "nom".to_string(),
+    })
+}
+
+/// Worst value of each steering row, in the order of ROWS. A row with no value is
+/// an error, since the bench that gives it did not run.
+pub fn worst(values: &[Value]) -> Result<Vec<Value>, String> {
+    ROWS.iter()
+        .map(|&(row, sense)| {
+            values
+                .iter()
+                .filter(|value| value.row == row)
+                .fold(None::<&Value>, |best, value| match best {
+                    Some(best)
+                        if (sense == Worst::Least && value.value >= best.value)
+                            || (sense == Worst::Greatest && value.value <= best.value) =>
+                    {
+                        Some(best)
+                    }
+                    _ => Some(value),
+                })
+                .cloned()
+                .ok_or(format!("no value of {row}"))
+        })
+        .collect()
+}
+
+/// The limits file's corner settings for res and cap, which signoff's point names leave out
+fn with_corner(point: &Point, all: &[Point]) -> Result<Point, String> {
+    all.iter()
+        .find(|p| p.process == point.process && p.vdd == point.vdd && p.temp == point.temp)
+        .cloned()
+        .ok_or(format!("{} is not a point of the limits", point.name()))
+}
+
+/// The model's value of a steering row at its point
+pub fn model_value(row: &size::Row, name: &str) -> Option<f64> {
+    match name {
+        "f_max" => row.f_high.map(|f| f * 1e-6),
+        "tuning_ratio" => Some(row.f_high? / row.f_low?),
+        "linearity" => row.linearity,
+        "duty_low" => row.duty_min,
+        "duty_high" => row.duty_max,
+        "supply_current" => row.current.map(|i| i * 1e6),
+        _ => None,
+    }
+}
+
+/// Fits the model at the worst point of each row and prints it beside the bench
+pub fn run(design: &Design, limits: &Path, values: &Path, out: &Path) -> Result<String, Error> {
+    let worst = worst(&read(values)?).map_err(|message| Error::new(values, message))?;
+    let all = fit::points(limits)?;
+    let mut points: Vec<Point> = Vec::new();
+    for value in &worst {
+        let point =
+            with_corner(&value.point, &all).map_err(|message| Error::new(values, message))?;
+        if !points.contains(&point) {
+            points.push(point);
+        }
+    }
+
+    let results: Vec<Result<fit::PointFit, Error>> = thread::scope(|scope| {
+        let handles: Vec<_> = points
+            .iter()
+            .map(|point| {
+                scope.spawn(move || fit::run_point(design, point, &out.join(point.name())))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| handle.join().expect("fit thread"))
+            .collect()
+    });
+    // A point whose fit fails keeps its place in the table with the reason, and the
+    // command fails once the table is printed
+    let sizes = Sizes::from_design(design);
+    let mut rows = Vec::new();
+    let mut failures = Vec::new();
+    for (point, result) in points.iter().zip(results) {
+        let row = result.and_then(|fitted| {
+            let (model_point, rise, fall) =
+                size::point(&fitted, design).map_err(|error| Error::new(out, error.to_string()))?;
+            let unbounded = [rise.found, fall.found].contains(&size::Found::Unbounded);
+            Ok(size::row(&point.name(), &model_point, &sizes, unbounded))
+        });
+        if let Err(error) = &row {
+            failures.push(error.message.clone());
+        }
+        rows.push((point.clone(), row));
+    }
+
+    let mut text =
+        String::from("| Row | Worst point | Bench | Model |\n| --- | --- | --- | --- |\n");
+    for value in &worst {
+        let (_, row) = rows
+            .iter()
+            .find(|(point, _)| {
+                point.process == value.point.process
+                    && point.vdd == value.point.vdd
+                    && point.temp == value.point.temp
+            })
+            .expect("every worst point was fitted");
+        let model = match row {
+            Ok(row) => {
+                model_value(row, &value.row).map_or("stops".to_string(), |v| format!("{v:.4}"))
+            }
+            Err(_) => "no fit".to_string(),
+        };
+        writeln!(
+            text,
+            "| {} | {} | {:.4} | {model} |",
+            value.row,
+            value.point.name(),
+            value.value
+        )
+        .unwrap();
+    }
+    if failures.is_empty() {
+        Ok(text)
+    } else {
+        Err(Error::new(
+            out,
+            format!("{text}\nthe model has no fit at {}", failures.join("; ")),
+        ))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn value(row: &str, point: &str, number: f64) -> Value {
+        Value {
+            row: row.to_string(),
+            point: parse_point(point).unwrap(),
+            value: number,
+        }
+    }
+
+    #[test]
+    fn points_as_signoff_names_them() {
+        let point = parse_point("ss temp=-40 vdd=1.62").unwrap();
+        assert_eq!(point.name(), "ss_1v62_m40");
+        assert_eq!(
+            parse_point("ff vdd=1.98 temp=125").unwrap().name(),
+            "ff_1v98_125"
+        );
+        for bad in [
+            "xx temp=-40 vdd=1.62",
+            "ss temp=-40",
+            "ss temp=cold vdd=1.62",
+            "ss seed=3 temp=1 vdd=1",
+            "",
+        ] {
+            assert!(parse_point(bad).is_none(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn worst_in_either_order() {
+        let low = value("duty_low", "sf temp=-40 vdd=1.62", 43.1);
+        let high = value("duty_low", "tt temp=27 vdd=1.8", 48.0);
+        let slow = value("f_max", "ss temp=-40 vdd=1.62", 510.0);
+        let fast = value("f_max", "ff temp=-40 vdd=1.98", 1061.0);
+        let small = value("linearity", "tt temp=125 vdd=1.98", 2.2);
+        let large = value("linearity", "ss temp=-40 vdd=1.62", 15.8);
+        let rest = [
+            value("tuning_ratio", "fs temp=125 vdd=1.98", 1.6),
+            value("duty_high", "fs temp=-40 vdd=1.62", 55.4),
+            value("supply_current", "ff temp=125 vdd=1.98", 691.7),
+        ];
+        for reverse in [false, true] {
+            let mut values = vec![
+                low.clone(),
+                high.clone(),
+                slow.clone(),
+                fast.clone(),
+                small.clone(),
+                large.clone(),
+            ];
+            values.extend(rest.iter().cloned());
+            if reverse {
+                values.reverse();
+            }
+            let worst = worst(&values).unwrap();
+            assert_eq!(worst[0], slow);
+            assert_eq!(worst[2], large);
+            assert_eq!(worst[3], low);
+        }
+
+        // A row that the benches never gave is an error
+        let error = worst(&[slow.clone()]).unwrap_err();
+        assert!(error.contains("tuning_ratio"), "{error}");
+    }
+
+    #[test]
+    fn values_file_reads_and_refuses_garbage() {
+        let dir = std::env::temp_dir().join(format!("alytune_beside_{}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        let good = dir.join("values.csv");
+        fs::write(
+            &good,
+            "row,where,value,unit,netlist\n\
+             f_max,ss temp=-40 vdd=1.62,510.317,MHz,schematic\n\
+             startup,tt temp=27 vdd=1.8,1,,schematic\n\
+             f_max,tt temp=27 vdd=1.8,700,MHz,extracted\n\
+             duty_low,ss temp=-40 vdd=1.62 sample 3,44,%,schematic\n",
+        )
+        .unwrap();
+        let values = read(&good).unwrap();
+        assert_eq!(values, [value("f_max", "ss temp=-40 vdd=1.62", 510.317)]);
+
+        let garbled = dir.join("garbled.csv");
+        fs::write(
+            &garbled,
+            "row,where,value,unit,netlist\nf_max,ss temp=-40 vdd=1.62,fast,MHz,schematic\n",
+        )
+        .unwrap();
+        assert!(read(&garbled)
+            .unwrap_err()
+            .message
+            .contains("line 2 does not parse"));
+        let short = dir.join("short.csv");
+        fs::write(
+            &short,
+            "row,where,value,unit,netlist\nf_max,ss temp=-40 vdd=1.62\n",
+        )
+        .unwrap();
+        assert!(read(&short).is_err());
+        let header = dir.join("header.csv");
+        fs::write(&header, "row,value\n").unwrap();
+        assert!(read(&header)
+            .unwrap_err()
+            .message
+            .contains("unexpected header"));
+        assert!(read(&dir.join("missing.csv"))
+            .unwrap_err()
+            .message
+            .contains("cannot read"));
+        fs::remove_dir_all(&dir).unwrap();
+    }
+}
