@@ -42,13 +42,14 @@ pub const ENABLE_PORTS: [&str; 5] = ["EN", "ENI", "ENB", "VDD", "VSS"];
 // The ring also has one port per phase, PH0 to PH(2M - 1).
 pub const RING_PORTS: [&str; 5] = ["TUNE", "EN", "R", "VDD", "VSS"];
 
-pub const DEVICES: [&str; 16] = [
+pub const DEVICES: [&str; 17] = [
     "input_p",
     "enable_p",
     "input_n",
     "enable_n",
     "tune_n",
     "tune_p",
+    "tune_floor_n",
     "nand_data_p",
     "nand_reset_p",
     "nand_data_n",
@@ -707,8 +708,8 @@ mod tests {
             .filter_map(|row| row[6].parse::<u32>().ok())
             .sum();
         let per_ring: u32 = rows.iter().map(|row| row[7].parse::<u32>().unwrap()).sum();
-        assert_eq!(per_cell, 18);
-        assert_eq!(per_ring, 4 * 18 + 4);
+        assert_eq!(per_cell, 20);
+        assert_eq!(per_ring, 4 * 20 + 4);
     }
 
     #[test]
@@ -720,7 +721,7 @@ mod tests {
             .iter()
             .map(|row| row[7].parse::<u32>().unwrap())
             .sum();
-        assert_eq!(per_ring, 3 * 18 + 4);
+        assert_eq!(per_ring, 3 * 20 + 4);
     }
 
     #[test]

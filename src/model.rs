@@ -5,6 +5,9 @@ pub const BOLTZMANN: f64 = 1.380649e-23;
 // Extension of a contacted diffusion past the gate, the netlister's, in metres
 const DIFFUSION_EXTENSION: f64 = crate::netlist::DIFFUSION_LENGTH * 1e-6;
 
+// Length at which the fit measures beta and the gate capacitance, in metres
+const FIT_LENGTH: f64 = crate::fit::deck::LENGTH * 1e-6;
+
 // Switched capacitance of one flip-flop of the ripple counter on PH0. No counter is
 // drawn yet, so this stands for a small kit-style DFF toggling its clock and output.
 pub const COUNTER_BIT_CAPACITANCE: f64 = 10e-15;
@@ -101,32 +104,60 @@ pub struct Sizes {
     pub enable_n: f64,
     pub tune_n: f64,
     pub tune_p: f64,
+    pub tune_floor_n: f64,
     pub nand_data_p: f64,
     pub nand_reset_p: f64,
     pub nand_data_n: f64,
     pub nand_reset_n: f64,
     pub latch_inv_p: f64,
     pub latch_inv_n: f64,
-    pub length: f64,
+    pub length: f64,       // tune element and clocked inverter
+    pub floor_length: f64, // the tune element's always-on nfet
+    pub gate_lengths: GateLengths,
     pub stages: u32,
     pub wire: f64,       // F per phase, wiring and the mean load outside the ring
     pub inner_wire: f64, // F per inverter output
     pub spread: Spread,
 }
 
+/// Lengths of the devices whose gates load a phase node, in metres. The fitted gate
+/// capacitance is per width at the fit's length and scales with length.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct GateLengths {
+    pub input_p: f64,
+    pub input_n: f64,
+    pub nand_data_p: f64,
+    pub nand_data_n: f64,
+    pub latch_inv_p: f64,
+    pub latch_inv_n: f64,
+}
+
+impl GateLengths {
+    pub fn uniform(length: f64) -> GateLengths {
+        GateLengths {
+            input_p: length,
+            input_n: length,
+            nand_data_p: length,
+            nand_data_n: length,
+            latch_inv_p: length,
+            latch_inv_n: length,
+        }
+    }
+}
+
 /// Threshold offsets (V) and conductance factors of the devices of one half cell, for
 /// mismatch. Zero offsets and unit factors are the nominal cell.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Spread {
-    pub vt: [f64; 6],
-    pub beta: [f64; 6],
+    pub vt: [f64; 7],
+    pub beta: [f64; 7],
 }
 
 impl Default for Spread {
     fn default() -> Spread {
         Spread {
-            vt: [0.0; 6],
-            beta: [1.0; 6],
+            vt: [0.0; 7],
+            beta: [1.0; 7],
         }
     }
 }
@@ -140,15 +171,17 @@ pub enum Part {
     EnableN,
     InputP,
     EnableP,
+    TuneFloorN,
 }
 
-pub const PARTS: [Part; 6] = [
+pub const PARTS: [Part; 7] = [
     Part::TuneN,
     Part::TuneP,
     Part::InputN,
     Part::EnableN,
     Part::InputP,
     Part::EnableP,
+    Part::TuneFloorN,
 ];
 
 /// Load outside the ring averaged over the phases, in fF. Every phase carries one
@@ -168,6 +201,7 @@ impl Sizes {
             enable_n: w("enable_n"),
             tune_n: w("tune_n"),
             tune_p: w("tune_p"),
+            tune_floor_n: w("tune_floor_n"),
             nand_data_p: w("nand_data_p"),
             nand_reset_p: w("nand_reset_p"),
             nand_data_n: w("nand_data_n"),
@@ -175,6 +209,15 @@ impl Sizes {
             latch_inv_p: w("latch_inv_p"),
             latch_inv_n: w("latch_inv_n"),
             length: design.device("tune_n").l * 1e-6,
+            floor_length: design.device("tune_floor_n").l * 1e-6,
+            gate_lengths: GateLengths {
+                input_p: design.device("input_p").l * 1e-6,
+                input_n: design.device("input_n").l * 1e-6,
+                nand_data_p: design.device("nand_data_p").l * 1e-6,
+                nand_data_n: design.device("nand_data_n").l * 1e-6,
+                latch_inv_p: design.device("latch_inv_p").l * 1e-6,
+                latch_inv_n: design.device("latch_inv_n").l * 1e-6,
+            },
             stages: design.stages,
             wire: (design.allowance.phase_ff + mean_load(design)) * 1e-15,
             inner_wire: design.allowance.inverter_ff * 1e-15,
@@ -190,7 +233,23 @@ impl Sizes {
             Part::EnableN => self.enable_n,
             Part::InputP => self.input_p,
             Part::EnableP => self.enable_p,
+            Part::TuneFloorN => self.tune_floor_n,
         }
+    }
+
+    /// Gate area, for the Pelgrom spread
+    pub fn area(&self, part: Part) -> f64 {
+        let length = match part {
+            Part::TuneFloorN => self.floor_length,
+            _ => self.length,
+        };
+        self.width(part) * length
+    }
+
+    /// Width of the floor nfet as a minimum-length device of the same current, since
+    /// the fit gives beta per width at the minimum length
+    pub fn floor_width(&self) -> f64 {
+        self.tune_floor_n * self.length / self.floor_length
     }
 
     fn offset(&self, part: Part) -> f64 {
@@ -220,17 +279,24 @@ pub enum Edge {
 
 // TUNE ELEMENT
 /// Eq. 6 for a falling output. The nfet's source is the inverter output near VSS and
-/// the pfet's source is the cell output, with its body at VDD.
+/// the pfet's source is the cell output, with its body at VDD. The floor nfet, its
+/// gate on VDD, is a third term of the tune nfet's form.
 pub fn conductance_fall(point: &Point, sizes: &Sizes, tune: f64, output: f64) -> f64 {
     let n = &point.nfet;
     let p = &point.pfet;
     let tn = Part::TuneN;
     let tp = Part::TuneP;
+    let floor = Part::TuneFloorN;
     sizes.factor(tn) * n.conductance(sizes.tune_n, tune - n.vt(0.0) - sizes.offset(tn))
         + sizes.factor(tp)
             * p.conductance(
                 sizes.tune_p,
                 output - p.vt(point.vdd - output) - sizes.offset(tp),
+            )
+        + sizes.factor(floor)
+            * n.conductance(
+                sizes.floor_width(),
+                point.vdd - n.vt(0.0) - sizes.offset(floor),
             )
 }
 
@@ -241,12 +307,18 @@ pub fn conductance_rise(point: &Point, sizes: &Sizes, tune: f64, output: f64) ->
     let p = &point.pfet;
     let tn = Part::TuneN;
     let tp = Part::TuneP;
+    let floor = Part::TuneFloorN;
     sizes.factor(tn)
         * n.conductance(
             sizes.tune_n,
             tune - output - n.vt(output) - sizes.offset(tn),
         )
         + sizes.factor(tp) * p.conductance(sizes.tune_p, point.vdd - p.vt(0.0) - sizes.offset(tp))
+        + sizes.factor(floor)
+            * n.conductance(
+                sizes.floor_width(),
+                point.vdd - output - n.vt(output) - sizes.offset(floor),
+            )
 }
 
 /// Series resistance of the clocked inverter's two on devices for one edge
@@ -321,16 +393,21 @@ pub fn drive_current(point: &Point, sizes: &Sizes, tune: f64, edge: Edge, travel
 pub fn node_capacitance(point: &Point, sizes: &Sizes) -> f64 {
     let n = &point.nfet;
     let p = &point.pfet;
-    let next_inputs = n.cgate * sizes.input_n + p.cgate * sizes.input_p;
+    let lengths = &sizes.gate_lengths;
+    let gate =
+        |device: &Device, width: f64, length: f64| device.cgate * width * length / FIT_LENGTH;
+    let next_inputs =
+        gate(n, sizes.input_n, lengths.input_n) + gate(p, sizes.input_p, lengths.input_p);
     let tune_drains = n.junction(sizes.tune_n)
         + p.junction(sizes.tune_p)
         + n.coverlap * sizes.tune_n
-        + p.coverlap * sizes.tune_p;
+        + p.coverlap * sizes.tune_p
+        + floor_side(point, sizes);
 
     let outn = next_inputs
         + tune_drains
-        + n.cgate * sizes.latch_inv_n
-        + p.cgate * sizes.latch_inv_p
+        + gate(n, sizes.latch_inv_n, lengths.latch_inv_n)
+        + gate(p, sizes.latch_inv_p, lengths.latch_inv_p)
         + p.junction(sizes.nand_data_p)
         + p.junction(sizes.nand_reset_p)
         + n.junction(sizes.nand_data_n)
@@ -339,8 +416,8 @@ pub fn node_capacitance(point: &Point, sizes: &Sizes) -> f64 {
         + 2.0 * n.coverlap * sizes.nand_data_n;
     let outp = next_inputs
         + tune_drains
-        + n.cgate * sizes.nand_data_n
-        + p.cgate * sizes.nand_data_p
+        + gate(n, sizes.nand_data_n, lengths.nand_data_n)
+        + gate(p, sizes.nand_data_p, lengths.nand_data_p)
         + p.junction(sizes.latch_inv_p)
         + n.junction(sizes.latch_inv_n)
         + 2.0 * p.coverlap * sizes.latch_inv_p
@@ -361,6 +438,18 @@ pub fn internal_capacitance(point: &Point, sizes: &Sizes) -> f64 {
         + 2.0 * (n.coverlap * sizes.input_n + p.coverlap * sizes.input_p)
         + n.coverlap * sizes.tune_n
         + p.coverlap * sizes.tune_p
+        + floor_side(point, sizes)
+}
+
+/// What the floor nfet puts on each side of the tune element: its junction and
+/// overlap, and half its channel, which its static gate holds on
+fn floor_side(point: &Point, sizes: &Sizes) -> f64 {
+    let n = &point.nfet;
+    let width = sizes.tune_floor_n;
+    if width == 0.0 {
+        return 0.0;
+    }
+    n.junction(width) + n.coverlap * width + 0.5 * n.cgate * width * sizes.floor_length / FIT_LENGTH
 }
 
 // DELAY
@@ -580,7 +669,7 @@ pub fn linearity(points: &[(f64, f64)]) -> f64 {
 // MISMATCH
 fn kind(point: &Point, part: Part) -> &Device {
     match part {
-        Part::TuneN | Part::InputN | Part::EnableN => &point.nfet,
+        Part::TuneN | Part::InputN | Part::EnableN | Part::TuneFloorN => &point.nfet,
         Part::TuneP | Part::InputP | Part::EnableP => &point.pfet,
     }
 }
@@ -599,7 +688,10 @@ fn spread_terms(
 
     for part in PARTS {
         let device = kind(point, part);
-        let area = sizes.width(part) * sizes.length;
+        let area = sizes.area(part);
+        if area <= 0.0 {
+            continue;
+        }
 
         let mut moved = sizes.clone();
         moved.spread.vt[part as usize] += step;
@@ -813,6 +905,7 @@ mod tests {
             enable_n: 2e-6,
             tune_n: 3e-6,
             tune_p: 1.5e-6,
+            tune_floor_n: 0.0,
             nand_data_p: 0.42e-6,
             nand_reset_p: 0.42e-6,
             nand_data_n: 0.42e-6,
@@ -820,6 +913,8 @@ mod tests {
             latch_inv_p: 0.42e-6,
             latch_inv_n: 0.42e-6,
             length: 0.15e-6,
+            floor_length: 1e-6,
+            gate_lengths: GateLengths::uniform(0.15e-6),
             stages: 4,
             wire: 4.5e-15,
             inner_wire: 0.0,
@@ -1073,7 +1168,15 @@ mod tests {
         let mut variance = 0.0;
         for part in PARTS {
             let device = kind(point, part);
-            let root_area = (sizes.width(part) * 0.15e-6).sqrt();
+            if sizes.width(part) == 0.0 {
+                continue;
+            }
+            let length = if part == Part::TuneFloorN {
+                sizes.floor_length
+            } else {
+                0.15e-6
+            };
+            let root_area = (sizes.width(part) * length).sqrt();
             let sigma_vt = device.avt / root_area;
             let sigma_beta = device.abeta / root_area;
             let (mut up, mut down) = (sizes.clone(), sizes.clone());
@@ -1236,6 +1339,77 @@ mod tests {
             node_capacitance(&point, &wired),
             node_capacitance(&point, &sizes),
             1e-12,
+        );
+    }
+
+    #[test]
+    fn floor_nfet_by_hand() {
+        // 0.42/1.0 um carries the current of 0.063 um at the fit's 0.15 um. Falling,
+        // its gate sees the full 1.8 V; rising from 0.2 V it sees 1.6 V less the
+        // threshold, like the tune nfet with VDD in place of TUNE.
+        let point = point(curved());
+        let plain = sizes();
+        let floored = Sizes {
+            tune_floor_n: 0.42e-6,
+            floor_length: 1e-6,
+            ..sizes()
+        };
+        close(floored.floor_width(), 0.063e-6, 1e-12);
+        let falling = 1000.0 * 0.063e-6 * (1.8_f64 - 0.5).powf(1.5);
+        close(
+            conductance_fall(&point, &floored, 1.5, 1.5)
+                - conductance_fall(&point, &plain, 1.5, 1.5),
+            falling,
+            1e-9,
+        );
+        let vt = 0.5 + 0.4 * ((0.8_f64 + 0.2).sqrt() - 0.8_f64.sqrt());
+        let rising = 1000.0 * 0.063e-6 * (1.8 - 0.2 - vt).powf(1.5);
+        close(
+            conductance_rise(&point, &floored, 1.5, 0.2)
+                - conductance_rise(&point, &plain, 1.5, 0.2),
+            rising,
+            1e-9,
+        );
+
+        // Each side carries its junction, 0.49 x 0.42 + 0.058 = 0.2638 fF, its
+        // overlap, 0.126 fF, and half its channel, 0.5 x 0.42 x 1.0/0.15 = 1.4 fF
+        let (loaded_point, loaded_sizes) = loaded();
+        let with_floor = Sizes {
+            tune_floor_n: 0.42e-6,
+            floor_length: 1e-6,
+            ..loaded_sizes.clone()
+        };
+        let side = 0.2638e-15 + 0.126e-15 + 1.4e-15;
+        close(
+            internal_capacitance(&loaded_point, &with_floor)
+                - internal_capacitance(&loaded_point, &loaded_sizes),
+            side,
+            1e-9,
+        );
+        close(
+            node_capacitance(&loaded_point, &with_floor)
+                - node_capacitance(&loaded_point, &loaded_sizes),
+            side,
+            1e-9,
+        );
+    }
+
+    #[test]
+    fn gate_capacitance_follows_length() {
+        // The latch inverter nfet at 0.3 um puts twice its 0.15 um gate on OUTN,
+        // 1 fF more for 1.0 um of width; the node sum is the mean of OUTN and OUTP
+        let (point, sizes) = loaded();
+        let longer = Sizes {
+            gate_lengths: GateLengths {
+                latch_inv_n: 0.3e-6,
+                ..sizes.gate_lengths
+            },
+            ..sizes.clone()
+        };
+        close(
+            node_capacitance(&point, &longer) - node_capacitance(&point, &sizes),
+            0.5e-15,
+            1e-9,
         );
     }
 

@@ -178,6 +178,13 @@ fn tune_subckt(design: &Design) -> String {
         ["A", "VSS", "Y", "VDD"],
         [Outer, Outer],
     );
+    text += &device_line(
+        design,
+        "XTUNE_FLOOR",
+        "tune_floor_n",
+        ["A", "VDD", "Y", "VSS"],
+        [Outer, Outer],
+    );
     text += ".ends vcro_tune\n";
     text
 }
@@ -538,7 +545,7 @@ mod tests {
             .lines()
             .filter(|line| line.contains("sky130_fd_pr__"))
             .collect();
-        assert_eq!(devices.len(), 2 + 14 + 4);
+        assert_eq!(devices.len(), 3 + 14 + 4);
         for line in devices {
             for field in [" ad=", " as=", " pd=", " ps="] {
                 assert_eq!(line.matches(field).count(), 1, "{field} in {line}");

@@ -84,7 +84,7 @@ mod tests {
                 );
             }
         }
-        assert_eq!(text.lines().count(), 1 + 16 * 4 + 5);
+        assert_eq!(text.lines().count(), 1 + 17 * 4 + 5);
     }
 
     #[test]

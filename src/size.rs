@@ -433,7 +433,8 @@ mod tests {
 
     fn fixture() -> (PointFit, Design) {
         let fit = fit::load(Path::new("tests/cases/fit/tt_1v98_m40.toml")).unwrap();
-        let design = Design::load(Path::new("tests/cases/design/good.toml")).unwrap();
+        // The design the fixture was fitted from
+        let design = Design::load(Path::new("designs/vcro.toml")).unwrap();
         (fit, design)
     }
 

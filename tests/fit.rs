@@ -549,10 +549,12 @@ fn latch_resistances_from_sweeps() {
         );
     }
 
-    // the same 0.42 um pfet pulls up either side, and the NAND pull-down is a stack of two
+    // The same 0.42 um pfet pulls up either side. The NAND pulls down through two
+    // 0.15 um nfets in series and the inverter through one 0.3 um nfet, so the two
+    // pull-downs come out within a factor of 1.1 to 1.7.
     assert!(close(found[0], found[2], 0.02), "{found:?}");
     let stack = found[1] / found[3];
-    assert!((1.4..2.4).contains(&stack), "{found:?}");
+    assert!((1.1..1.7).contains(&stack), "{found:?}");
 
     let cell = committed().cell;
     assert_eq!(

@@ -195,21 +195,21 @@ fn tune_file_stands_alone() {
     let subckts = read_subckts(&netlist::vcro_tune(&design));
     assert_eq!(subckts.keys().collect::<Vec<_>>(), ["vcro_tune"]);
     assert_eq!(subckts["vcro_tune"].ports, TUNE_PORTS);
-    assert_eq!(subckts["vcro_tune"].lines.len(), 2);
+    assert_eq!(subckts["vcro_tune"].lines.len(), 3);
 }
 
 #[test]
-fn stage_flattens_to_eighteen_devices() {
+fn stage_flattens_to_twenty_devices() {
     let leaves = flat_stage();
-    assert_eq!(leaves.len(), 18);
-    assert_eq!(leaves.iter().filter(|leaf| leaf.model == NFET).count(), 9);
+    assert_eq!(leaves.len(), 20);
+    assert_eq!(leaves.iter().filter(|leaf| leaf.model == NFET).count(), 11);
     assert_eq!(leaves.iter().filter(|leaf| leaf.model == PFET).count(), 9);
 
     let tune_devices = leaves
         .iter()
         .filter(|leaf| leaf.path.starts_with("XTP.") || leaf.path.starts_with("XTN."))
         .count();
-    assert_eq!(tune_devices, 4);
+    assert_eq!(tune_devices, 6);
 
     let mut paths: Vec<&str> = leaves.iter().map(|leaf| leaf.path.as_str()).collect();
     paths.sort();
@@ -249,8 +249,10 @@ fn tune_elements_join_inverters_to_outputs() {
     for (instance, inner, output) in [("XTP", "AP", "OUTN"), ("XTN", "AN", "OUTP")] {
         let tune_n = leaf(&leaves, &format!("{instance}.XTUNE_N"));
         let tune_p = leaf(&leaves, &format!("{instance}.XTUNE_P"));
+        let floor = leaf(&leaves, &format!("{instance}.XTUNE_FLOOR"));
         assert_eq!(tune_n.nets, [inner, "TUNE", output, "VSS"]);
         assert_eq!(tune_p.nets, [inner, "VSS", output, "VDD"]);
+        assert_eq!(floor.nets, [inner, "VDD", output, "VSS"]);
     }
 }
 

@@ -48,6 +48,11 @@ kind = "pfet_01v8"
 w = 1.5
 l = 0.15
 
+[device.tune_floor_n]
+kind = "nfet_01v8"
+w = 0.42
+l = 1.0
+
 [device.nand_data_p]
 kind = "pfet_01v8"
 w = 0.42

@@ -35,42 +35,42 @@ avt = 0.005214865323132121
 abeta = 0.003809585862461239
 
 [cell]
-latch_p_outn = 10564.997329124448
-latch_n_outn = 4566.6187698326585
-latch_p_outp = 10576.44678522196
-latch_n_outp = 2614.680101134956
+latch_p_outn = 10571.868677383778
+latch_n_outn = 4560.40064480494
+latch_p_outp = 10576.448350830917
+latch_n_outp = 3403.5427443428703
 
 [[cell.delay]]
 tune = 0.8
-outn_fall = 3.090611042472214e-10
-outp_rise = 2.5740608642799464e-10
-outn_rise = 2.2510978356373987e-10
-outp_fall = 2.7517106033234107e-10
+outn_fall = 2.2424057671397553e-10
+outp_rise = 2.457913231958213e-10
+outn_rise = 2.3441616471078445e-10
+outp_fall = 2.1546244759666308e-10
 
 [[cell.delay]]
 tune = 1.0
-outn_fall = 1.5416877690456818e-10
-outp_rise = 2.1953835326256468e-10
-outn_rise = 2.04661462039539e-10
-outp_fall = 1.506940535007889e-10
+outn_fall = 1.7171323419046155e-10
+outp_rise = 2.2922140299777967e-10
+outn_rise = 2.197400044627183e-10
+outp_fall = 1.674943601852779e-10
 
 [[cell.delay]]
 tune = 1.2
-outn_fall = 1.0624326704250477e-10
-outp_rise = 1.9044802944487166e-10
-outn_rise = 1.7832176816693187e-10
-outp_fall = 1.052205930443209e-10
+outn_fall = 1.3278461856451566e-10
+outp_rise = 2.0582034898876067e-10
+outn_rise = 1.9759270593969237e-10
+outp_fall = 1.3080118116673938e-10
 
 [[cell.delay]]
 tune = 1.4
-outn_fall = 8.86587872640366e-11
-outp_rise = 1.701735190862264e-10
-outn_rise = 1.5954118440405427e-10
-outp_fall = 8.804792376686528e-11
+outn_fall = 1.1281622315659499e-10
+outp_rise = 1.8494888239166064e-10
+outn_rise = 1.776863897453635e-10
+outp_fall = 1.1181896533708228e-10
 
 [[cell.delay]]
 tune = 1.7
-outn_fall = 7.827743545294271e-11
-outp_rise = 1.4626590498001615e-10
-outn_rise = 1.3730811072276754e-10
-outp_fall = 7.79597295626984e-11
+outn_fall = 9.847899390059717e-11
+outp_rise = 1.5383963473619275e-10
+outn_rise = 1.4827987299974678e-10
+outp_fall = 9.810939399380063e-11
