@@ -144,6 +144,20 @@ item stands in ``signoff/pending``.
        half, and a cell only stops when neither half gets past. The model and its start margin
        follow this (doc/model.md).
      - Unit test stronger_half_flips_the_cell in src/model.rs, and alytune compare.
+   * - P2
+     - high
+     - Found in the sizing study, not in a review. With the tune pfet's gate on VSS the
+       rising edge always has the pfet at full drive, while the falling edge waits for the
+       tune nfet. At TUNE = 0.8 V and -40 C the nfet is below threshold, the fall lags and
+       the duty cycle passes 55 %. No sizing of the first cell's devices brought the duty
+       cycle inside 45 to 55 % at all 20 points (candidates c1 to c4 in doc/sizing.md, from
+       43.0 to 57.1 %).
+     - The tune element takes a third device, an always-on nfet with its gate on VDD
+       (tune_floor_n, 0.42/1.2 um), which gives the falling edge a path below the tune
+       nfet's threshold. Eq. 6 gains a third term of the tune nfet's form with VDD in place
+       of TUNE, and the model counts its junctions and half its channel on each side.
+     - Unit test floor_nfet_by_hand in src/model.rs. The tune bench on the schematic reads
+       45.05 to 52.64 % at 20 points (candidate zf1 in doc/sizing.md).
 
 Cases from the second review
 ----------------------------

@@ -1,6 +1,6 @@
 # alytune
 
-alytune sizes, netlists and lays out a per-pixel voltage-controlled ring oscillator (VCRO) for the fine bits of a SPAD d-ToF TDC on SKY130. The ring has four pseudo-differential delay cells, each with clocked input inverters, a transmission-gate tune element on TUNE and a NAND2 and inverter latch. Every size lives in `designs/vcro.toml`, and the netlists, the Magic layout parameters and the layouts are built from it.
+alytune sizes, netlists and lays out a per-pixel voltage-controlled ring oscillator (VCRO) for the fine bits of a SPAD d-ToF TDC on SKY130. The ring has four pseudo-differential delay cells, each with clocked input inverters, a tune element on TUNE (a transmission gate and an always-on floor nfet) and a NAND2 and inverter latch. Every size lives in `designs/vcro.toml`, and the netlists, the Magic layout parameters and the layouts are built from it.
 
 ```
 make        # builds the netlists, layout parameters and leaf GDS, then prints the device table
@@ -71,7 +71,7 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 ## The delay cell
 
-Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The cell is drawn as one row of 8.6 um by 10.08 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
+Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is drawn as one row of 8.6 um by 10.08 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
 
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |
