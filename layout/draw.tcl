@@ -18,19 +18,50 @@ proc square {layer x y size} {
 }
 
 # MOSFET FROM THE KIT'S GENERATOR
-# The generated cell is centred on its gate, with both diffusion contacts
-# 0.22 um either side of it and no gate contact. Gate contacts are drawn by
-# the caller so that they can sit wherever the routing wants them.
-proc device {name kind w l x y} {
+# The generated cell is centred on its gates, with the diffusion contacts of
+# one finger 0.22 um either side of a 0.15 um gate and no gate contact. Gate
+# contacts are drawn by the caller so that they can sit wherever the routing
+# wants them. Several fingers are placed at a pitch of at least 0.48 um, and
+# if shorter than 0.26 um they are the exception: the generator gives each
+# one gate contact, on alternate ends starting below the leftmost finger.
+# flip mirrors the device left to right before it is placed.
+proc device {name kind w l x y {nf 1} {flip 0}} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 \
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf m 1 \
         guard 0 topc 0 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
     select cell $name
+    if {$flip} {
+        sideways
+    }
     set bounds [box values]
     set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
     set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
     move to [expr {[grid $x] - $width / 2}] [expr {[grid $y] - $height / 2}]
     select clear
+}
+
+# Gate contacts from the generator
+proc alternate_contacts {nf l} {
+    return [expr {$nf > 1 && $l < 0.26}]
+}
+
+# Distance from a gate centre to its diffusion contacts, on the generator's
+# 5 nm grid
+proc contact_offset {l {nf 1}} {
+    if {$nf > 1} {
+        set l [expr {max($l, 0.185)}]
+    }
+    return [expr {(round($l * 100.0 + 1e-6) + 29) / 200.0}]
+}
+
+# Whether the last finger as generated, the rightmost before any flip, has a
+# gate contact of the generator's at its bottom (end bottom) or top (end top)
+proc end_contact {nf l end} {
+    if {![alternate_contacts $nf $l]} {
+        return 0
+    }
+    set bottom [expr {($nf - 1) % 2 == 0}]
+    return [expr {$end eq "bottom" ? $bottom : !$bottom}]
 }
 
 # POLY CONTACT

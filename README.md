@@ -71,7 +71,7 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 ## The delay cell
 
-Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is drawn as one row of 8.6 um by 10.08 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
+Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is drawn as one row of 14.97 um by 8.80 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
 
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |
