@@ -89,7 +89,7 @@ impl Ring {
     // from its place at 0.8 V to its place at 1.7 V
     fn netlist(&self) -> String {
         let mut text = String::from("* stand-in for the ring, phases from PWL sources\n");
-        text += ".subckt standin_stage VSS\nRAP AP VSS 1k\nRAN AN VSS 1k\n.ends standin_stage\n";
+        text += STANDIN_STAGE;
         text += ".subckt vcro TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS\n";
         for index in 0..8 {
             let (bottom, top) = (&self.waves[0][index], &self.waves[1][index]);
@@ -100,18 +100,7 @@ impl Ring {
             }
             text += "+ )\n";
         }
-        for k in 1..=4 {
-            writeln!(text, "XSTAGE{k} VSS standin_stage").unwrap();
-        }
-        if let Some(at) = self.cut_at {
-            // Not a number after this time, which stops the transient there
-            writeln!(
-                text,
-                "BCUT CUT VSS V = time > {at:e} ? sqrt(-1) : 0\nRCUT CUT VSS 1k"
-            )
-            .unwrap();
-        }
-        text += ".ends vcro\n";
+        text += &standin_end(self.cut_at);
         text
     }
 }

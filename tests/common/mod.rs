@@ -198,7 +198,7 @@ impl StandIn {
             self.f0, self.slope, self.bow
         )
         .unwrap();
-        text += ".subckt standin_stage VSS\nRAP AP VSS 1k\nRAN AN VSS 1k\n.ends standin_stage\n";
+        text += STANDIN_STAGE;
         text += ".subckt vcro TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS\n";
         for index in 0..8 {
             // The crossing of a linear edge sits half an edge after the pulse starts
@@ -211,20 +211,31 @@ impl StandIn {
             .unwrap();
         }
         writeln!(text, "RSUPPLY VDD VSS {{vdd/{:e}}}", self.current).unwrap();
-        for k in 1..=4 {
-            writeln!(text, "XSTAGE{k} VSS standin_stage").unwrap();
-        }
-        if let Some(at) = self.cut_at {
-            // Not a number after this time, which stops the transient there
-            writeln!(
-                text,
-                "BCUT CUT VSS V = time > {at:e} ? sqrt(-1) : 0\nRCUT CUT VSS 1k"
-            )
-            .unwrap();
-        }
-        text += ".ends vcro\n";
+        text += &standin_end(self.cut_at);
         text
     }
+}
+
+// Inner nets of a stand-in that the wiring allowance reaches
+pub const STANDIN_STAGE: &str =
+    ".subckt standin_stage VSS\nRAP AP VSS 1k\nRAN AN VSS 1k\n.ends standin_stage\n";
+
+/// The stand-in's four stages and its end, with a cut of the transient at `cut_at`
+pub fn standin_end(cut_at: Option<f64>) -> String {
+    let mut text = String::new();
+    for k in 1..=4 {
+        writeln!(text, "XSTAGE{k} VSS standin_stage").unwrap();
+    }
+    if let Some(at) = cut_at {
+        // Not a number after this time, which stops the transient there
+        writeln!(
+            text,
+            "BCUT CUT VSS V = time > {at:e} ? sqrt(-1) : 0\nRCUT CUT VSS 1k"
+        )
+        .unwrap();
+    }
+    text += ".ends vcro\n";
+    text
 }
 
 pub fn close(actual: f64, expected: f64, tolerance: f64, what: &str) {
