@@ -1212,6 +1212,16 @@ mod tests {
         variance
     }
 
+    // sigma(f)/f at TUNE = 1.2 V against the second route, over 2M halves
+    fn spread_matches_a_central_difference(point: &Point, sizes: &Sizes) {
+        let spread = frequency_spread(point, sizes, 1.2).unwrap();
+        let figure = half_cell(1.2);
+        let expected = central_variance(point, sizes, &figure).sqrt()
+            / (8.0_f64.sqrt() * figure(point, sizes));
+        assert!(expected > 1e-4, "{expected}");
+        close(spread, expected, 0.02);
+    }
+
     fn half_cell(tune: f64) -> impl Fn(&Point, &Sizes) -> f64 {
         move |point: &Point, sizes: &Sizes| {
             let ring = ring(point, sizes, tune).unwrap();
@@ -1224,12 +1234,7 @@ mod tests {
         let mut device = curved();
         device.abeta = 1e-8;
         let point = point(device);
-        let sizes = sizes();
-        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
-        let figure = half_cell(1.2);
-        let expected = central_variance(&point, &sizes, &figure).sqrt()
-            / (8.0_f64.sqrt() * figure(&point, &sizes));
-        close(spread, expected, 0.02);
+        spread_matches_a_central_difference(&point, &sizes());
     }
 
     #[test]
@@ -1239,13 +1244,7 @@ mod tests {
         device.avt = 0.0;
         device.abeta = 1e-8;
         let point = point(device);
-        let sizes = sizes();
-        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
-        let figure = half_cell(1.2);
-        let expected = central_variance(&point, &sizes, &figure).sqrt()
-            / (8.0_f64.sqrt() * figure(&point, &sizes));
-        assert!(expected > 1e-4, "{expected}");
-        close(spread, expected, 0.02);
+        spread_matches_a_central_difference(&point, &sizes());
     }
 
     #[test]
@@ -1254,13 +1253,7 @@ mod tests {
         let mut point = point(curved());
         point.latch_n = 1e15;
         point.latch_p = 1e15;
-        let sizes = sizes();
-        let spread = frequency_spread(&point, &sizes, 1.2).unwrap();
-        let figure = half_cell(1.2);
-        let expected = central_variance(&point, &sizes, &figure).sqrt()
-            / (8.0_f64.sqrt() * figure(&point, &sizes));
-        assert!(expected > 1e-4, "{expected}");
-        close(spread, expected, 0.02);
+        spread_matches_a_central_difference(&point, &sizes());
     }
 
     #[test]
