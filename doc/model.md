@@ -36,7 +36,7 @@ The plan treats the latch as one opposing resistance per edge, so the ring stops
 - The follower of one cell starts the leader of the next. In the steady ring the follower's delay is therefore t_leader + 2 Delta, and T = 2M (t_leader + Delta).
 - A cell only stops when neither half gets past its latch device. The start margin is therefore R_eq/R_V of the stronger half.
 
-At high TUNE the falling edge leads. At TUNE = 0.8 V and cold, the rising edge leads. At tt, 1.62 V, -40 C the fit's delay chain gives 120.5 ps for the fall and 197.7 ps for the rise at TUNE = 1.7 V, so Delta is 38.6 ps. At TUNE = 0.8 V it gives 453.8 ps for the fall and 355.3 ps for the rise. These are the means of the two outputs of the measured cell, from `alytune fit designs/vcro.toml` at commit 17c64d3 (build/fit/tt_1v62_m40.toml).
+At high TUNE the falling edge leads. At TUNE = 0.8 V and cold, the rising edge leads. For the first cut, at tt, 1.62 V, -40 C the fit's delay chain gives 120.5 ps for the fall and 197.7 ps for the rise at TUNE = 1.7 V, so Delta is 38.6 ps. At TUNE = 0.8 V it gives 453.8 ps for the fall and 355.3 ps for the rise. These are the means of the two outputs of the measured cell, from `alytune fit designs/vcro.toml` at commit 17c64d3 (build/fit/tt_1v62_m40.toml).
 
 The follower heads for the level where its drive and its latch device carry the same current. That level is found over the whole swing, so the period moves smoothly as a latch lets go of its half at mid-swing. An earlier closed form past mid-swing made the period step there, and a 1 mV threshold step read as 12.6 % sigma(f)/f at fs, 1.98 V, -40 C.
 
@@ -47,31 +47,34 @@ Reqn and Reqp are fitted to the measured delays of both edges together. Because 
 
 ## Model beside ngspice
 
-`alytune compare designs/vcro.toml` at commit 17c64d3 fits each point afresh and simulates the lumped ring netlist with 4.5 fF on every phase.
+`alytune compare designs/vcro.toml` at commit 29c7d47 fits each point afresh and simulates the lumped ring netlist of the sized ring, with the benches' load and wiring allowance on every node.
 
 | Point | TUNE (V) | Model (MHz) | ngspice (MHz) | Model/ngspice |
 | --- | --- | --- | --- | --- |
-| tt, 1.8 V, 27 C | 0.8 | 431 | 450 | 0.96 |
-| tt, 1.8 V, 27 C | 1.2 | 782 | 751 | 1.04 |
-| tt, 1.8 V, 27 C | 1.7 | 1004 | 964 | 1.04 |
-| ss, 1.62 V, 125 C | 0.8 | 370 | 362 | 1.02 |
-| ss, 1.62 V, 125 C | 1.2 | 619 | 557 | 1.11 |
-| ss, 1.62 V, 125 C | 1.7 | 827 | 692 | 1.20 |
-| ff, 1.98 V, -40 C | 0.8 | 569 | 577 | 0.99 |
-| ff, 1.98 V, -40 C | 1.2 | 995 | 1004 | 0.99 |
-| ff, 1.98 V, -40 C | 1.7 | 1227 | 1324 | 0.93 |
+| tt, 1.8 V, 27 C | 0.8 | 416 | 453 | 0.92 |
+| tt, 1.8 V, 27 C | 1.2 | 654 | 647 | 1.01 |
+| tt, 1.8 V, 27 C | 1.7 | 902 | 870 | 1.04 |
+| ss, 1.62 V, 125 C | 0.8 | 314 | 336 | 0.93 |
+| ss, 1.62 V, 125 C | 1.2 | 509 | 486 | 1.05 |
+| ss, 1.62 V, 125 C | 1.7 | 730 | 646 | 1.13 |
+| ff, 1.98 V, -40 C | 0.8 | 530 | 626 | 0.85 |
+| ff, 1.98 V, -40 C | 1.2 | 827 | 858 | 0.96 |
+| ff, 1.98 V, -40 C | 1.7 | 1107 | 1149 | 0.96 |
 
-Every point lies within the agreement band of `alytune compare`. The model is fastest against ngspice at the slow and hot corner, where its drive is optimistic by 10 to 20 %. Its supply current has not been compared with ngspice point by point.
+Every point lies within the agreement band of `alytune compare`. The model is slow at TUNE = 0.8 V and fast at the slow and hot corner at 1.7 V, so it overstates the tuning range there.
 
-## Where the first cut stands
+## Where the sized ring stands
 
-The sizes are the plan's first cut (large variant), with the enable devices moved to the rails. The figures come from `alytune size designs/vcro.toml` at commit 17c64d3.
+The figures come from `alytune size designs/vcro.toml` at commit 29c7d47. doc/sizing.md holds the benches' figures for the same sizes, and `alytune beside` prints the two side by side at the benches' worst points.
 
-- f at TUNE = 1.7 V is 686 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points.
-- Linearity is the row that fails. The model gives 3.5 to 24.1 % of span against the 6 % limit, and it is worst at ss, 1.98 V, -40 C, the weakest point of the table. Only sf, 1.62 V, 125 C passes. At the cold corners f rises steeply above the tune nfet's threshold and then saturates, because the clocked inverter and the slower following edge set a floor on the period.
-- The model's current passes 700 uA at six points, up to 900 uA at ff, 1.98 V, 125 C.
-- The tuning ratio is 1.80 or more and the duty cycle 45.9 to 51.6 %.
-- The start margin at three sigma is 1.13 or more, lowest at fs, 1.62 V, 125 C. At ss, 1.62 V, -40 C, ss, 1.98 V, -40 C and fs, 1.62 V, -40 C a latch fit is unbounded, so the margins there (> 3.57, > 4.10 and > 3.11) are lower bounds.
+- f at TUNE = 1.7 V is 633 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points. The bench reads 605.7 MHz there.
+- The weakest point of the model's table is linearity at sf, 1.98 V, -40 C, 9.51 % of span, where the bench reads 0.99 %. The model's linearity passes 6 % at seven points, all at -40 C, while the bench's worst is 4.87 %. We have not traced where the model's curvature at the cold corners comes from.
+- The model's current passes 700 uA at five points, up to 871 uA at ff, 1.98 V, 125 C, against 690.5 uA on the bench.
+- The tuning ratio is 1.77 or more, the duty cycle 47.4 to 51.3 %, and the start margin at three sigma 1.51 or more (ss, 1.62 V, 125 C). The latch fits at -40 C are unbounded, so their margins are lower bounds.
+
+## The first cut
+
+The first cut (inverter 4/2 um, enable devices as wide as the input devices, tune element 3.0/1.5 um, no floor nfet) was modelled at commit 17c64d3. `alytune compare` agreed with the lumped ring within 0.93 to 1.24 at the same three points. `alytune size` gave 686 MHz at ss, 1.62 V, -40 C, linearity from 3.5 to 24.1 % of span with its weakest point at ss, 1.98 V, -40 C, and up to 900 uA at ff, 1.98 V, 125 C.
 
 ## Decisions taken from these runs
 
