@@ -33,5 +33,5 @@ R resets the ring only while EN is low, as the ring's ports state. With EN high 
 The measures are tested in `tests/benches.rs` and `tests/startup.rs`, which run the decks with plain ngspice at tt, 1.8 V, 27 C.
 
 - A stand-in for the ring, with pulse or PWL sources on the phases whose timing follows TUNE, gives exactly known figures. The tests hold f, the ratio, linearity, Kvco, the duty cycles, the current and the phase spacing to them, with the least and greatest duty and the displaced phase at either end of the ring. The startup cases sit just inside and just past each of its limits.
-- On the ring itself, every figure of the tune bench is compared with a second measurement from the printed waveforms, and the current with C V f of the switched capacitance. At tt, 1.8 V, 27 C and TUNE = 1.7 V the ring draws 448 uA against 333 uA of C V f (`cargo test --release --locked --test benches tune_on_the_ring -- --nocapture` at commit 019cd79). fmax and mc must read the tune bench's f at 1.7 and 1.2 V, and startup's first edge and decisions must agree with its waveforms.
+- On the ring itself, every figure of the tune bench is compared with a second measurement from the printed waveforms, and the current with C V f of the switched capacitance. At tt, 1.8 V, 27 C and TUNE = 1.7 V the sized ring draws 457.5 uA against 395.0 uA of C V f (`cargo test --release --locked --test benches tune_on_the_ring -- --nocapture` at commit bc38fb5). fmax and mc must read the tune bench's f at 1.7 and 1.2 V, and startup's first edge and decisions must agree with its waveforms.
 - A ring held in reset (R and EN low) reads 0 MHz, a ratio of 0, phase spacing of 100 % and duty cycles of 0 and 100 %. A run cut short by the stand-in is an error in every deck.
