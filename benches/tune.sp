@@ -16,7 +16,7 @@ set num_threads=1
 * TUNE POINTS
 * Each point skips three periods of the slowest ring expected at its TUNE, from
 * 150 MHz at 0.8 V to 450 MHz at 1.7 V, and counts over the next eight. A slower
-* ring still reads true while two of its edges fall in the window.
+* ring is still measured while two of its rising edges fall in the window.
 let tunes = 0.8 + 0.1*vector(10)
 let points = length(tunes)
 let freq = 0*vector(points)

@@ -214,7 +214,7 @@ fn stage_flattens_to_twenty_devices() {
     let mut paths: Vec<&str> = leaves.iter().map(|leaf| leaf.path.as_str()).collect();
     paths.sort();
     paths.dedup();
-    assert_eq!(paths.len(), 18, "instance names repeat");
+    assert_eq!(paths.len(), 20, "instance names repeat");
 }
 
 #[test]
@@ -335,7 +335,7 @@ fn ring_file_stands_alone() {
 #[test]
 fn ring_flattens_to_four_stages_and_the_buffer() {
     let leaves = flat_ring();
-    assert_eq!(leaves.len(), 4 * 18 + 4);
+    assert_eq!(leaves.len(), 4 * 20 + 4);
     assert_eq!(
         leaves
             .iter()
@@ -349,7 +349,7 @@ fn ring_flattens_to_four_stages_and_the_buffer() {
             .iter()
             .filter(|leaf| leaf.path.starts_with(&prefix))
             .count();
-        assert_eq!(count, 18, "{prefix}");
+        assert_eq!(count, 20, "{prefix}");
     }
 }
 

@@ -15,21 +15,25 @@ fn design_sizes_reach_the_tcl() {
         "# written by alytune params from designs/vcro.toml"
     );
     for expected in [
-        "set input_p_w 4.0",
+        "set input_p_w 3.5",
         "set input_p_l 0.15",
         "set input_p_nf 1",
         "set input_p_m 1",
-        "set tune_p_w 1.5",
+        "set enable_p_w 21.0",
+        "set enable_p_nf 6",
+        "set tune_p_w 1.2",
+        "set tune_floor_n_l 1.2",
         "set latch_inv_n_w 0.42",
+        "set latch_inv_n_l 0.3",
         "set stages 4",
         "set ports_vcro_stage {INP INN OUTP OUTN EN ENB R TUNE VDD VSS}",
         "set ports_vcro_tune {A Y TUNE VDD VSS}",
         "set ports_vcro_enable {EN ENI ENB VDD VSS}",
         "set ports_vcro {TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS}",
-        "set enb_driver_p_w 2.0",
-        "set enb_driver_n_w 1.0",
-        "set en_driver_p_w 1.0",
-        "set en_driver_n_w 0.5",
+        "set enb_driver_p_w 6.0",
+        "set enb_driver_n_w 3.0",
+        "set en_driver_p_w 3.0",
+        "set en_driver_n_w 1.5",
         "set en_driver_n_l 0.15",
     ] {
         assert!(lines.contains(&expected), "missing line: {expected}");
