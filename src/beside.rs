@@ -281,7 +281,7 @@ mod tests {
         }
 
         // A row that the benches never gave is an error
-        let error = worst(&[slow.clone()]).unwrap_err();
+        let error = worst(std::slice::from_ref(&slow)).unwrap_err();
         assert!(error.contains("tuning_ratio"), "{error}");
     }
 

@@ -249,7 +249,7 @@ impl Sizes {
     /// Width of the floor nfet as a minimum-length device of the same current, since
     /// the fit gives beta per width at the minimum length
     pub fn floor_width(&self) -> f64 {
-        self.tune_floor_n * self.length / self.floor_length
+        self.tune_floor_n * FIT_LENGTH / self.floor_length
     }
 
     fn offset(&self, part: Part) -> f64 {

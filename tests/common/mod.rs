@@ -45,7 +45,14 @@ pub fn typical() -> Point {
 // its own includes, and with the cell it names taken from `cell`. `settings` go in a
 // .control block ahead of the deck's own.
 pub fn run(bench: &str, name: &str, cell: &str, settings: &[&str]) -> Result<Run, fit::Error> {
-    run_with(bench, name, cell, settings, |deck| deck.to_string())
+    run_point(
+        bench,
+        name,
+        cell,
+        settings,
+        |deck| deck.to_string(),
+        &typical(),
+    )
 }
 
 // The same at another supply
@@ -67,17 +74,7 @@ pub fn run_edited(
     cell: &str,
     edit: impl Fn(&str) -> String,
 ) -> Result<Run, fit::Error> {
-    run_with(bench, name, cell, &[], edit)
-}
-
-pub fn run_with(
-    bench: &str,
-    name: &str,
-    cell: &str,
-    settings: &[&str],
-    edit: impl Fn(&str) -> String,
-) -> Result<Run, fit::Error> {
-    run_point(bench, name, cell, settings, edit, &typical())
+    run_point(bench, name, cell, &[], edit, &typical())
 }
 
 pub fn run_point(
