@@ -14,17 +14,17 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 set num_threads=1
 
 * TUNE POINTS
-* 1.7 V first, then VDD - 0.15 V where that is lower. Each run skips three periods
-* of a 450 MHz ring and counts PH0 over the next eight.
-let skip = 0.55e-9 + 3/450e6
-let stop = skip + 8/450e6
+* 1.7 V first, then VDD - 0.15 V where that is lower. Both runs skip three periods
+* of the slowest ring expected at 1.7 V and count PH0 over the next eight.
+let skip = 0.55e-9 + 3/slowest_1v7
+let stop = skip + 8/slowest_1v7
 let freq = 0*vector(2)
 let k = 0
 while k < 2
   let needed = 1
   if k = 1
     let rail = supply - 0.15
-    if rail < 1.7
+    if rail < tune_high
       alterparam tune = $&rail
       reset
     else

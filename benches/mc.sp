@@ -4,6 +4,7 @@
 .include $ROOT/build/spice/vcro_bench.spice
 
 .param tune=1.2
+.csparam tune_now={tune}
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune}
 VR r 0 PWL(0 0 0.2n 0 0.25n {vdd})
@@ -13,9 +14,11 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 .control
 set num_threads=1
 
-* Skips three periods of a 280 MHz ring and counts PH0 over the next eight
-let skip = 0.55e-9 + 3/280e6
-let stop = skip + 8/280e6
+* WINDOW
+* Three periods of the slowest ring expected at this TUNE, then eight
+let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
+let skip = 0.55e-9 + 3/slowest
+let stop = skip + 8/slowest
 tran 20p $&stop
 let end = vecmax(time)
 if end < stop - 1e-12

@@ -4,9 +4,9 @@
 .include $ROOT/build/spice/vcro_bench.spice
 
 * EN rises at 0.5 ns and falls after four periods of the slowest ring expected at
-* this TUNE, 150 MHz at 0.8 V and 450 MHz at 1.7 V
+* this TUNE
 .param tune=0.8
-.param slowest={150e6 + (tune - 0.8)/0.9*300e6}
+.param slowest={slowest_0v8 + slowest_slope*(tune - tune_low)}
 .param freeze={0.55e-9 + 4/slowest}
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune}
@@ -19,13 +19,13 @@ set num_threads=1
 let start_ok = 1
 let freeze_ok = 1
 let first_edge_ps = 0
-let tunes = 0.8 + 0.9*vector(2)
+let tunes = tune_low + (tune_high - tune_low)*vector(2)
 let k = 0
 while k < 2
   let tune_now = tunes[k]
   alterparam tune = $&tune_now
   reset
-  let slowest = 150e6 + (tune_now - 0.8)/0.9*300e6
+  let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
   let freeze = 0.55e-9 + 4/slowest
   let hold_from = freeze + 1/slowest
   let stop = hold_from + 100e-9

@@ -14,11 +14,10 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 set num_threads=1
 
 * TUNE POINTS
-* 0.15 V steps keep CI within 45 minutes, as the plan sets.
-* Each point skips three periods of the slowest ring expected at its TUNE, from
-* 150 MHz at 0.8 V to 450 MHz at 1.7 V, and counts over the next eight. A slower
-* ring is still measured while two of its rising edges fall in the window.
-let tunes = 0.8 + 0.15*vector(7)
+* Each point skips three periods of the slowest ring expected at its TUNE and
+* counts over the next eight. A slower ring is still measured while two of its
+* rising edges fall in the window.
+let tunes = tune_low + tune_step*vector(tune_count)
 let points = length(tunes)
 let freq = 0*vector(points)
 let duty_min_pct = 100
@@ -28,7 +27,7 @@ let idd_1v7_ua = 0
 let k = 0
 while k < points
   let tune_now = tunes[k]
-  let slowest = 150e6 + (tune_now - 0.8)/0.9*300e6
+  let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
   let skip = 0.55e-9 + 3/slowest
   let stop = skip + 8/slowest
   alterparam tune = $&tune_now

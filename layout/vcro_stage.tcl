@@ -2,8 +2,7 @@ source build/layout/params.tcl
 source layout/draw.tcl
 
 # SIZES THE DRAWING TAKES
-foreach device {input_p enable_p input_n enable_n tune_n tune_p tune_floor_n nand_data_p nand_reset_p
-                nand_data_n nand_reset_n latch_inv_p latch_inv_n} {
+foreach device $stage_devices {
     if {[set ${device}_m] != 1} {
         error "vcro_stage: $device is drawn with m = 1"
     }

@@ -5,7 +5,6 @@ export LC_ALL=C
 root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=${SWEEP_DIR:-$root/build/latch_sweep}
-latch=(nand_data_p nand_reset_p nand_data_n nand_reset_n latch_inv_p latch_inv_n)
 points=20
 
 fail() {
@@ -31,6 +30,13 @@ done
     fail "cargo build --release --locked failed in $root"
 
 mkdir -p "$work"
+
+# latch devices, as the design reader lists them
+"$root/target/release/alytune" params "$root/designs/vcro.toml" --out "$work/params.tcl" > /dev/null ||
+    fail "alytune params failed on $root/designs/vcro.toml"
+read -r -a latch < <(sed -n 's/^set latch_devices {\(.*\)}$/\1/p' "$work/params.tcl")
+[ ${#latch[@]} -gt 0 ] || fail "no latch_devices in $work/params.tcl"
+
 printf '%-8s %-6s %-8s %s\n' factor w_um started worst
 for factor in "$@"; do
     copy=$work/x$factor

@@ -5,7 +5,7 @@ use std::thread;
 
 use crate::design::Design;
 use crate::fit::{self, Error, Point};
-use crate::model::Sizes;
+use crate::limits::Limits;
 use crate::size;
 
 /// Rows the sizing is steered by, with the sense of their worst value
@@ -149,45 +149,26 @@ pub fn worst(values: &[Value]) -> Result<Vec<Value>, String> {
         .collect()
 }
 
-/// The limits file's corner settings for res and cap, which signoff's point names leave out
-fn with_corner(point: &Point, all: &[Point]) -> Result<Point, String> {
-    all.iter()
-        .find(|p| p.process == point.process && p.vdd == point.vdd && p.temp == point.temp)
-        .cloned()
-        .ok_or(format!("{} is not a point of the limits", point.name()))
-}
-
-/// The model's value of a steering row at its point
-pub fn model_value(row: &size::Row, name: &str) -> Option<f64> {
-    match name {
-        "f_max" => row.f_high.map(|f| f * 1e-6),
-        "tuning_ratio" => Some(row.f_high? / row.f_low?),
-        "linearity" => row.linearity,
-        "duty_low" => row.duty_min,
-        "duty_high" => row.duty_max,
-        "supply_current" => row.current.map(|i| i * 1e6),
-        "period_jitter" => row.jitter.map(|sigma| sigma * 1e12),
-        "period_jitter_0v8" => row.jitter_low.map(|sigma| sigma * 1e12),
-        _ => None,
-    }
-}
-
 /// Fits the model at the worst point of each row and prints it beside the bench
-pub fn run(design: &Design, limits: &Path, values: &Path, out: &Path) -> Result<String, Error> {
-    let corners = fit::corners(limits)?;
-    let worst = worst(&read(values, &corners)?).map_err(|message| Error::new(values, message))?;
-    let mut all = fit::points(limits)?;
-    all.extend(corners);
+pub fn run(design: &Design, limits: &Limits, values: &Path, out: &Path) -> Result<String, Error> {
+    let worst =
+        worst(&read(values, &limits.corners)?).map_err(|message| Error::new(values, message))?;
     let mut points: Vec<Point> = Vec::new();
     for value in &worst {
-        let point =
-            with_corner(&value.point, &all).map_err(|message| Error::new(values, message))?;
+        let point = limits
+            .point(&value.point.process, value.point.vdd, value.point.temp)
+            .ok_or_else(|| {
+                Error::new(
+                    values,
+                    format!("{} is not a point of the limits", value.point.name()),
+                )
+            })?;
         if !points.contains(&point) {
             points.push(point);
         }
     }
 
-    let results: Vec<Result<fit::PointFit, Error>> = thread::scope(|scope| {
+    let fits: Vec<Result<fit::PointFit, Error>> = thread::scope(|scope| {
         let handles: Vec<_> = points
             .iter()
             .map(|point| {
@@ -199,17 +180,16 @@ pub fn run(design: &Design, limits: &Path, values: &Path, out: &Path) -> Result<
             .map(|handle| handle.join().expect("fit thread"))
             .collect()
     });
+
     // A point whose fit fails keeps its place in the table with the reason, and the
     // command fails once the table is printed
-    let sizes = Sizes::from_design(design);
     let mut rows = Vec::new();
     let mut failures = Vec::new();
-    for (point, result) in points.iter().zip(results) {
-        let row = result.and_then(|fitted| {
-            let (model_point, rise, fall) =
-                size::point(&fitted, design).map_err(|error| Error::new(out, error.to_string()))?;
-            let unbounded = [rise.found, fall.found].contains(&size::Found::Unbounded);
-            Ok(size::row(&point.name(), &model_point, &sizes, unbounded))
+    for (point, fitted) in points.iter().zip(fits) {
+        let row = fitted.and_then(|fitted| {
+            size::evaluate(&fitted, design)
+                .map(|(row, _, _)| row)
+                .map_err(|error| Error::new(out, error.to_string()))
         });
         if let Err(error) = &row {
             failures.push(error.message.clone());
@@ -230,7 +210,7 @@ pub fn run(design: &Design, limits: &Path, values: &Path, out: &Path) -> Result<
             .expect("every worst point was fitted");
         let model = match row {
             Ok(row) => {
-                model_value(row, &value.row).map_or("stops".to_string(), |v| format!("{v:.4}"))
+                size::figure(row, &value.row).map_or("stops".to_string(), |v| format!("{v:.4}"))
             }
             Err(_) => "no fit".to_string(),
         };
@@ -410,14 +390,5 @@ period_jitter,tt,0.1935,ps rms,schematic
         );
         assert_eq!(fields("\"say \"\"hi\"\"\",1"), ["say \"hi\"", "1"]);
         assert!(split_csv("f_max,\"tt, open,1").is_none());
-    }
-
-    #[test]
-    fn jitter_rows_read_the_model_in_ps() {
-        let mut row = crate::size::tests::row(800e6, 500e-6);
-        row.jitter = Some(0.2e-12);
-        row.jitter_low = Some(0.5e-12);
-        assert!((model_value(&row, "period_jitter").unwrap() - 0.2).abs() < 1e-12);
-        assert!((model_value(&row, "period_jitter_0v8").unwrap() - 0.5).abs() < 1e-12);
     }
 }

@@ -5,6 +5,7 @@ use std::thread;
 use crate::design::Design;
 use crate::fit::deck::{self, Deck, Models, MAX_STEP, RAMP, RESET_END};
 use crate::fit::{self, spice, Error, Point};
+use crate::limits::Limits;
 use crate::model::{self, Sizes};
 use crate::netlist;
 use crate::size;
@@ -19,30 +20,19 @@ const SKIP: f64 = 6e-9;
 const STOP: f64 = 20e-9;
 const MIN_CROSSINGS: usize = 3;
 
-/// Agreement the prediction table asks of a frequency
+/// Band of model over ngspice within which a frequency agrees
 pub const AGREEMENT: (f64, f64) = (0.75, 1.33);
 
 /// The three points of the comparison: typical, slow and hot at low supply, fast and
 /// cold at high supply
-pub fn points(limits: &Path) -> Result<Vec<Point>, Error> {
-    let all = fit::points(limits)?;
+pub fn points(limits: &Limits) -> Result<Vec<Point>, String> {
     let find = |process: &str, vdd: f64, temp: f64| {
-        all.iter()
-            .find(|p| p.process == process && p.vdd == vdd && p.temp == temp)
-            .cloned()
-            .ok_or_else(|| Error::new(limits, format!("no {process} point at {vdd} V, {temp} C")))
+        limits
+            .point(process, vdd, temp)
+            .ok_or_else(|| format!("no {process} point at {vdd} V, {temp} C in the limits"))
     };
-    let typical = all
-        .iter()
-        .find(|p| p.process == "tt")
-        .map(|p| Point {
-            vdd: 1.8,
-            temp: 27.0,
-            ..p.clone()
-        })
-        .ok_or_else(|| Error::new(limits, "no tt corner"))?;
     Ok(vec![
-        typical,
+        find("tt", 1.8, 27.0)?,
         find("ss", 1.62, 125.0)?,
         find("ff", 1.98, -40.0)?,
     ])
@@ -52,7 +42,7 @@ pub fn points(limits: &Path) -> Result<Vec<Point>, Error> {
 pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
     let mut text = deck::header("ring", "compare", models, point, false);
     text += ".include vcro.spice\n";
-    writeln!(text, ".param tune={}", deck::number(TUNES[0])).unwrap();
+    writeln!(text, ".param tune={}", netlist::number(TUNES[0])).unwrap();
     text += "VDD vdd 0 {vdd}\nVTUNE tune 0 {tune}\n";
     let step = |at: f64| format!("PWL(0 0 {at:e} 0 {:e} {{vdd}})", at + RAMP);
     writeln!(text, "VR r 0 {}", step(RESET_END)).unwrap();
@@ -72,7 +62,7 @@ pub fn ring_deck(design: &Design, models: &Models, point: &Point) -> Deck {
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     for (index, tune) in TUNES.iter().enumerate() {
         if index > 0 {
-            writeln!(text, "alterparam tune={}\nreset", deck::number(*tune)).unwrap();
+            writeln!(text, "alterparam tune={}\nreset", netlist::number(*tune)).unwrap();
         }
         writeln!(text, "tran {MAX_STEP:e} {STOP:e} 0 {MAX_STEP:e}").unwrap();
         writeln!(text, "wrdata ring_{index}.dat v(ph0)").unwrap();
@@ -163,8 +153,8 @@ fn one_point(design: &Design, point: &Point, dir: &Path) -> Result<Vec<Line>, Er
 }
 
 /// Fits and simulates the three points side by side, one thread each
-pub fn run(design: &Design, limits: &Path, out: &Path) -> Result<Vec<Line>, Error> {
-    let points = points(limits)?;
+pub fn run(design: &Design, limits: &Limits, out: &Path) -> Result<Vec<Line>, Error> {
+    let points = points(limits).map_err(|message| Error::new(out, message))?;
     let results: Vec<Result<Vec<Line>, Error>> = thread::scope(|scope| {
         let handles: Vec<_> = points
             .iter()

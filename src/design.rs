@@ -65,19 +65,38 @@ pub const DEVICES: [&str; 17] = [
 pub const ENABLE_DEVICES: [&str; 4] =
     ["enb_driver_p", "enb_driver_n", "en_driver_p", "en_driver_n"];
 
+// One of each per stage, where the other stage devices come once in each half
+pub const LATCH_DEVICES: [&str; 6] = [
+    "nand_data_p",
+    "nand_reset_p",
+    "nand_data_n",
+    "nand_reset_n",
+    "latch_inv_p",
+    "latch_inv_n",
+];
+
+// TUNE range of the specification
+pub const TUNE_LOW: f64 = 0.8; // V
+pub const TUNE_HIGH: f64 = 1.7; // V
+
+// A least-squares line through two points has no deviation to measure.
+pub const MIN_TUNE_POINTS: usize = 3;
+
 pub const MIN_STAGES: i64 = 2;
 
-const TOP_KEYS: [&str; 7] = [
+const TOP_KEYS: [&str; 8] = [
     "kit",
     "stages",
     "load",
     "allowance",
+    "sweep",
     "corners",
     "ports",
     "device",
 ];
 const LOAD_KEYS: [&str; 2] = ["phase_ff", "ph0_ff"];
 const ALLOWANCE_KEYS: [&str; 2] = ["phase_ff", "inverter_ff"];
+const SWEEP_KEYS: [&str; 3] = ["tune_step", "slowest_0v8_mhz", "slowest_1v7_mhz"];
 const PORT_KEYS: [&str; 4] = ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"];
 const DEVICE_KEYS: [&str; 5] = ["kind", "w", "l", "nf", "m"];
 
@@ -178,6 +197,34 @@ pub struct Allowance {
     pub inverter_ff: f64, // each inverter output inside a stage
 }
 
+/// TUNE points of the tune bench and the model, and the slowest ring that the bench
+/// windows allow for, on a line between its values at the two ends of TUNE
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sweep {
+    pub tune_step: f64,       // V
+    pub slowest_0v8_mhz: f64, // at TUNE_LOW
+    pub slowest_1v7_mhz: f64, // at TUNE_HIGH
+}
+
+impl Sweep {
+    /// From TUNE_LOW to TUNE_HIGH, both ends included
+    pub fn tune_points(&self) -> Vec<f64> {
+        let steps = ((TUNE_HIGH - TUNE_LOW) / self.tune_step).round() as usize;
+        (0..=steps)
+            .map(|index| {
+                let tune = TUNE_LOW + index as f64 * self.tune_step;
+                (tune * 1e9).round() / 1e9
+            })
+            .collect()
+    }
+
+    /// Hz at one TUNE value
+    pub fn slowest(&self, tune: f64) -> f64 {
+        let slope = (self.slowest_1v7_mhz - self.slowest_0v8_mhz) / (TUNE_HIGH - TUNE_LOW);
+        1e6 * (self.slowest_0v8_mhz + slope * (tune - TUNE_LOW))
+    }
+}
+
 #[derive(Debug)]
 pub struct Design {
     pub path: String,
@@ -185,6 +232,7 @@ pub struct Design {
     pub stages: u32,
     pub load: Load,
     pub allowance: Allowance,
+    pub sweep: Sweep,
     pub corners: Vec<String>,
     pub ports: Ports,
     pub devices: Vec<Device>, // in DEVICES order
@@ -271,7 +319,7 @@ impl Design {
 fn per_stage(name: &str) -> Option<u32> {
     if ENABLE_DEVICES.contains(&name) {
         None
-    } else if name.starts_with("nand_") || name.starts_with("latch_") {
+    } else if LATCH_DEVICES.contains(&name) {
         Some(1)
     } else {
         Some(2)
@@ -335,6 +383,7 @@ impl Checker<'_> {
             inverter_ff: allowance[1],
         };
 
+        let sweep = self.sweep(self.required(table, "", "sweep")?)?;
         let corners = self.corners(self.required(table, "", "corners")?)?;
         let ports = self.ports(self.required(table, "", "ports")?, stages)?;
         let devices = self.devices(self.required(table, "", "device")?, kit)?;
@@ -345,9 +394,49 @@ impl Checker<'_> {
             stages,
             load,
             allowance,
+            sweep,
             corners,
             ports,
             devices,
+        })
+    }
+
+    // The step must cut the TUNE range into whole steps, and give at least
+    // MIN_TUNE_POINTS points.
+    fn sweep(&self, value: &Value) -> Result<Sweep, Error> {
+        let section = self.table(value, "sweep")?;
+        self.known_keys(section, "sweep", &SWEEP_KEYS)?;
+        let positive = |key: &str| -> Result<f64, Error> {
+            let full = format!("sweep.{key}");
+            let value = self.number(self.required(section, "sweep", key)?, &full)?;
+            if value <= 0.0 {
+                return Err(self.error(&full, format!("{value} is not above zero")));
+            }
+            Ok(value)
+        };
+        let tune_step = positive("tune_step")?;
+        let steps = (TUNE_HIGH - TUNE_LOW) / tune_step;
+        if (steps - steps.round()).abs() > 1e-6 {
+            return Err(self.error(
+                "sweep.tune_step",
+                format!(
+                    "{tune_step} V does not divide {TUNE_LOW} to {TUNE_HIGH} V into whole steps"
+                ),
+            ));
+        }
+        if (steps.round() as usize) + 1 < MIN_TUNE_POINTS {
+            return Err(self.error(
+                "sweep.tune_step",
+                format!(
+                    "{tune_step} V gives {} TUNE points, under the minimum of {MIN_TUNE_POINTS}",
+                    steps.round() as usize + 1
+                ),
+            ));
+        }
+        Ok(Sweep {
+            tune_step,
+            slowest_0v8_mhz: positive("slowest_0v8_mhz")?,
+            slowest_1v7_mhz: positive("slowest_1v7_mhz")?,
         })
     }
 
@@ -1124,6 +1213,73 @@ mod tests {
         let mut table = good();
         table.remove("allowance");
         fails(&table, "allowance", "missing");
+    }
+
+    #[test]
+    fn sweep_limits() {
+        let set = |table: &mut Table, key: &str, value: Value| {
+            set_capacitance(table, "sweep", key, value);
+        };
+
+        // 0.45 V gives three points, just enough for a line with a deviation
+        let mut table = good();
+        set(&mut table, "tune_step", Value::Float(0.45));
+        assert_eq!(check(&table).unwrap().sweep.tune_points(), [0.8, 1.25, 1.7]);
+        set(&mut table, "tune_step", Value::Float(0.9));
+        fails(
+            &table,
+            "sweep.tune_step",
+            "gives 2 TUNE points, under the minimum of 3",
+        );
+        set(&mut table, "tune_step", Value::Float(0.16));
+        fails(&table, "sweep.tune_step", "does not divide 0.8 to 1.7 V");
+        set(&mut table, "tune_step", Value::Float(0.1500001));
+        fails(&table, "sweep.tune_step", "does not divide");
+
+        for key in SWEEP_KEYS {
+            let full = format!("sweep.{key}");
+            let mut table = good();
+            set(&mut table, key, Value::Float(0.0));
+            fails(&table, &full, "0 is not above zero");
+            set(&mut table, key, Value::Float(-1.0));
+            fails(&table, &full, "-1 is not above zero");
+            set(&mut table, key, Value::from("fast"));
+            fails(&table, &full, "expected a number");
+            table["sweep"].as_table_mut().unwrap().remove(key);
+            fails(&table, &full, "missing key");
+        }
+
+        let mut table = good();
+        set(&mut table, "tune_points", Value::Integer(7));
+        fails(&table, "sweep.tune_points", "unknown key");
+    }
+
+    #[test]
+    fn sweep_points_and_slowest_ring() {
+        let sweep = check(&good()).unwrap().sweep;
+        assert_eq!(sweep.tune_points(), [0.8, 0.95, 1.1, 1.25, 1.4, 1.55, 1.7]);
+        assert!((sweep.slowest(0.8) - 150e6).abs() < 1e-3);
+        assert!((sweep.slowest(1.25) - 300e6).abs() < 1e-3);
+        assert!((sweep.slowest(1.7) - 450e6).abs() < 1e-3);
+        let fine = Sweep {
+            tune_step: 0.1,
+            ..sweep
+        };
+        assert_eq!(fine.tune_points().len(), 10);
+        assert_eq!(fine.tune_points()[9], 1.7);
+    }
+
+    #[test]
+    fn latch_devices_come_once_per_stage() {
+        let design = check(&good()).unwrap();
+        let table = design.table();
+        for name in LATCH_DEVICES {
+            assert!(DEVICES.contains(&name), "{name}");
+            assert!(table.contains(&format!("| {name} |")), "{name}");
+            assert_eq!(per_stage(name), Some(1), "{name}");
+        }
+        assert_eq!(per_stage("tune_floor_n"), Some(2));
+        assert_eq!(per_stage("en_driver_p"), None);
     }
 
     #[test]

@@ -2,6 +2,7 @@ pub mod beside;
 pub mod compare;
 pub mod design;
 pub mod fit;
+pub mod limits;
 pub mod model;
 pub mod netlist;
 pub mod params;

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use alytune::design::Design;
-use alytune::model::Sizes;
+use alytune::limits::Limits;
 use alytune::{beside, compare, fit, netlist, params, size};
 
 const USAGE: &str = "\
@@ -172,10 +172,15 @@ fn parse(args: &[String]) -> Result<Request, String> {
 
 fn run(request: &Request) -> Result<(), String> {
     let design = Design::load(&request.design).map_err(|error| error.to_string())?;
+    let limits = || {
+        let path = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
+        Limits::read(path).map_err(|error| error.to_string())
+    };
+    let out = |default: &'static str| request.out.as_deref().unwrap_or(Path::new(default));
 
     match request.command {
         Command::Netlist => {
-            let dir = request.out.as_deref().unwrap_or(Path::new(NETLIST_DIR));
+            let dir = out(NETLIST_DIR);
             let written = netlist::write(&design, dir).map_err(|error| {
                 format!("cannot write the netlists to {}: {error}", dir.display())
             })?;
@@ -184,93 +189,53 @@ fn run(request: &Request) -> Result<(), String> {
             }
         }
         Command::Params => {
-            let file = request.out.as_deref().unwrap_or(Path::new(PARAMS_FILE));
+            let file = out(PARAMS_FILE);
             params::write(&design, file)
                 .map_err(|error| format!("cannot write {}: {error}", file.display()))?;
             println!("wrote {}", file.display());
         }
         Command::Table => print!("{}", design.table()),
         Command::Fit => {
-            fits(request, &design)?;
+            fits(request, &design, &limits()?)?;
         }
-        Command::Size => print!("{}", size_table(request, &design)?),
+        Command::Size => {
+            let limits = limits()?;
+            let fits = fits(request, &design, &limits)?;
+            let text =
+                size::report(&design, &fits, &limits.bounds).map_err(|error| error.to_string())?;
+            print!("{text}");
+        }
         Command::Compare => {
-            let dir = request.out.as_deref().unwrap_or(Path::new(COMPARE_DIR));
-            let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
-            let lines = compare::run(&design, limits, dir).map_err(|error| error.to_string())?;
+            let lines = compare::run(&design, &limits()?, out(COMPARE_DIR))
+                .map_err(|error| error.to_string())?;
             print!("{}", compare::table(&lines));
         }
         Command::Beside => {
-            let dir = request.out.as_deref().unwrap_or(Path::new(BESIDE_DIR));
-            let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
             let values = request
                 .values
                 .as_deref()
                 .expect("parse checks the values file");
-            let text =
-                beside::run(&design, limits, values, dir).map_err(|error| error.to_string())?;
+            let text = beside::run(&design, &limits()?, values, out(BESIDE_DIR))
+                .map_err(|error| error.to_string())?;
             print!("{text}");
         }
     }
     Ok(())
 }
 
-fn fits(request: &Request, design: &Design) -> Result<Vec<fit::PointFit>, String> {
+fn fits(request: &Request, design: &Design, limits: &Limits) -> Result<Vec<fit::PointFit>, String> {
     let dir = request.out.as_deref().unwrap_or(Path::new(FIT_DIR));
-    let limits = request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE));
     if !request.reuse {
-        return fit::run(design, limits, dir).map_err(|error| error.to_string());
+        return fit::run(design, &limits.points, dir).map_err(|error| error.to_string());
     }
-    fit::points(limits)
-        .map_err(|error| error.to_string())?
+    limits
+        .points
         .iter()
         .map(|point| {
             fit::load(&dir.join(format!("{}.toml", point.name())))
                 .map_err(|error| error.to_string())
         })
         .collect()
-}
-
-fn size_table(request: &Request, design: &Design) -> Result<String, String> {
-    let sizes = Sizes::from_design(design);
-    let limits = size::Limits::read(request.limits.as_deref().unwrap_or(Path::new(LIMITS_FILE)))?;
-    let mut text = format!("{}: model at every point of the limits\n\n", design.path);
-    text.push_str(size::HEADER);
-    let mut all_margins = Vec::new();
-    let mut fitted = String::from(
-        "| Point | Reqn (ohm) | rms (%) | Reqp (ohm) | rms (%) |\n| --- | --- | --- | --- | --- |\n",
-    );
-    for fit in fits(request, design)? {
-        let (point, rise, fall) = size::point(&fit, design).map_err(|error| error.to_string())?;
-        let unbounded = [rise.found, fall.found].contains(&size::Found::Unbounded);
-        let row = size::row(&fit.point.name(), &point, &sizes, unbounded);
-        text.push_str(&size::format_row(&row));
-        fitted.push_str(&format!(
-            "| {} | {} | {:.1} | {} | {:.1} |\n",
-            row.name,
-            rise.shown(),
-            100.0 * rise.rms,
-            fall.shown(),
-            100.0 * fall.rms
-        ));
-        for (figure, value) in size::margins(&row, &fit.point, &limits) {
-            all_margins.push((format!("{figure} at {}", row.name), value));
-        }
-    }
-    text.push_str("\nLatch resistances fitted with the delay form\n\n");
-    text.push_str(&fitted);
-    text.push_str(&format!(
-        "\n\"static\" is the latch at full gate drive, the floor of the search. \"> R\" is the top of the\nsearch ({} times the static value), where the delays no longer bound R_eq, so the\npoint's start margin is a lower bound.\n",
-        size::LATCH_FIT_SPAN
-    ));
-    if let Some((place, value)) = size::weakest(&all_margins) {
-        let side = if value < 0.0 { "past" } else { "inside" };
-        text.push_str(&format!(
-            "\nWeakest point: {place}, {:.1} % {side} its limit\n",
-            100.0 * value.abs()
-        ));
-    }
-    Ok(text)
 }
 
 #[cfg(test)]

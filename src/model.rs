@@ -963,7 +963,7 @@ mod tests {
     }
 
     #[test]
-    fn delay_form_of_the_review() {
+    fn latch_delay_form() {
         // R_eq/R_V = 1.5: C (6k) ln 6 = 1.075 C R_V, where C R_V ln 2 would be 0.69
         let delay = latch_delay(1e-14, 10e3, 15e3).unwrap();
         close(delay, 1e-14 * 6e3 * 6.0_f64.ln(), 1e-12);
@@ -1046,9 +1046,8 @@ mod tests {
         );
         assert!(free.duty > 50.0);
 
-        // A 5 kohm latch against the rise only: the rise leads with the form of the
-        // review, C (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)), and the unopposed fall is
-        // as before
+        // A 5 kohm latch against the rise only: the rise takes
+        // C (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)), and the unopposed fall is as before
         point.latch_n = 5000.0;
         let rv = tune + 500.0;
         let opposed =

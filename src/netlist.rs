@@ -3,7 +3,7 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
-use crate::design::{phase, Design};
+use crate::design::{phase, Design, Kind, TUNE_HIGH, TUNE_LOW};
 
 pub const TUNE_FILE: &str = "vcro_tune.spice";
 pub const STAGE_FILE: &str = "vcro_stage.spice";
@@ -100,15 +100,15 @@ pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-/// Capacitors that every bench hangs on its ring instance: the load outside the
-/// ring on each phase and, until the ring is laid out, the wiring allowance on each
-/// phase and each inverter output
+/// What every bench includes beside the ring: the load outside the ring on each
+/// phase, the wiring allowance until the ring is laid out, the TUNE sweep and the
+/// bench windows, and the transistors of a stage and of the enable cell by kind
 pub fn vcro_bench(design: &Design) -> String {
     let mut text = format!(
         "* vcro_bench, written by alytune netlist from {}\n",
         design.path
     );
-    let femto = |value: f64| format!("{}f", crate::fit::deck::number(value));
+    let femto = |value: f64| format!("{}f", number(value));
     let phases = 2 * design.stages;
 
     text += "\n* LOAD OUTSIDE THE RING\n";
@@ -146,7 +146,80 @@ pub fn vcro_bench(design: &Design) -> String {
             .unwrap();
         }
     }
+
+    text += "\n* SWEEP\n";
+    let sweep = &design.sweep;
+    let tunes = sweep.tune_points();
+    writeln!(
+        text,
+        ".param tune_low={} tune_high={} tune_step={} tune_count={}",
+        number(TUNE_LOW),
+        number(TUNE_HIGH),
+        number(sweep.tune_step),
+        tunes.len()
+    )
+    .unwrap();
+    writeln!(
+        text,
+        ".param slowest_0v8={}e6 slowest_1v7={}e6",
+        number(sweep.slowest_0v8_mhz),
+        number(sweep.slowest_1v7_mhz)
+    )
+    .unwrap();
+    text += ".param slowest_slope={(slowest_1v7 - slowest_0v8)/(tune_high - tune_low)}\n";
+    for name in SWEEP_PARAMS {
+        writeln!(text, ".csparam {name}={{{name}}}").unwrap();
+    }
+
+    text += "\n* TRANSISTORS BY KIND\n.control\n";
+    for (name, cell, kind) in [
+        (
+            "stage_nfets",
+            stage_subckt as fn(&Design) -> String,
+            Kind::Nfet01v8,
+        ),
+        ("stage_pfets", stage_subckt, Kind::Pfet01v8),
+        ("enable_nfets", enable_subckt, Kind::Nfet01v8),
+        ("enable_pfets", enable_subckt, Kind::Pfet01v8),
+    ] {
+        let paths = transistors(design, &cell(design), kind);
+        writeln!(text, "set {name} = ( {} )", paths.join(" ")).unwrap();
+    }
+    text += ".endc\n";
     text
+}
+
+/// Parameters of the sweep that the benches read in .control
+pub const SWEEP_PARAMS: [&str; 7] = [
+    "tune_low",
+    "tune_high",
+    "tune_step",
+    "tune_count",
+    "slowest_0v8",
+    "slowest_1v7",
+    "slowest_slope",
+];
+
+/// Paths of the transistors of one kind inside a subcircuit, in lower case, with
+/// those of each vcro_tune instance below it
+pub fn transistors(design: &Design, subckt: &str, kind: Kind) -> Vec<String> {
+    let model = kind.subckt(design.kit);
+    let tune = tune_subckt(design);
+    let mut paths = Vec::new();
+    for line in subckt.lines().filter(|line| line.starts_with('X')) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let instance = fields[0].to_lowercase();
+        if fields.contains(&model) {
+            paths.push(instance);
+        } else if fields.last() == Some(&"vcro_tune") {
+            paths.extend(
+                transistors(design, &tune, kind)
+                    .into_iter()
+                    .map(|inner| format!("{instance}.{inner}")),
+            );
+        }
+    }
+    paths
 }
 
 fn file(cell: &str, design: &Design, subckts: &[fn(&Design) -> String]) -> String {
@@ -382,6 +455,16 @@ fn diffusion(w: f64, side: Diffusion) -> (f64, f64) {
     (rounded(area), rounded(perimeter))
 }
 
+/// Plain decimal for a deck, rounded to clear float noise such as 1.8200000000000003
+pub fn number(value: f64) -> String {
+    let rounded = (value * 1e9).round() / 1e9;
+    if rounded == 0.0 {
+        "0".to_string()
+    } else {
+        format!("{rounded}")
+    }
+}
+
 fn rounded(value: f64) -> f64 {
     (value * 1e4).round() / 1e4
 }
@@ -505,6 +588,14 @@ mod tests {
         assert!(tune < stage);
         assert_eq!(text.matches(".ends").count(), 2);
         assert!(!vcro_tune(&design()).contains("vcro_stage"));
+    }
+
+    #[test]
+    fn numbers_lose_float_noise() {
+        assert_eq!(number(1.62 + 0.2), "1.82");
+        assert_eq!(number(-0.0), "0");
+        assert_eq!(number(-1.98 / 2.0), "-0.99");
+        assert_eq!(number(-40.0), "-40");
     }
 
     // DIFFUSION

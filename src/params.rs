@@ -2,7 +2,7 @@ use std::fs;
 use std::io;
 use std::path::Path;
 
-use crate::design::Design;
+use crate::design::{Design, DEVICES, ENABLE_DEVICES, LATCH_DEVICES};
 
 pub fn tcl(design: &Design) -> String {
     let mut text = format!("# written by alytune params from {}\n", design.path);
@@ -16,6 +16,13 @@ pub fn tcl(design: &Design) -> String {
     }
 
     text += &format!("set stages {}\n", design.stages);
+    let stage: Vec<&str> = DEVICES
+        .iter()
+        .copied()
+        .filter(|name| !ENABLE_DEVICES.contains(name))
+        .collect();
+    text += &format!("set stage_devices {{{}}}\n", stage.join(" "));
+    text += &format!("set latch_devices {{{}}}\n", LATCH_DEVICES.join(" "));
     text += &format!(
         "set ports_vcro_stage {{{}}}\n",
         design.ports.vcro_stage.join(" ")
@@ -84,7 +91,7 @@ mod tests {
                 );
             }
         }
-        assert_eq!(text.lines().count(), 1 + 17 * 4 + 5);
+        assert_eq!(text.lines().count(), 1 + 17 * 4 + 7);
     }
 
     #[test]

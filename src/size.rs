@@ -1,17 +1,15 @@
 use std::fmt;
-use std::fs;
-use std::path::Path;
+use std::fmt::Write as _;
 
-use toml::Table;
-
-use crate::design::Design;
+use crate::design::{Design, TUNE_HIGH, TUNE_LOW};
 use crate::fit::{DeviceFit, PointFit};
+use crate::limits::Bounds;
 use crate::model::{self, Edge, Point, Sizes};
 
-/// TUNE points of the tune bench
-pub const TUNE_POINTS: [f64; 10] = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7];
-pub const TUNE_LOW: f64 = 0.8;
-pub const TUNE_HIGH: f64 = 1.7;
+pub const ELEMENTARY_CHARGE: f64 = 1.602176634e-19; // C
+
+// TUNE of the mismatch row
+pub const TUNE_MISMATCH: f64 = 1.2; // V
 
 // Worst RMS error of ln(delay) that the latch fit accepts, about 30 %, just past the
 // upper ratio that the comparison allows on a frequency
@@ -30,11 +28,16 @@ impl fmt::Display for Error {
 }
 
 // UNITS
+/// kT/q in V
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    model::BOLTZMANN * (temp_c + 273.15) / ELEMENTARY_CHARGE
+}
+
 /// The fit works per um, the model in SI units
 pub fn device(fit: &DeviceFit, temp_c: f64) -> model::Device {
     model::Device {
         slope: 1.4,
-        thermal: model::BOLTZMANN * (temp_c + 273.15) / 1.602176634e-19,
+        thermal: thermal_voltage(temp_c),
         beta: fit.beta * 1e6,
         exponent: fit.exponent,
         vt0: fit.vt0,
@@ -266,10 +269,11 @@ pub fn extremes(values: &[f64]) -> Option<(f64, f64)> {
     }))
 }
 
-/// One line of the table. `unbounded` says that a latch fit of this point is a lower
-/// bound, which makes the start margin one too.
-pub fn row(name: &str, point: &Point, sizes: &Sizes, unbounded: bool) -> Row {
-    let rings: Vec<Option<model::Ring>> = TUNE_POINTS
+/// One line of the table over the TUNE points `tunes`, from TUNE_LOW to TUNE_HIGH.
+/// `unbounded` says that a latch fit of this point is a lower bound, which makes the
+/// start margin one too.
+pub fn row(name: &str, point: &Point, sizes: &Sizes, unbounded: bool, tunes: &[f64]) -> Row {
+    let rings: Vec<Option<model::Ring>> = tunes
         .iter()
         .map(|&tune| model::ring(point, sizes, tune))
         .collect();
@@ -282,14 +286,14 @@ pub fn row(name: &str, point: &Point, sizes: &Sizes, unbounded: bool) -> Row {
     Row {
         name: name.to_string(),
         f_low: frequency(0),
-        f_high: frequency(TUNE_POINTS.len() - 1),
+        f_high: frequency(tunes.len() - 1),
         margin: model::latch_margin(point, sizes, TUNE_LOW),
         margin_three_sigma: model::margin_three_sigma(point, sizes, TUNE_LOW),
         margin_lower_bound: unbounded,
         duty_min: duties.map(|(low, _)| low),
         duty_max: duties.map(|(_, high)| high),
         linearity: all.as_ref().map(|rings| {
-            let points: Vec<(f64, f64)> = TUNE_POINTS
+            let points: Vec<(f64, f64)> = tunes
                 .iter()
                 .zip(rings)
                 .map(|(&tune, ring)| (tune, ring.frequency))
@@ -299,7 +303,33 @@ pub fn row(name: &str, point: &Point, sizes: &Sizes, unbounded: bool) -> Row {
         current: model::power(point, sizes, TUNE_HIGH).map(|power| power.supply_current(point.vdd)),
         jitter: model::period_jitter(point, sizes, TUNE_HIGH),
         jitter_low: model::period_jitter(point, sizes, TUNE_LOW),
-        spread: model::frequency_spread(point, sizes, 1.2),
+        spread: model::frequency_spread(point, sizes, TUNE_MISMATCH),
+    }
+}
+
+/// The model's line of the table at one fitted point, with its two latch fits
+pub fn evaluate(fit: &PointFit, design: &Design) -> Result<(Row, LatchFit, LatchFit), Error> {
+    let (point, rise, fall) = point(fit, design)?;
+    let unbounded = [rise.found, fall.found].contains(&Found::Unbounded);
+    let sizes = Sizes::from_design(design);
+    let tunes = design.sweep.tune_points();
+    let row = row(&fit.point.name(), &point, &sizes, unbounded, &tunes);
+    Ok((row, rise, fall))
+}
+
+/// The model's value of a row of the specification, in the unit the bench prints
+pub fn figure(row: &Row, name: &str) -> Option<f64> {
+    match name {
+        "f_max" => row.f_high.map(|f| f * 1e-6),
+        "tuning_ratio" => Some(row.f_high? / row.f_low?),
+        "linearity" => row.linearity,
+        "duty_low" => row.duty_min,
+        "duty_high" => row.duty_max,
+        "supply_current" => row.current.map(|i| i * 1e6),
+        "mismatch" => row.spread,
+        "period_jitter" => row.jitter.map(|sigma| sigma * 1e12),
+        "period_jitter_0v8" => row.jitter_low.map(|sigma| sigma * 1e12),
+        _ => None,
     }
 }
 
@@ -340,77 +370,29 @@ pub fn format_row(row: &Row) -> String {
 }
 
 // MARGINS
-/// Bounds of the binding rows, read from the limits file
-#[derive(Debug, Clone, PartialEq)]
-pub struct Limits {
-    pub f_max: f64,          // MHz, at least
-    pub tuning_ratio: f64,   // at least
-    pub linearity: f64,      // percent of span, at most
-    pub duty_low: f64,       // percent, at least
-    pub duty_high: f64,      // percent, at most
-    pub supply_current: f64, // uA, at most
-    pub mismatch: f64,       // sigma/mean, at most
-}
-
-impl Limits {
-    pub fn read(path: &Path) -> Result<Limits, String> {
-        let shown = path.display();
-        let text =
-            fs::read_to_string(path).map_err(|error| format!("{shown}: cannot read: {error}"))?;
-        let table: Table = text.parse().map_err(|error: toml::de::Error| {
-            format!("{shown}: not valid TOML: {}", error.message().trim_end())
-        })?;
-        let rows = table
-            .get("spec")
-            .and_then(|spec| spec.as_array())
-            .ok_or(format!("{shown}: no [[spec]] rows"))?;
-        let bound = |name: &str, key: &str| -> Result<f64, String> {
-            let row = rows
-                .iter()
-                .find(|row| row.get("name").and_then(|value| value.as_str()) == Some(name))
-                .ok_or(format!("{shown}: no [[spec]] row named {name}"))?;
-            row.get(key)
-                .and_then(|value| value.as_float().or(value.as_integer().map(|v| v as f64)))
-                .ok_or(format!("{shown}: spec {name} has no number {key}"))
-        };
-        Ok(Limits {
-            f_max: bound("f_max", "min")?,
-            tuning_ratio: bound("tuning_ratio", "min")?,
-            linearity: bound("linearity", "max")?,
-            duty_low: bound("duty_low", "min")?,
-            duty_high: bound("duty_high", "max")?,
-            supply_current: bound("supply_current", "max")?,
-            mismatch: bound("mismatch", "max")?,
-        })
-    }
-}
-
 /// Relative distance of each predicted figure from its limit, negative where the
 /// limit is missed and -1 where the ring stops. The latch margin at three sigma is
 /// held to 1, and mismatch is only a row at the typical corner.
-pub fn margins(row: &Row, point: &crate::fit::Point, limits: &Limits) -> Vec<(&'static str, f64)> {
-    let above =
-        |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (value - limit) / limit);
-    let below =
-        |value: Option<f64>, limit: f64| value.map_or(-1.0, |value| (limit - value) / limit);
-    let ratio = match (row.f_low, row.f_high) {
-        (Some(low), Some(high)) => Some(high / low),
-        _ => None,
-    };
+pub fn margins(row: &Row, point: &crate::fit::Point, bounds: &Bounds) -> Vec<(&'static str, f64)> {
+    let above = |name: &str, limit: f64| figure(row, name).map_or(-1.0, |v| (v - limit) / limit);
+    let below = |name: &str, limit: f64| figure(row, name).map_or(-1.0, |v| (limit - v) / limit);
     let mut margins = vec![
-        ("f_max", above(row.f_high.map(|f| f * 1e-6), limits.f_max)),
-        ("tuning_ratio", above(ratio, limits.tuning_ratio)),
-        ("linearity", below(row.linearity, limits.linearity)),
-        ("duty_low", above(row.duty_min, limits.duty_low)),
-        ("duty_high", below(row.duty_max, limits.duty_high)),
+        ("f_max", above("f_max", bounds.f_max)),
+        ("tuning_ratio", above("tuning_ratio", bounds.tuning_ratio)),
+        ("linearity", below("linearity", bounds.linearity)),
+        ("duty_low", above("duty_low", bounds.duty_low)),
+        ("duty_high", below("duty_high", bounds.duty_high)),
         (
             "supply_current",
-            below(row.current.map(|i| i * 1e6), limits.supply_current),
+            below("supply_current", bounds.supply_current),
         ),
-        ("start at 3 sigma", above(row.margin_three_sigma, 1.0)),
+        (
+            "start at 3 sigma",
+            row.margin_three_sigma.map_or(-1.0, |margin| margin - 1.0),
+        ),
     ];
     if point.process == "tt" {
-        margins.push(("mismatch", below(row.spread, limits.mismatch)));
+        margins.push(("mismatch", below("mismatch", bounds.mismatch)));
     }
     margins
 }
@@ -427,47 +409,72 @@ pub fn weakest(margins: &[(String, f64)]) -> Option<(String, f64)> {
     worst.cloned()
 }
 
+// REPORT
+/// The size table at every fitted point, the latch fits beside it and the weakest
+/// point of all
+pub fn report(design: &Design, fits: &[PointFit], bounds: &Bounds) -> Result<String, Error> {
+    let mut text = format!(
+        "{}: model at every point of the limits\n\n{HEADER}",
+        design.path
+    );
+    let mut fitted = String::from(
+        "| Point | Reqn (ohm) | rms (%) | Reqp (ohm) | rms (%) |\n| --- | --- | --- | --- | --- |\n",
+    );
+    let mut all_margins = Vec::new();
+    for fit in fits {
+        let (row, rise, fall) = evaluate(fit, design)?;
+        text.push_str(&format_row(&row));
+        writeln!(
+            fitted,
+            "| {} | {} | {:.1} | {} | {:.1} |",
+            row.name,
+            rise.shown(),
+            100.0 * rise.rms,
+            fall.shown(),
+            100.0 * fall.rms
+        )
+        .unwrap();
+        for (figure, value) in margins(&row, &fit.point, bounds) {
+            all_margins.push((format!("{figure} at {}", row.name), value));
+        }
+    }
+    text.push_str("\nLatch resistances fitted with the delay form\n\n");
+    text.push_str(&fitted);
+    writeln!(
+        text,
+        "\n\"static\" is the latch at full gate drive, the floor of the search. \"> R\" is the top of the\nsearch ({LATCH_FIT_SPAN} times the static value), where the delays no longer bound R_eq, so the\npoint's start margin is a lower bound."
+    )
+    .unwrap();
+    if let Some((place, value)) = weakest(&all_margins) {
+        let side = if value < 0.0 { "past" } else { "inside" };
+        writeln!(
+            text,
+            "\nWeakest point: {place}, {:.1} % {side} its limit",
+            100.0 * value.abs()
+        )
+        .unwrap();
+    }
+    Ok(text)
+}
+
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
     use crate::fit;
+    use crate::limits::Limits;
+    use std::path::Path;
 
     const LIMITS: &str = "signoff/vcro.limits.toml";
+
+    fn bounds() -> Bounds {
+        Limits::read(Path::new(LIMITS)).unwrap().bounds
+    }
 
     fn fixture() -> (PointFit, Design) {
         let fit = fit::load(Path::new("tests/cases/fit/tt_1v98_m40.toml")).unwrap();
         // The design the fixture was fitted from
         let design = Design::load(Path::new("designs/vcro.toml")).unwrap();
         (fit, design)
-    }
-
-    #[test]
-    fn limits_come_from_the_specification() {
-        let limits = Limits::read(Path::new(LIMITS)).unwrap();
-        assert_eq!(limits.f_max, 600.0);
-        assert_eq!(limits.tuning_ratio, 1.5);
-        assert_eq!(limits.linearity, 6.0);
-        assert_eq!((limits.duty_low, limits.duty_high), (45.0, 55.0));
-        assert_eq!(limits.supply_current, 700.0);
-        assert_eq!(limits.mismatch, 0.03);
-    }
-
-    #[test]
-    fn broken_limits_fail() {
-        let dir = std::env::temp_dir().join(format!("alytune_limits_{}", std::process::id()));
-        fs::create_dir_all(&dir).unwrap();
-        let garbled = dir.join("garbled.toml");
-        fs::write(&garbled, "[[spec]\nname = ").unwrap();
-        assert!(Limits::read(&garbled)
-            .unwrap_err()
-            .contains("not valid TOML"));
-        let short = dir.join("short.toml");
-        fs::write(&short, "[[spec]]\nname = \"f_max\"\nmin = 600\n").unwrap();
-        assert!(Limits::read(&short).unwrap_err().contains("tuning_ratio"));
-        assert!(Limits::read(&dir.join("missing.toml"))
-            .unwrap_err()
-            .contains("cannot read"));
-        fs::remove_dir_all(&dir).unwrap();
     }
 
     pub(crate) fn row(f_high: f64, current: f64) -> Row {
@@ -489,8 +496,7 @@ pub(crate) mod tests {
     }
 
     fn margin_of(row: &Row, point: &fit::Point, figure: &str) -> f64 {
-        let limits = Limits::read(Path::new(LIMITS)).unwrap();
-        margins(row, point, &limits)
+        margins(row, point, &bounds())
             .into_iter()
             .find(|(name, _)| *name == figure)
             .unwrap_or_else(|| panic!("no margin {figure}"))
@@ -501,7 +507,7 @@ pub(crate) mod tests {
     fn margins_just_past_each_side_of_every_limit() {
         let (fit, _) = fixture();
         let base = row(700e6, 600e-6);
-        for (name, value) in margins(&base, &fit.point, &Limits::read(Path::new(LIMITS)).unwrap()) {
+        for (name, value) in margins(&base, &fit.point, &bounds()) {
             assert!(value > 0.0, "{name} fails on the base row");
         }
 
@@ -556,7 +562,7 @@ pub(crate) mod tests {
         stopped.margin_three_sigma = None;
         assert_eq!(margin_of(&stopped, &fit.point, "start at 3 sigma"), -1.0);
 
-        let limits = Limits::read(Path::new(LIMITS)).unwrap();
+        let limits = bounds();
         assert!(margins(&row(700e6, 600e-6), &fit.point, &limits)
             .iter()
             .any(|m| m.0 == "mismatch"));
@@ -600,8 +606,9 @@ pub(crate) mod tests {
         let (fit, design) = fixture();
         let (point, _, _) = point(&fit, &design).unwrap();
         let sizes = Sizes::from_design(&design);
-        let table = super::row("tt_1v98_m40", &point, &sizes, false);
-        let duties: Vec<f64> = TUNE_POINTS
+        let tunes = design.sweep.tune_points();
+        let table = super::row("tt_1v98_m40", &point, &sizes, false, &tunes);
+        let duties: Vec<f64> = tunes
             .iter()
             .map(|&tune| model::ring(&point, &sizes, tune).unwrap().duty)
             .collect();
@@ -613,7 +620,7 @@ pub(crate) mod tests {
         assert!(!table.margin_lower_bound);
         assert!(!format_row(&table).contains("> "));
 
-        let bounded = super::row("tt_1v98_m40", &point, &sizes, true);
+        let bounded = super::row("tt_1v98_m40", &point, &sizes, true, &tunes);
         assert!(format_row(&bounded).contains(&format!("| > {:.2} |", bounded.margin)));
     }
 
@@ -708,6 +715,95 @@ pub(crate) mod tests {
         let ratio = 0.5 * (model_rise + model_fall) / measured;
         let (low, high) = crate::compare::AGREEMENT;
         assert!((low..=high).contains(&ratio), "{ratio}");
+    }
+
+    // kT/q with k/q = 86.173 uV/K, at 233.15 and 398.15 K
+    #[test]
+    fn thermal_voltage_at_two_temperatures() {
+        assert!((thermal_voltage(-40.0) - 0.0200913).abs() < 1e-7);
+        assert!((thermal_voltage(125.0) - 0.0343099).abs() < 1e-7);
+        let (fit, _) = fixture();
+        assert_eq!(device(&fit.nfet, -40.0).thermal, thermal_voltage(-40.0));
+        assert_eq!(device(&fit.pfet, 125.0).thermal, thermal_voltage(125.0));
+    }
+
+    // The tune nfet at TUNE = 0.8 V and -40 C sits near its threshold, where the
+    // smoothed overdrive 2 n U_T ln(1 + exp(V_ov / 2 n U_T)) sets its conductance
+    #[test]
+    fn tune_nfet_at_the_low_end_of_tune() {
+        let (fit, _) = fixture();
+        assert_eq!(fit.point.temp, -40.0);
+        let nfet = device(&fit.nfet, fit.point.temp);
+        let scale = 2.0 * 1.4 * 0.0200913;
+        let overdrive = scale * ((0.8 - fit.nfet.vt0) / scale).exp().ln_1p();
+        let expected = fit.nfet.beta * 1e6 * 1.5e-6 * overdrive.powf(fit.nfet.exponent);
+        let found = nfet.conductance(1.5e-6, 0.8 - nfet.vt(0.0));
+        assert!(
+            (found / expected - 1.0).abs() < 1e-3,
+            "{found} against {expected}"
+        );
+    }
+
+    // The model's figures at the low end of TUNE on the committed fit, as this code
+    // gives them over the design's seven TUNE points. A change that moves them must
+    // change these numbers on purpose.
+    #[test]
+    fn low_end_of_the_committed_fit() {
+        let (fit, design) = fixture();
+        let (row, _, _) = evaluate(&fit, &design).unwrap();
+        let near = |found: Option<f64>, expected: f64, what: &str| {
+            let found = found.unwrap_or_else(|| panic!("{what} stops"));
+            assert!(
+                (found / expected - 1.0).abs() < 0.005,
+                "{what}: {found} against {expected}"
+            );
+        };
+        near(row.f_low, 423.62e6, "f at 0.8 V");
+        near(figure(&row, "tuning_ratio"), 2.3074, "tuning ratio");
+        near(row.linearity, 8.018, "linearity");
+        near(row.jitter_low, 0.32945e-12, "jitter at 0.8 V");
+        assert_eq!(design.sweep.tune_points().len(), 7);
+
+        // Second route: the mean delay at 0.8 V against the delay chain of the fit,
+        // which the model reads 28 % slow at this point
+        let sizes = Sizes::from_design(&design);
+        let (point, _, _) = point(&fit, &design).unwrap();
+        let delay = fit.cell.delays.iter().find(|d| d.tune == 0.8).unwrap();
+        let measured = 0.25
+            * (delay.outn_fall.unwrap()
+                + delay.outp_fall.unwrap()
+                + delay.outp_rise.unwrap()
+                + delay.outn_rise.unwrap());
+        let (rise, fall) = model::edge_delays(&point, &sizes, 0.8).unwrap();
+        let ratio = 0.5 * (rise + fall) / measured;
+        assert!((ratio - 1.283).abs() < 0.01, "{ratio}");
+    }
+
+    #[test]
+    fn figures_in_the_units_of_the_benches() {
+        let mut row = row(800e6, 500e-6);
+        row.jitter = Some(0.2e-12);
+        row.jitter_low = Some(0.5e-12);
+        for (name, expected) in [
+            ("f_max", 800.0),
+            ("tuning_ratio", 2.0),
+            ("linearity", 3.0),
+            ("duty_low", 47.0),
+            ("duty_high", 53.0),
+            ("supply_current", 500.0),
+            ("mismatch", 0.01),
+            ("period_jitter", 0.2),
+            ("period_jitter_0v8", 0.5),
+        ] {
+            let found = figure(&row, name).unwrap();
+            assert!(
+                (found - expected).abs() < 1e-9 * expected,
+                "{name}: {found}"
+            );
+        }
+        assert_eq!(figure(&row, "f_rail"), None);
+        row.f_low = None;
+        assert_eq!(figure(&row, "tuning_ratio"), None);
     }
 
     #[test]

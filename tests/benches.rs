@@ -114,7 +114,8 @@ fn tune_on_the_ring_agrees_with_its_waveforms() {
     let mut points = Vec::new();
     let (mut duty_low, mut duty_high, mut phase_worst) = (100.0_f64, 0.0_f64, 0.0_f64);
     let mut current = 0.0;
-    for (k, &tune) in TUNES.iter().enumerate() {
+    let tunes = tunes();
+    for (k, &tune) in tunes.iter().enumerate() {
         let table = read(k);
         let end = table.rows.last().unwrap()[0];
         let ph0 = rising(&table, 1, 0.5 * end);
@@ -133,7 +134,7 @@ fn tune_on_the_ring_agrees_with_its_waveforms() {
             let interval = after - before[0];
             phase_worst = phase_worst.max(100.0 * (interval / (period / 8.0) - 1.0).abs());
         }
-        if k == TUNES.len() - 1 {
+        if k == tunes.len() - 1 {
             let (from, to) = (ph0[0], ph0[ph0.len() - 1]);
             let charge: f64 = table
                 .rows
@@ -154,7 +155,7 @@ fn tune_on_the_ring_agrees_with_its_waveforms() {
     );
     close(
         run.figure("f_ratio"),
-        points[TUNES.len() - 1].1 / f_low,
+        points[tunes.len() - 1].1 / f_low,
         0.003,
         "f_ratio",
     );
@@ -189,11 +190,11 @@ fn tune_on_the_ring_agrees_with_its_waveforms() {
     let sizes = model::Sizes::from_design(&design);
     let switched = 8.0
         * (model::node_capacitance(&point, &sizes) + model::internal_capacitance(&point, &sizes));
-    let cvf = switched * VDD * points[TUNES.len() - 1].1;
+    let cvf = switched * VDD * points[tunes.len() - 1].1;
     let ratio = run.figure("idd_1v7_ua") * 1e-6 / cvf;
     eprintln!(
         "tt, 1.8 V, 27 C: f {:.1} MHz, duty {duty_low:.2} to {duty_high:.2} %, phase {phase_worst:.2} %, idd {:.1} uA, C V f {:.1} uA",
-        points[TUNES.len() - 1].1 / 1e6,
+        points[tunes.len() - 1].1 / 1e6,
         current * 1e6,
         cvf * 1e6
     );
@@ -296,19 +297,16 @@ fn fmax_and_mc_agree_with_the_tune_bench_on_the_ring() {
     // Three benches count the same PH0 crossings in their own windows, so the
     // ring must read the same f in each, to the step of the transient. The tune deck
     // runs here on 0.1 V steps so that 1.2 V is one of its points.
-    let tune = run_point(
+    let mut fine = design();
+    fine.sweep.tune_step = 0.1;
+    let tune = run_design(
         "tune",
         "agree_tune",
         &ring_netlist(),
         &["set waveform"],
-        |deck| {
-            assert!(deck.contains("let tunes = 0.8 + 0.15*vector(7)\n"));
-            deck.replace(
-                "let tunes = 0.8 + 0.15*vector(7)\n",
-                "let tunes = 0.8 + 0.1*vector(10)\n",
-            )
-        },
+        |deck| deck.to_string(),
         &typical(),
+        &fine,
     )
     .unwrap();
     let columns = [

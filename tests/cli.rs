@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const BAD_DESIGNS: [(&str, &str); 8] = [
-    ("garbled.toml", "not valid TOML: line 41"),
+    ("garbled.toml", "not valid TOML: line 46"),
     ("nokit.toml", "kit: unknown kit nokit"),
     ("unknown_key.toml", "device.tune_p.width: unknown key"),
     ("missing_device.toml", "device.latch_inv_n: missing device"),

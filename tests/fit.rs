@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 
 use alytune::design::{Design, Kind};
 use alytune::fit::{self, cell, deck, device, spice, CellFit, Delay, DeviceFit, Point, PointFit};
+use alytune::limits::Limits;
 
 const VDD: f64 = 1.98;
 const NFET: &str = "sky130_fd_pr__nfet_01v8";
@@ -84,7 +85,9 @@ fn device_of(fit: &PointFit, name: &str) -> DeviceFit {
 // POINTS
 #[test]
 fn points_cover_every_corner_supply_and_temperature() {
-    let points = fit::points(&root().join("signoff/vcro.limits.toml")).unwrap();
+    let points = Limits::read(&root().join("signoff/vcro.limits.toml"))
+        .unwrap()
+        .points;
     let names: Vec<String> = points.iter().map(Point::name).collect();
     assert_eq!(points.len(), 20);
     assert_eq!(names[0], "tt_1v62_m40");
@@ -112,7 +115,7 @@ fn points_cover_every_corner_supply_and_temperature() {
 fn bad_limits_fail() {
     let dir = scratch("limits");
     let missing = dir.join("none.toml");
-    let error = fit::points(&missing).unwrap_err();
+    let error = Limits::read(&missing).unwrap_err();
     assert!(
         error.to_string().contains("cannot read the limits"),
         "{error}"
@@ -145,7 +148,7 @@ fn bad_limits_fail() {
     for (text, message) in cases {
         let path = dir.join("limits.toml");
         fs::write(&path, text).unwrap();
-        let error = fit::points(&path).unwrap_err();
+        let error = Limits::read(&path).unwrap_err();
         assert!(error.to_string().contains(message), "{error}");
     }
 }
@@ -759,8 +762,9 @@ fn failed_runs_name_the_deck() {
 
 #[test]
 fn missing_kit_file_fails() {
-    let point = fit::points(&root().join("signoff/vcro.limits.toml"))
+    let point = Limits::read(&root().join("signoff/vcro.limits.toml"))
         .unwrap()
+        .points
         .remove(0);
     let error = deck::Models::find(Path::new("/no/such/pdk"), &point).unwrap_err();
     assert!(error.message.contains("missing kit file"), "{error}");
@@ -891,8 +895,9 @@ fn bad_result_files_fail() {
 #[test]
 fn real_point_reproduces_committed_device_fits() {
     let design = Design::load(&root().join("designs/vcro.toml")).unwrap();
-    let point = fit::points(&root().join("signoff/vcro.limits.toml"))
+    let point = Limits::read(&root().join("signoff/vcro.limits.toml"))
         .unwrap()
+        .points
         .into_iter()
         .find(|point| point.name() == "tt_1v98_m40")
         .unwrap();

@@ -544,3 +544,60 @@ fn bench_load_reaches_every_phase_and_inverter_output() {
     }
     assert_eq!(capacitors.len(), 8 + 8 + 8);
 }
+
+// SWEEP AND TRANSISTOR LISTS
+#[test]
+fn bench_include_states_the_sweep_of_the_design() {
+    let mut design = Design::load(Path::new(DESIGN)).unwrap();
+    design.sweep.tune_step = 0.1;
+    design.sweep.slowest_0v8_mhz = 120.0;
+    let text = netlist::vcro_bench(&design);
+    assert!(
+        text.contains(".param tune_low=0.8 tune_high=1.7 tune_step=0.1 tune_count=10\n"),
+        "{text}"
+    );
+    assert!(
+        text.contains(".param slowest_0v8=120e6 slowest_1v7=450e6\n"),
+        "{text}"
+    );
+    for name in netlist::SWEEP_PARAMS {
+        assert_eq!(
+            text.matches(&format!(".csparam {name}={{{name}}}\n"))
+                .count(),
+            1,
+            "{name}"
+        );
+    }
+}
+
+// Each list must name every transistor of its cell once, with the kind that the
+// flattened netlist gives it
+#[test]
+fn transistor_lists_cover_the_stage_and_the_enable_cell() {
+    let design = Design::load(Path::new(DESIGN)).unwrap();
+    let text = netlist::vcro_bench(&design);
+    let list = |name: &str| -> Vec<String> {
+        let line = text
+            .lines()
+            .find(|line| line.starts_with(&format!("set {name} = ( ")))
+            .unwrap_or_else(|| panic!("no list {name}"));
+        let inner = line.split_once("( ").unwrap().1.trim_end_matches(" )");
+        inner.split(' ').map(str::to_string).collect()
+    };
+    let enable = flat(&netlist::vcro_enable(&design), "vcro_enable");
+    for (cell, leaves) in [("stage", flat_stage()), ("enable", enable)] {
+        for (kind, model) in [("nfets", NFET), ("pfets", PFET)] {
+            let mut expected: Vec<String> = leaves
+                .iter()
+                .filter(|leaf| leaf.model == model)
+                .map(|leaf| leaf.path.to_lowercase())
+                .collect();
+            let mut found = list(&format!("{cell}_{kind}"));
+            expected.sort();
+            found.sort();
+            assert_eq!(found, expected, "{cell}_{kind}");
+        }
+    }
+    assert_eq!(list("stage_nfets").len() + list("stage_pfets").len(), 20);
+    assert!(list("stage_nfets").contains(&"xtp.xtune_floor".to_string()));
+}

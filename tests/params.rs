@@ -35,6 +35,9 @@ fn design_sizes_reach_the_tcl() {
         "set en_driver_p_w 3.0",
         "set en_driver_n_w 1.5",
         "set en_driver_n_l 0.15",
+        "set stage_devices {input_p enable_p input_n enable_n tune_n tune_p tune_floor_n \
+         nand_data_p nand_reset_p nand_data_n nand_reset_n latch_inv_p latch_inv_n}",
+        "set latch_devices {nand_data_p nand_reset_p nand_data_n nand_reset_n latch_inv_p latch_inv_n}",
     ] {
         assert!(lines.contains(&expected), "missing line: {expected}");
     }

@@ -20,7 +20,7 @@ const COLUMNS: [&str; 10] = [
 ];
 
 fn slowest(tune: f64) -> f64 {
-    150e6 + (tune - 0.8) / 0.9 * 300e6
+    design().sweep.slowest(tune)
 }
 
 fn hold_from(tune: f64) -> f64 {

@@ -3,6 +3,7 @@ use std::path::Path;
 use super::deck::{self, FIRST_SWAP, LATCH_STEP, LATCH_SWEEPS, SECOND_SWAP, STOP, TUNES};
 use super::spice::{self, Table};
 use super::{Delay, Error};
+use crate::netlist;
 
 pub const HOLD_MARGIN: f64 = 0.1; // of VDD, how far the follower may leave its rail
 pub const MIN_CURRENT: f64 = 1e-9; // A, smaller is taken as no current
@@ -48,8 +49,8 @@ pub fn latch_sweep(table: &Table, from_vdd: bool, vdd: f64) -> Result<LatchSweep
     if forced.len() != count || (forced[0] - start).abs() > 1e-6 || !steady {
         return Err(format!(
             "expected a sweep from {} to {} V in {count} steps of {LATCH_STEP} V, found {} rows",
-            deck::number(start),
-            deck::number(vdd / 2.0),
+            netlist::number(start),
+            netlist::number(vdd / 2.0),
             forced.len()
         ));
     }
@@ -67,8 +68,8 @@ pub fn latch_sweep(table: &Table, from_vdd: bool, vdd: f64) -> Result<LatchSweep
         return Err(format!(
             "the latch did not hold its state: {:e} A with the follower at {} V when forced to {} V",
             current[1],
-            deck::number(follower[1]),
-            deck::number(forced[1])
+            netlist::number(follower[1]),
+            netlist::number(forced[1])
         ));
     }
     let mut total = 0.0;

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use super::{Error, Point};
 use crate::design::{Design, Kind};
-use crate::netlist;
+use crate::netlist::{self, number};
 
 pub const LENGTH: f64 = 0.15; // um, every fitted device
 pub const FIT_WIDTH: f64 = 2.0; // um, conductance and capacitance decks
@@ -115,16 +115,6 @@ pub fn header(
     writeln!(text, ".temp {}", number(point.temp)).unwrap();
     writeln!(text, ".param vdd={}", number(point.vdd)).unwrap();
     text
-}
-
-/// Plain decimal for a deck, rounded to clear float noise such as 1.8200000000000003
-pub fn number(value: f64) -> String {
-    let rounded = (value * 1e9).round() / 1e9;
-    if rounded == 0.0 {
-        "0".to_string()
-    } else {
-        format!("{rounded}")
-    }
 }
 
 // Pfet decks mirror every voltage, so one deck shape serves both kinds.
@@ -475,11 +465,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn numbers_lose_float_noise() {
-        assert_eq!(number(1.62 + 0.2), "1.82");
-        assert_eq!(number(-0.0), "0");
-        assert_eq!(number(-1.98 / 2.0), "-0.99");
-        assert_eq!(number(-40.0), "-40");
+    fn seconds_in_picoseconds() {
         assert_eq!(seconds(3.05e-9), "3050p");
         assert_eq!(seconds(0.0), "0");
     }

@@ -8,6 +8,7 @@ use super::deck::{
 use super::spice;
 use super::Error;
 use crate::design::Kind;
+use crate::netlist;
 
 pub const OVERDRIVE_FLOOR: f64 = 0.1; // V, fitted points have V_GS - V_t at or above this
 pub const VT_STEP: f64 = 0.001; // V
@@ -78,7 +79,7 @@ pub fn read_curves(dir: &Path, kind: Kind, vdd: f64) -> Result<Curves, Error> {
             &path,
             format!(
                 "expected V_GS from 0 to {} V in {count} steps of {GATE_STEP} V, found {} rows",
-                deck::number(top),
+                netlist::number(top),
                 vgs.len()
             ),
         ));

@@ -5,8 +5,6 @@ use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::thread;
 
-use toml::{Table, Value};
-
 use crate::design::{Design, Kind};
 
 pub mod cell;
@@ -108,115 +106,6 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-// POINTS
-pub fn points(limits: &Path) -> Result<Vec<Point>, Error> {
-    let fail = |message: String| Error::new(limits, message);
-    let table = limits_table(limits)?;
-    let spec = table
-        .get("spec")
-        .and_then(Value::as_array)
-        .ok_or_else(|| fail("no [[spec]] rows".to_string()))?
-        .iter()
-        .find(|row| row.get("name").and_then(Value::as_str) == Some("f_max"))
-        .ok_or_else(|| fail("no f_max [[spec]] row".to_string()))?;
-    let at = spec
-        .get("at")
-        .and_then(Value::as_table)
-        .ok_or_else(|| fail("spec f_max: missing at table".to_string()))?;
-    let vdds = number_list(at.get("vdd"), "spec f_max: at.vdd").map_err(fail)?;
-    let temps = number_list(at.get("temp"), "spec f_max: at.temp").map_err(fail)?;
-
-    let mut points = Vec::new();
-    for corner in corners_of(&table, limits)? {
-        for &vdd in &vdds {
-            for &temp in &temps {
-                points.push(Point {
-                    vdd,
-                    temp,
-                    ..corner.clone()
-                });
-            }
-        }
-    }
-    Ok(points)
-}
-
-/// Each [[corner]] of the limits at its own supply and temperature, as signoff runs a
-/// row that has no at table
-pub fn corners(limits: &Path) -> Result<Vec<Point>, Error> {
-    corners_of(&limits_table(limits)?, limits)
-}
-
-fn limits_table(limits: &Path) -> Result<Table, Error> {
-    let text = fs::read_to_string(limits)
-        .map_err(|error| Error::new(limits, format!("cannot read the limits: {error}")))?;
-    text.parse().map_err(|error: toml::de::Error| {
-        Error::new(
-            limits,
-            format!("not valid TOML: {}", error.message().trim_end()),
-        )
-    })
-}
-
-fn corners_of(table: &Table, limits: &Path) -> Result<Vec<Point>, Error> {
-    let fail = |message: String| Error::new(limits, message);
-    let corners = table
-        .get("corner")
-        .and_then(Value::as_array)
-        .filter(|rows| !rows.is_empty())
-        .ok_or_else(|| fail("no [[corner]] rows".to_string()))?;
-    let mut points = Vec::new();
-    for (index, corner) in corners.iter().enumerate() {
-        let label = format!("corner {}", index + 1);
-        let process = corner
-            .get("process")
-            .and_then(Value::as_str)
-            .ok_or_else(|| fail(format!("{label}: missing process")))?;
-        if !crate::design::CORNERS.contains(&process) {
-            return Err(fail(format!("{label}: unknown process {process}")));
-        }
-        let number = |key: &str| match corner.get(key) {
-            Some(Value::Float(number)) if number.is_finite() => Ok(*number),
-            Some(Value::Integer(number)) => Ok(*number as f64),
-            _ => Err(fail(format!("{label}: {key} is not a number"))),
-        };
-        points.push(Point {
-            process: process.to_string(),
-            vdd: number("vdd")?,
-            temp: number("temp")?,
-            res: setting(corner.get("res"), &format!("{label}: res")).map_err(fail)?,
-            cap: setting(corner.get("cap"), &format!("{label}: cap")).map_err(fail)?,
-        });
-    }
-    Ok(points)
-}
-
-fn number_list(value: Option<&Value>, key: &str) -> Result<Vec<f64>, String> {
-    let items = value
-        .and_then(Value::as_array)
-        .filter(|items| !items.is_empty())
-        .ok_or_else(|| format!("{key}: expected a list of numbers"))?;
-    items
-        .iter()
-        .map(|item| match item {
-            Value::Float(number) if number.is_finite() => Ok(*number),
-            Value::Integer(number) => Ok(*number as f64),
-            _ => Err(format!("{key}: {item} is not a number")),
-        })
-        .collect()
-}
-
-// A corner without res or cap runs the nominal resistors and capacitors.
-fn setting(value: Option<&Value>, key: &str) -> Result<String, String> {
-    match value {
-        None => Ok("nom".to_string()),
-        Some(Value::String(name)) if ["nom", "high", "low"].contains(&name.as_str()) => {
-            Ok(name.clone())
-        }
-        Some(other) => Err(format!("{key}: {other} is not nom, high or low")),
-    }
-}
-
 // RUN
 pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT")
@@ -225,8 +114,8 @@ pub fn pdk_root() -> PathBuf {
         .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
-pub fn run(design: &Design, limits: &Path, out: &Path) -> Result<Vec<PointFit>, Error> {
-    let points = points(limits)?;
+/// Every point fitted in parallel, each in its own run folder, and written to `out`
+pub fn run(design: &Design, points: &[Point], out: &Path) -> Result<Vec<PointFit>, Error> {
     let runs = out.join("runs");
     let workers = thread::available_parallelism()
         .map(|count| count.get())
@@ -392,35 +281,5 @@ mod tests {
             error.to_string(),
             "build/fit/runs/tt_1v8_27/latch/deck.sp: exit status 1"
         );
-    }
-
-    #[test]
-    fn corners_at_their_own_supply() {
-        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/vcro.limits.toml");
-        let all = super::corners(&limits).unwrap();
-        assert_eq!(all[0], point("tt", 1.8, 27.0));
-        let slow = all.iter().find(|p| p.process == "ss").unwrap();
-        assert_eq!((slow.vdd, slow.temp), (1.62, 125.0));
-        assert_eq!((slow.res.as_str(), slow.cap.as_str()), ("high", "high"));
-
-        let dir = std::env::temp_dir().join(format!("alytune_corners_{}", std::process::id()));
-        fs::create_dir_all(&dir).unwrap();
-        let missing = dir.join("missing_temp.toml");
-        fs::write(
-            &missing,
-            "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\n",
-        )
-        .unwrap();
-        assert!(super::corners(&missing)
-            .unwrap_err()
-            .message
-            .contains("temp is not a number"));
-        let none = dir.join("none.toml");
-        fs::write(&none, "kind = \"analog\"\n").unwrap();
-        assert!(super::corners(&none)
-            .unwrap_err()
-            .message
-            .contains("no [[corner]]"));
-        fs::remove_dir_all(&dir).unwrap();
     }
 }

@@ -11,7 +11,6 @@ use alytune::fit::{self, deck, spice, Point};
 use alytune::netlist;
 
 pub const VDD: f64 = 1.8;
-pub const TUNES: [f64; 7] = [0.8, 0.95, 1.1, 1.25, 1.4, 1.55, 1.7];
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -28,6 +27,11 @@ pub fn scratch(name: &str) -> PathBuf {
 
 pub fn design() -> Design {
     Design::load(&root().join("designs/vcro.toml")).unwrap()
+}
+
+// TUNE points of the tune bench
+pub fn tunes() -> Vec<f64> {
+    design().sweep.tune_points()
 }
 
 pub fn typical() -> Point {
@@ -85,6 +89,19 @@ pub fn run_point(
     edit: impl Fn(&str) -> String,
     point: &Point,
 ) -> Result<Run, fit::Error> {
+    run_design(bench, name, cell, settings, edit, point, &design())
+}
+
+// The same with the bench include written from another design
+pub fn run_design(
+    bench: &str,
+    name: &str,
+    cell: &str,
+    settings: &[&str],
+    edit: impl Fn(&str) -> String,
+    point: &Point,
+    design: &Design,
+) -> Result<Run, fit::Error> {
     let dir = scratch(name);
     let text =
         edit(&fs::read_to_string(root().join("benches").join(format!("{bench}.sp"))).unwrap());
@@ -104,13 +121,9 @@ pub fn run_point(
         .replace("$ROOT/build/spice/", "")
         .replace("build/spice/", "")
         .replace("$ROOT/benches/", &format!("{}/benches/", root().display()));
-    let design = design();
     let files = vec![
         (netlist::RING_FILE.to_string(), cell.to_string()),
-        (
-            netlist::BENCH_FILE.to_string(),
-            netlist::vcro_bench(&design),
-        ),
+        (netlist::BENCH_FILE.to_string(), netlist::vcro_bench(design)),
     ];
     spice::run(
         &dir,
@@ -244,7 +257,7 @@ pub fn close(actual: f64, expected: f64, tolerance: f64, what: &str) {
 }
 
 pub fn tune_points(standin: &StandIn) -> Vec<(f64, f64)> {
-    TUNES
+    tunes()
         .iter()
         .map(|&tune| (tune, standin.frequency(tune)))
         .collect()

@@ -10,6 +10,11 @@ ph0_ff = 6.0
 phase_ff = 5.0
 inverter_ff = 2.7
 
+[sweep]
+tune_step = 0.15
+slowest_0v8_mhz = 150
+slowest_1v7_mhz = 450
+
 [ports]
 vcro_stage = ["INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS"]
 vcro_tune = ["A", "Y", "TUNE", "VDD", "VSS"]
