@@ -93,7 +93,7 @@ while k < points
   end
 
   * PHASE SPACING
-  * Each phase should trail the one before it by T/8. A stopped ring reads 100 %.
+  * A stopped ring reads 100 %.
   if freq[k] > 0
     let period = 1/freq[k]
     let place = 0*vector(9)
@@ -122,8 +122,7 @@ while k < points
     let phase_err_pct = 100
   end
 
-  * CURRENT AT THE TOP OF THE RANGE
-  * Averaged over the whole periods of PH0
+  * SUPPLY CURRENT AT 1.7 V
   if k = points - 1
     if freq[k] > 0
       let supply = -i(vdd)

@@ -66,14 +66,7 @@ pub const ENABLE_DEVICES: [&str; 4] =
     ["enb_driver_p", "enb_driver_n", "en_driver_p", "en_driver_n"];
 
 // One of each per stage, where the other stage devices come once in each half
-pub const LATCH_DEVICES: [&str; 6] = [
-    "nand_data_p",
-    "nand_reset_p",
-    "nand_data_n",
-    "nand_reset_n",
-    "latch_inv_p",
-    "latch_inv_n",
-];
+pub const LATCH_DEVICES: &[&str] = DEVICES.split_at(7).1.split_at(6).0;
 
 // TUNE range of the specification
 pub const TUNE_LOW: f64 = 0.8; // V
@@ -1273,8 +1266,18 @@ mod tests {
     fn latch_devices_come_once_per_stage() {
         let design = check(&good()).unwrap();
         let table = design.table();
-        for name in LATCH_DEVICES {
-            assert!(DEVICES.contains(&name), "{name}");
+        assert_eq!(
+            LATCH_DEVICES,
+            [
+                "nand_data_p",
+                "nand_reset_p",
+                "nand_data_n",
+                "nand_reset_n",
+                "latch_inv_p",
+                "latch_inv_n"
+            ]
+        );
+        for &name in LATCH_DEVICES {
             assert!(table.contains(&format!("| {name} |")), "{name}");
             assert_eq!(per_stage(name), Some(1), "{name}");
         }

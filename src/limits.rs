@@ -171,18 +171,9 @@ fn setting(value: Option<&Value>, key: &str) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::fit::tests::point;
 
     const LIMITS: &str = "signoff/vcro.limits.toml";
-
-    fn point(process: &str, vdd: f64, temp: f64) -> Point {
-        Point {
-            process: process.to_string(),
-            vdd,
-            temp,
-            res: "nom".to_string(),
-            cap: "nom".to_string(),
-        }
-    }
 
     fn scratch(name: &str) -> std::path::PathBuf {
         let dir = std::env::temp_dir().join(format!("alytune_{name}_{}", std::process::id()));

@@ -693,6 +693,10 @@ pub(crate) mod tests {
         assert!(rise.shown().ends_with("(static)"));
     }
 
+    fn mean_delay(delay: &crate::fit::Delay) -> f64 {
+        0.5 * (measured(delay, Edge::Rise).unwrap() + measured(delay, Edge::Fall).unwrap())
+    }
+
     #[test]
     fn latch_fit_on_committed_delays() {
         let (fit, design) = fixture();
@@ -706,11 +710,7 @@ pub(crate) mod tests {
         // Second route: the model's delays at 1.7 V against the measured ones
         let sizes = Sizes::from_design(&design);
         let delay = fit.cell.delays.iter().find(|d| d.tune == 1.7).unwrap();
-        let measured = 0.25
-            * (delay.outn_fall.unwrap()
-                + delay.outp_fall.unwrap()
-                + delay.outp_rise.unwrap()
-                + delay.outn_rise.unwrap());
+        let measured = mean_delay(delay);
         let (model_rise, model_fall) = model::edge_delays(&point, &sizes, 1.7).unwrap();
         let ratio = 0.5 * (model_rise + model_fall) / measured;
         let (low, high) = crate::compare::AGREEMENT;
@@ -769,11 +769,7 @@ pub(crate) mod tests {
         let sizes = Sizes::from_design(&design);
         let (point, _, _) = point(&fit, &design).unwrap();
         let delay = fit.cell.delays.iter().find(|d| d.tune == 0.8).unwrap();
-        let measured = 0.25
-            * (delay.outn_fall.unwrap()
-                + delay.outp_fall.unwrap()
-                + delay.outp_rise.unwrap()
-                + delay.outn_rise.unwrap());
+        let measured = mean_delay(delay);
         let (rise, fall) = model::edge_delays(&point, &sizes, 0.8).unwrap();
         let ratio = 0.5 * (rise + fall) / measured;
         assert!((ratio - 1.283).abs() < 0.01, "{ratio}");

@@ -254,10 +254,10 @@ fn fit_device(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn point(process: &str, vdd: f64, temp: f64) -> Point {
+    pub(crate) fn point(process: &str, vdd: f64, temp: f64) -> Point {
         Point {
             process: process.to_string(),
             vdd,

@@ -11,20 +11,27 @@ Every binding row of the specification is measured by one of four ngspice decks 
 | noise_static | 1.7 | noise_ratio, noise_uv, tran_uv | the project's noise_ratio row and goal, tt only |
 | jitter | 1.7 and 0.8 | period_jitter_ps, c2c_jitter_ps, period_jitter_0v8_ps, c2c_jitter_0v8_ps, f_jitter_mhz, idd_jitter_ua | period_jitter (stretch), the project's period_jitter_0v8, tt only |
 
-In CI the tune bench runs on 0.15 V steps, seven points with both ends, because with the jitter benches the whole CI run took 2859 s on two cores at commit a7eeec8, past the 45 minutes at which the plan moves the tune bench off 0.1 V steps. On the seven points the worst linearity is 4.26 % of span (fs, 1.98 V, -40 C) and the lowest duty cycle 45.08 % (sf, 1.62 V, -40 C), where the ten points of the CI run at commit a7eeec8 gave 4.87 % and 45.05 % (the seven from `signoff sim signoff/vcro.toml tune --schematic` at commit 9b20916).
+The tune bench and the model take their TUNE points from `[sweep]` in `designs/vcro.toml`, 0.8 to 1.7 V in 0.15 V steps (seven points with both ends). CI runs that step because with the jitter benches the whole CI run took 2859 s on two cores at commit a7eeec8 with 0.1 V steps. On the seven points the worst linearity is 4.26 % of span (fs, 1.98 V, -40 C) and the lowest duty cycle 45.08 % (sf, 1.62 V, -40 C), where the ten points of the CI run at commit a7eeec8 gave 4.87 % and 45.05 % (the seven from `signoff sim signoff/vcro.toml tune --schematic` at commit 9b20916).
 
-## Load on the ring
+## What every deck includes
 
-Every deck includes `build/spice/vcro_bench.spice`, which `alytune netlist` writes from `designs/vcro.toml`. It holds the load outside the ring, 3 fF on every phase and 6 fF on PH0 (the encoder and the ripple counter), and, until the ring is laid out, the wiring allowance of 5 fF on every phase and 2.7 fF on each inverter output. The allowance reaches the inverter outputs by their hierarchical names (`xring.xstage1.ap`). It never enters the netlists that LVS compares, and it leaves the benches in the change that brings the ring's layout.
+Every deck includes `build/spice/vcro_bench.spice`, which `alytune netlist` writes from `designs/vcro.toml`. It holds:
+
+- the load outside the ring on every phase (`[load]`, the encoder on every phase and the ripple counter on PH0);
+- until the ring is laid out, the wiring allowance on every phase and on each inverter output (`[allowance]`), which reaches the inverter outputs by their hierarchical names (`xring.xstage1.ap`);
+- the TUNE points and the slowest ring expected at each end of TUNE (`[sweep]`), as parameters that `.csparam` also makes readable in `.control`;
+- the transistors of a stage and of the enable cell by kind (`stage_nfets`, `stage_pfets`, `enable_nfets`, `enable_pfets`), for the noise decks that take flicker noise out device by device.
+
+The allowance never enters the netlists that LVS compares, and it leaves the benches in the change that brings the ring's layout.
 
 ## Windows and measures
 
-R is released at 0.25 ns and EN rises at 0.5 ns. Each run then skips three periods of the slowest ring expected at its TUNE and counts over the next eight. The slowest expected ring runs at 150 MHz at 0.8 V and 450 MHz at 1.7 V, with a straight line between. The windows are fixed, so a ring that stops reads 0 MHz and a duty cycle of 0 or 100 %, and its rows fail on a figure.
+R is released at 0.25 ns and EN rises at 0.5 ns. Each run then skips three periods of the slowest ring expected at its TUNE and counts over the next eight. The slowest expected ring follows a straight line between its two values in `[sweep]`, and fmax takes the value at 1.7 V for both of its runs. The windows are fixed, so a ring that stops reads 0 MHz and a duty cycle of 0 or 100 %, and its rows fail on a figure.
 
 - f is the number of rising VDD/2 crossings of PH0 in the window, less one, over the time from the first to the last. Crossings are interpolated between samples.
 - Duty is the time a phase spends above VDD/2 from its first to its last rising crossing in the window, so it is taken over whole periods. A phase with fewer than two rising crossings reads its time above VDD/2 over the whole window.
 - The supply current is the mean of the VDD current over the whole periods of PH0 at TUNE = 1.7 V.
-- Linearity is the largest deviation of the seven f values from their least-squares line, in percent of f(1.7 V) - f(0.8 V). Kvco is the slope of that line.
+- Linearity is the largest deviation of the f values from their least-squares line, in percent of f(1.7 V) - f(0.8 V). Kvco is the slope of that line.
 - Phase spacing takes the first rising crossing of each phase in the window and gives the worst interval between neighbouring phases against T/8.
 - startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, and after one period of the slowest expected ring every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch, which takes a few nanoseconds at TUNE = 0.8 V.
 
