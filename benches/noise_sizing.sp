@@ -2,6 +2,7 @@
 * Included by noise_static.sp and jitter.sp, which define tune, noise_scale and
 * noise_set, a source VTUNE with an AC value, and the ring XRING at a trip point.
 .param hold=1e-21 noise_step=20p
+.csparam noise_step={noise_step}
 .param na_ap_high=0 na_an_high=0 na_pup_high=0 na_pdp_high=0 na_pun_high=0 na_pdn_high=0 na_mid_high=0 na_outp_high=0 na_outn_high=0
 .param na_pup_ap_high=0 na_ap_pdp_high=0 na_ap_outn_high=0 na_pun_an_high=0 na_an_pdn_high=0 na_an_outp_high=0 na_outn_mid_high=0
 .param na_ap_low=0 na_an_low=0 na_pup_low=0 na_pdp_low=0 na_pun_low=0 na_pdn_low=0 na_mid_low=0 na_outp_low=0 na_outn_low=0
@@ -73,7 +74,6 @@ IOUTN_MID outn mid trrandom(2 {noise_step} 0 {na_outn_mid} 0)
 set num_threads=1
 setplot const
 let noise_f0 = 1e9
-let noise_step = 20e-12
 let density = 0*vector(16)
 let pair = 0*vector(7)
 let ground = 0*vector(9)
@@ -87,7 +87,6 @@ let amplitude = 0
 let density_pup = 0
 let na_pup = 0
 alterparam hold = 1
-alterparam noise_step = $&noise_step
 set noise_set = high
 foreach tune_now 1.7 0.8
   alterparam tune = $tune_now
@@ -180,6 +179,7 @@ foreach tune_now 1.7 0.8
     let density_pup = ground[2]
     let na_pup = na_ground[2]
     print density_pup na_pup
+    print noise_step
   end
   let first = 0
   set noise_set = low

@@ -4,7 +4,6 @@ use alytune::fit::spice;
 use common::*;
 
 const BOLTZMANN: f64 = 1.380649e-23;
-const STEP: f64 = 20e-12;
 
 fn edit(deck: &str, from: &str, to: &str) -> String {
     assert!(deck.contains(from), "the deck no longer has {from:?}");
@@ -56,7 +55,7 @@ fn enable_source_matches_four_kt_gds() {
         (0.6..1.25).contains(&ratio),
         "density_pup over 4kT gds is {ratio}"
     );
-    let amplitude = (run.figure("density_pup") / (2.0 * STEP)).sqrt();
+    let amplitude = (run.figure("density_pup") / (2.0 * run.figure("noise_step"))).sqrt();
     close(run.figure("na_pup"), amplitude, 0.05 * amplitude, "na_pup");
 }
 
