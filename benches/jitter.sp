@@ -4,14 +4,16 @@
 .include $ROOT/build/spice/vcro_bench.spice
 .include $ROOT/benches/noise_sizing.sp
 
-* The sizing runs need the ring at its trip point, so EN and R are high from the start
-* until start is set. The timed runs then start the ring as the other benches do.
+* EN and R are held high until start is set, because the sizing needs the ring at its
+* trip point. The timed runs then start the ring as the other benches do.
 .param tune=1.7 noise_scale=1 noise_set=1 start=0
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune} ac 1
 VR r 0 PWL(0 {vdd*(1 - start)} 0.2n {vdd*(1 - start)} 0.25n {vdd})
 VEN en 0 PWL(0 {vdd*(1 - start)} 0.5n {vdd*(1 - start)} 0.55n {vdd})
 XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
+
+* NOISE SOURCES
 XNOISE1 xring.xstage1.ap xring.xstage1.an xring.xstage1.pup xring.xstage1.pdp xring.xstage1.pun xring.xstage1.pdn xring.xstage1.nand_mid ph0 ph4 stage_noise
 XNOISE2 xring.xstage2.ap xring.xstage2.an xring.xstage2.pup xring.xstage2.pdp xring.xstage2.pun xring.xstage2.pdn xring.xstage2.nand_mid ph1 ph5 stage_noise
 XNOISE3 xring.xstage3.ap xring.xstage3.an xring.xstage3.pup xring.xstage3.pdp xring.xstage3.pun xring.xstage3.pdn xring.xstage3.nand_mid ph2 ph6 stage_noise
@@ -22,6 +24,8 @@ set num_threads=1
 setplot const
 let periods = 300
 let settle = 20
+* Steps of at most 5 ps hold the jitter of a ring without noise near 0.01 ps. The 20 ps
+* steps of the sources alone leave 0.04 ps.
 let max_step = 5e-12
 let jitter = 0*vector(2)
 let cycle = 0*vector(2)
@@ -39,15 +43,15 @@ let next = 0
 let set_value = 1
 
 * TUNE POINTS
-* Steps of at most 5 ps hold the jitter of a ring without noise near 0.01 ps, where the
-* 20 ps steps of the sources alone leave 0.04 ps. Each run allows for a ring at 750 MHz
-* at 1.7 V and 400 MHz at 0.8 V, 12 to 14 % under the typical ring.
 alterparam start = 1
 foreach tune_now 1.7 0.8
   alterparam tune = $tune_now
   let set_value = 1 - point
   alterparam noise_set = $&set_value
   reset
+
+  * Each run is long enough for a ring 12 to 14 % under the typical one (750 MHz at
+  * 1.7 V and 400 MHz at 0.8 V).
   let slowest = 750e6
   if point = 1
     let slowest = 400e6
@@ -66,8 +70,6 @@ foreach tune_now 1.7 0.8
   end
 
   * RISING CROSSINGS OF PH0
-  * The wave is straight between samples. Each period runs from one crossing to the
-  * first one after it.
   let level = 0.5*vecmax(v(vdd))
   let n = length(time)
   let start_time = time[0,n-2]
@@ -102,13 +104,13 @@ foreach tune_now 1.7 0.8
   let frequency[point] = 1/mean_period
 
   * SUPPLY CURRENT
-  * Over the same whole periods
   let window = (start_time ge last - periods*mean_period)*(start_time lt last)
   let supply = -i(vdd)
   let current[point] = mean(window*dt*0.5*(supply[0,n-2] + supply[1,n-1]))/mean(window*dt)
   let point = point + 1
 end
 
+* FIGURES
 let period_jitter_ps = 1e12*jitter[0]
 let c2c_jitter_ps = 1e12*cycle[0]
 let period_jitter_0v8_ps = 1e12*jitter[1]

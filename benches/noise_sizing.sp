@@ -1,8 +1,4 @@
-* SOURCES OF DEVICE NOISE
-* Included by noise_static.sp and jitter.sp, which define tune, noise_scale and
-* noise_set, a source VTUNE with an AC value, and the ring XRING at a trip point.
-.param hold=1e-21 noise_step=20p
-.csparam noise_step={noise_step}
+* SIZED AMPLITUDES
 .param na_ap_high=0 na_an_high=0 na_pup_high=0 na_pdp_high=0 na_pun_high=0 na_pdn_high=0 na_mid_high=0 na_outp_high=0 na_outn_high=0
 .param na_pup_ap_high=0 na_ap_pdp_high=0 na_ap_outn_high=0 na_pun_an_high=0 na_an_pdn_high=0 na_an_outp_high=0 na_outn_mid_high=0
 .param na_ap_low=0 na_an_low=0 na_pup_low=0 na_pdp_low=0 na_pun_low=0 na_pdn_low=0 na_mid_low=0 na_outp_low=0 na_outn_low=0
@@ -28,8 +24,9 @@
 .param na_outn_mid={gain_high*na_outn_mid_high + gain_low*na_outn_mid_low}
 
 * HELD NODES
-* At the sizing runs a 1 F capacitor puts the node at AC ground without moving the
-* operating point, and the current through it is read as a voltage.
+* The sizing sets hold to 1 F, which puts each node at AC ground without moving the
+* operating point. The default of 1e-21 F leaves the node free for the timed runs.
+.param hold=1e-21
 .subckt held node
 C1 node sense {hold}
 V1 sense 0 0
@@ -49,8 +46,10 @@ XH_INP ph7 held
 XH_INN ph3 held
 
 * SOURCES OF ONE STAGE
-* trrandom holds a Gaussian value for one step and repeats for a fixed seed. trnoise
-* does not repeat from run to run in this ngspice (doc/jitter.md).
+* trrandom is used in place of trnoise, because trnoise in ngspice 45 does not repeat
+* from run to run for a fixed seed.
+.param noise_step=20p
+.csparam noise_step={noise_step}
 .subckt stage_noise ap an pup pdp pun pdn mid outp outn
 IAP ap 0 trrandom(2 {noise_step} 0 {na_ap} 0)
 IAN an 0 trrandom(2 {noise_step} 0 {na_an} 0)
@@ -98,9 +97,8 @@ foreach tune_now 1.7 0.8
   end
 
   * SHORT-CIRCUIT NOISE OF STAGE 1
-  * Each node is read alone, and each pair as the sum of its two currents, at 1 GHz.
-  * A device between two nodes puts equal and opposite currents on them, which cancel
-  * in the sum. Flicker noise is taken out device by device.
+  * A pair is read as the sum of its two node currents, in which a device between the
+  * two nodes cancels. Flicker noise is taken out, because the sources are white.
   let k = 0
   foreach sense v(xh_ap.p) v(xh_an.p) v(xh_pup.p) v(xh_pdp.p) v(xh_pun.p) v(xh_pdn.p) v(xh_mid.p) v(xh_outp.p) v(xh_outn.p) v(xh_pup.p,xh_ap.m) v(xh_ap.p,xh_pdp.m) v(xh_ap.p,xh_outn.m) v(xh_pun.p,xh_an.m) v(xh_an.p,xh_pdn.m) v(xh_an.p,xh_outp.m) v(xh_outn.p,xh_mid.m)
     destroy all
@@ -126,8 +124,8 @@ foreach tune_now 1.7 0.8
   end
 
   * SPLIT INTO PAIRS AND NODES
-  * A share below zero by more than 2 % of the largest reading means the readings do
-  * not split into pairs. Smaller ones are rounding and read as zero.
+  * A share below zero by more than 2 % of the largest reading stops the run. Smaller
+  * ones are rounding and are set to zero.
   let pair[0] = 0.5*(density[2] + density[0] - density[9])
   let pair[1] = 0.5*(density[0] + density[3] - density[10])
   let pair[2] = 0.5*(density[0] + density[8] - density[11])
@@ -158,7 +156,7 @@ foreach tune_now 1.7 0.8
 
   * SOURCE AMPLITUDES
   * A value held for one step T with rms NA has the one-sided density 2 NA^2 T at low
-  * frequency, so NA = sqrt(S/(2 T)).
+  * frequency.
   let na_ground = sqrt(ground/(2*noise_step))
   let na_pair = sqrt(pair/(2*noise_step))
   let k = 0

@@ -4,8 +4,8 @@
 .include $ROOT/build/spice/vcro_bench.spice
 .include $ROOT/benches/noise_sizing.sp
 
-* Stage 1 drives its own inputs through ideal followers in place of stage 4, so it
-* sits at its trip point with stage 2 as its load.
+* Two ideal followers take the place of stage 4 and feed stage 1 its own outputs.
+* Stage 1 then sits at its trip point with stage 2 as its load.
 .param tune=1.7 noise_scale=1 noise_set=1
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune} ac 1
@@ -21,13 +21,13 @@ let noise_var = 0
 let run = 200e-9
 let skip = 2e-9
 let stop = skip + run
-let f_low = 1/run
-let f_high = 1/(2*noise_step)
 let flicker = 0
 
 * WHITE NOISE OF PH0
-* From the lowest frequency the run resolves to the highest its sources carry. Flicker
-* noise of every device of the ring is taken out, because the sources are white.
+* The band runs from the lowest frequency the transient resolves to the highest the
+* sources carry. Flicker noise is taken out, because the sources are white.
+let f_low = 1/run
+let f_high = 1/(2*noise_step)
 destroy all
 noise v(ph0) vtune dec 20 $&f_low $&f_high 1
 if length(onoise_total) < 1
@@ -57,7 +57,6 @@ else
 end
 
 * VARIANCE IN TIME
-* The wave is straight between samples, and the mean is taken over the same window.
 tran $&noise_step $&stop
 let end = vecmax(time)
 if end < stop - 1e-12
@@ -71,6 +70,8 @@ let a = v(ph0)[0,n-2]
 let b = v(ph0)[1,n-1]
 let level = mean(weight*0.5*(a + b))/mean(weight)
 let tran_var = mean(weight*((a - level)^2 + (a - level)*(b - level) + (b - level)^2)/3)/mean(weight)
+
+* FIGURES
 let noise_ratio = tran_var/noise_var
 let noise_uv = 1e6*sqrt(noise_var)
 let tran_uv = 1e6*sqrt(tran_var)
