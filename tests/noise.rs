@@ -146,6 +146,100 @@ fn jitter_rises_by_root_two_with_twice_the_density() {
     );
 }
 
+// Sources of one stage, nodes to ground then pairs, in the order the sizing prints them
+const GROUND_SOURCES: [&str; 9] = [
+    "ap", "an", "pup", "pdp", "pun", "pdn", "mid", "outp", "outn",
+];
+const PAIR_SOURCES: [&str; 7] = [
+    "pup_ap", "ap_pdp", "ap_outn", "pun_an", "an_pdn", "an_outp", "outn_mid",
+];
+
+// Every value printed under `name`, in the order of the log
+fn series(log: &str, name: &str) -> Vec<f64> {
+    log.lines()
+        .filter_map(|line| {
+            let (left, value) = line.split_once(" = ")?;
+            (left.trim() == name).then(|| value.trim().parse().ok())?
+        })
+        .collect()
+}
+
+// The sizing's table of node and pair densities at one TUNE
+fn sized_densities(log: &str, tune: &str) -> (Vec<f64>, Vec<f64>) {
+    let heading = format!("densities of stage 1 at TUNE = {tune} V");
+    let mut lines = log.lines().skip_while(|line| !line.starts_with(&heading));
+    assert!(lines.next().is_some(), "no densities printed at {tune} V");
+    let (mut ground, mut pair) = (Vec::new(), Vec::new());
+    for line in lines {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.first().and_then(|f| f.parse::<usize>().ok()) != Some(ground.len()) {
+            if ground.is_empty() {
+                continue;
+            }
+            break;
+        }
+        ground.push(fields[1].parse().unwrap());
+        if let Some(value) = fields.get(2) {
+            pair.push(value.parse().unwrap());
+        }
+    }
+    assert_eq!(
+        (ground.len(), pair.len()),
+        (9, 7),
+        "the densities at {tune} V do not read as 9 nodes and 7 pairs"
+    );
+    (ground, pair)
+}
+
+// SOURCES IN USE AT EACH POINT
+// After each reset every source of the four stages is read from its instance and held
+// against the amplitude that the sizing's densities give at the same TUNE.
+#[test]
+fn jitter_points_run_on_their_own_sources() {
+    let mut reads = String::new();
+    for stage in 1..=4 {
+        for source in GROUND_SOURCES.iter().chain(PAIR_SOURCES.iter()) {
+            reads += &format!(
+                "  let coeffs = @i.xnoise{stage}.i{source}[coeffs]\n  let used_{stage}_{source} = coeffs[3]\n  print used_{stage}_{source}\n"
+            );
+        }
+    }
+    let run = run_edited("jitter", "jitter_sets", &ring_netlist(), |deck| {
+        let deck = edit(deck, "let periods = 300\n", "let periods = 40\n");
+        edit(&deck, "  reset\n", &format!("  reset\n{reads}"))
+    })
+    .unwrap();
+    let log = std::fs::read_to_string(run.dir.join(spice::LOG)).unwrap();
+    let step = run.figure("noise_step");
+    println!(
+        "over 40 periods: {} ps rms at 1.7 V, {} ps rms at 0.8 V",
+        run.figure("period_jitter_ps"),
+        run.figure("period_jitter_0v8_ps")
+    );
+
+    for (point, tune) in ["1.7", "0.8"].into_iter().enumerate() {
+        let (ground, pair) = sized_densities(&log, tune);
+        let sized = ground
+            .iter()
+            .chain(pair.iter())
+            .map(|s| (s / (2.0 * step)).sqrt());
+        let names = GROUND_SOURCES.iter().chain(PAIR_SOURCES.iter());
+        for (source, amplitude) in names.zip(sized) {
+            for stage in 1..=4 {
+                let name = format!("used_{stage}_{source}");
+                let used = series(&log, &name);
+                assert_eq!(used.len(), 2, "{name} is not printed once at each point");
+                close(
+                    used[point],
+                    amplitude,
+                    1e-4 * amplitude + 1e-15,
+                    &format!("{name} at {tune} V"),
+                );
+            }
+        }
+    }
+}
+
 fn with_cut(deck: &str, at: &str) -> String {
     edit(
         deck,
