@@ -240,6 +240,153 @@ fn jitter_points_run_on_their_own_sources() {
     }
 }
 
+// FLICKER TERMS OF THE INPUT DEVICES
+// The input nfet and pfet of stage 1 carry the stage's current at the trip point. A
+// second run zeroes their 1/f figures after every .noise, so each density of the sizing
+// and noise_var of noise_static must rise by exactly those figures.
+const INPUT_N: &str = "xring.xstage1.xinput_n_p.msky130_fd_pr__nfet_01v8";
+const INPUT_P: &str = "xring.xstage1.xinput_p_p.msky130_fd_pr__pfet_01v8";
+
+fn flicker_run(name: &str, zeroed: bool) -> (Run, String) {
+    let figure = |prefix: &str, device: &str| format!("\"{prefix}.m.{device}.1overf\"");
+    let own_figures = |prefix: &str, indent: &str, own_n: &str, own_p: &str| {
+        let mut lines = format!(
+            "{indent}let {own_n} = {}^2\n{indent}let {own_p} = {}^2\n{indent}print {own_n}\n{indent}print {own_p}\n",
+            figure(prefix, INPUT_N),
+            figure(prefix, INPUT_P)
+        );
+        if zeroed {
+            for device in [INPUT_N, INPUT_P] {
+                lines += &format!("{indent}let {} = 0\n", figure(prefix, device));
+            }
+        }
+        lines
+    };
+
+    let text = std::fs::read_to_string(root().join("benches/noise_sizing.sp")).unwrap();
+    let text = edit(
+        &text,
+        "\n  op\n",
+        &format!(
+            "\n  op\n  let input_n_id = @m.{INPUT_N}[id]\n  let input_p_id = @m.{INPUT_P}[id]\n  print input_n_id\n  print input_p_id\n"
+        ),
+    );
+    let text = edit(
+        &text,
+        "    let flicker = 0\n",
+        &format!(
+            "{}    let flicker = 0\n",
+            own_figures("onoise", "    ", "node_flicker_n", "node_flicker_p")
+        ),
+    );
+    let text = edit(
+        &text,
+        "    let density[k] = onoise_spectrum^2 - flicker\n",
+        "    let density[k] = onoise_spectrum^2 - flicker\n    let node_density = density[k]\n    print node_density\n",
+    );
+    let include = scratch(&format!("{name}_include")).join("noise_sizing.sp");
+    std::fs::write(&include, text).unwrap();
+
+    let run = run_point(
+        "noise_static",
+        name,
+        &ring_netlist(),
+        // The pfet's term is 3e-5 of noise_var, so every figure is printed to 15 digits
+        &["set numdgt=15"],
+        |deck| {
+            let deck = edit(
+                deck,
+                ".include $ROOT/benches/noise_sizing.sp\n",
+                &format!(".include {}\n", include.display()),
+            );
+            let deck = edit(
+                &deck,
+                "let flicker = 0\nforeach stage",
+                &format!(
+                    "{}let flicker = 0\nforeach stage",
+                    own_figures("onoise_total", "", "var_flicker_n", "var_flicker_p")
+                ),
+            );
+            let (noise, _) = deck.split_once("\ntran ").unwrap();
+            format!("{noise}\nprint noise_var\n.endc\n.end\n")
+        },
+        &typical(),
+    )
+    .unwrap();
+    let log = std::fs::read_to_string(run.dir.join(spice::LOG)).unwrap();
+    (run, log)
+}
+
+#[test]
+fn flicker_of_the_input_devices_is_taken_out() {
+    let (kept, kept_log) = flicker_run("flicker_kept", false);
+    let (zeroed, zeroed_log) = flicker_run("flicker_zeroed", true);
+
+    // Both devices conduct at each TUNE of the sizing
+    for name in ["input_n_id", "input_p_id"] {
+        let currents = series(&kept_log, name);
+        assert_eq!(currents.len(), 2, "{name} is not printed at each TUNE");
+        println!("{name}: {:.4e} and {:.4e} A", currents[0], currents[1]);
+        assert!(
+            currents.iter().all(|id| id.abs() > 1e-6),
+            "{name}: {currents:?}"
+        );
+    }
+
+    // Sizing, 16 readings at each TUNE
+    let density = series(&kept_log, "node_density");
+    let raised = series(&zeroed_log, "node_density");
+    let own_n = series(&kept_log, "node_flicker_n");
+    let own_p = series(&kept_log, "node_flicker_p");
+    assert_eq!(
+        density.len(),
+        32,
+        "the sizing printed {} densities",
+        density.len()
+    );
+    assert_eq!(raised.len(), 32);
+    assert_eq!(own_n, series(&zeroed_log, "node_flicker_n"));
+    assert_eq!(own_p, series(&zeroed_log, "node_flicker_p"));
+    for own in [&own_n, &own_p] {
+        let largest = own
+            .iter()
+            .zip(&density)
+            .map(|(f, d)| f / d)
+            .fold(0.0, f64::max);
+        assert!(largest > 1e-7, "1/f figure at most {largest} of a density");
+    }
+    for k in 0..32 {
+        let own = own_n[k] + own_p[k];
+        close(
+            raised[k] - density[k],
+            own,
+            1e-9 * own + 1e-12 * density[k],
+            &format!("rise of density {k}"),
+        );
+    }
+    println!(
+        "at AP, 1.7 V: density {:.4e} A2/Hz, 1/f {:.4e} (nfet) and {:.4e} (pfet) A2/Hz",
+        density[0], own_n[0], own_p[0]
+    );
+
+    // noise_static
+    let own = kept.figure("var_flicker_n") + kept.figure("var_flicker_p");
+    let variance = kept.figure("noise_var");
+    println!(
+        "noise_var {variance:.4e} V2, 1/f {:.4e} (nfet) and {:.4e} (pfet) V2",
+        kept.figure("var_flicker_n"),
+        kept.figure("var_flicker_p")
+    );
+    assert!(kept.figure("var_flicker_p") > 1e-7 * variance);
+    assert!(kept.figure("var_flicker_n") > 1e-7 * variance);
+    close(
+        zeroed.figure("noise_var") - variance,
+        own,
+        1e-9 * own + 1e-12 * variance,
+        "rise of noise_var",
+    );
+}
+
 fn with_cut(deck: &str, at: &str) -> String {
     edit(
         deck,
