@@ -271,11 +271,12 @@ fn flicker_run(name: &str, zeroed: bool) -> (Run, String) {
             "\n  op\n  let input_n_id = @m.{INPUT_N}[id]\n  let input_p_id = @m.{INPUT_P}[id]\n  print input_n_id\n  print input_p_id\n"
         ),
     );
+    let noise = "    noise $sense vtune lin 1 $&noise_f0 $&noise_f0 1\n";
     let text = edit(
         &text,
-        "    let flicker = 0\n",
+        noise,
         &format!(
-            "{}    let flicker = 0\n",
+            "{noise}{}",
             own_figures("onoise", "    ", "node_flicker_n", "node_flicker_p")
         ),
     );
@@ -299,11 +300,12 @@ fn flicker_run(name: &str, zeroed: bool) -> (Run, String) {
                 ".include $ROOT/benches/noise_sizing.sp\n",
                 &format!(".include {}\n", include.display()),
             );
+            let noise = "noise v(ph0) vtune dec 20 $&f_low $&f_high 1\n";
             let deck = edit(
                 &deck,
-                "let flicker = 0\nforeach stage",
+                noise,
                 &format!(
-                    "{}let flicker = 0\nforeach stage",
+                    "{noise}{}",
                     own_figures("onoise_total", "", "var_flicker_n", "var_flicker_p")
                 ),
             );
