@@ -108,10 +108,10 @@ foreach tune_now 1.7 0.8
       quit 1
     end
     let flicker = 0
-    foreach device xinput_n_p xenable_n_p xinput_n_n xenable_n_n xtp.xtune_n xtp.xtune_floor xtn.xtune_n xtn.xtune_floor xnand_data_n xnand_reset_n xlatch_inv_n
+    foreach device $stage_nfets
       let flicker = flicker + "onoise.m.xring.xstage1.{$device}.msky130_fd_pr__nfet_01v8.1overf"^2
     end
-    foreach device xenable_p_p xinput_p_p xenable_p_n xinput_p_n xtp.xtune_p xtn.xtune_p xnand_data_p xnand_reset_p xlatch_inv_p
+    foreach device $stage_pfets
       let flicker = flicker + "onoise.m.xring.xstage1.{$device}.msky130_fd_pr__pfet_01v8.1overf"^2
     end
     let density[k] = onoise_spectrum^2 - flicker

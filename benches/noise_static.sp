@@ -36,17 +36,17 @@ if length(onoise_total) < 1
 end
 let flicker = 0
 foreach stage 1 2 3 4
-  foreach device xinput_n_p xenable_n_p xinput_n_n xenable_n_n xtp.xtune_n xtp.xtune_floor xtn.xtune_n xtn.xtune_floor xnand_data_n xnand_reset_n xlatch_inv_n
+  foreach device $stage_nfets
     let flicker = flicker + "onoise_total.m.xring.xstage{$stage}.{$device}.msky130_fd_pr__nfet_01v8.1overf"^2
   end
-  foreach device xenable_p_p xinput_p_p xenable_p_n xinput_p_n xtp.xtune_p xtn.xtune_p xnand_data_p xnand_reset_p xlatch_inv_p
+  foreach device $stage_pfets
     let flicker = flicker + "onoise_total.m.xring.xstage{$stage}.{$device}.msky130_fd_pr__pfet_01v8.1overf"^2
   end
 end
-foreach device xenb_driver_n xen_driver_n
+foreach device $enable_nfets
   let flicker = flicker + "onoise_total.m.xring.xenable.{$device}.msky130_fd_pr__nfet_01v8.1overf"^2
 end
-foreach device xenb_driver_p xen_driver_p
+foreach device $enable_pfets
   let flicker = flicker + "onoise_total.m.xring.xenable.{$device}.msky130_fd_pr__pfet_01v8.1overf"^2
 end
 let noise_var = onoise_total^2 - flicker
