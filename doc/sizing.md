@@ -14,7 +14,39 @@ The ring in `designs/vcro.toml` meets every binding row on the schematic at all 
 | startup, freeze | pass | pass at 20 points | |
 | start_mismatch (ss, and the project's sf and fs rows) | pass | pass in 40 samples each | |
 
-These come from candidate zf1 below, whose sizes are those of the design file: `scripts/candidate.sh` with the fmax and tune benches, then `signoff sim signoff/vcro.toml startup --schematic` and `signoff sim signoff/vcro.toml mc --schematic` in the candidate's copy, on the working tree that became commit c999af0. We aimed for 640 MHz, 660 uA, 5 % and a duty cycle within 46 to 54 %, so that the layout would have room. Only linearity reached its aim.
+These come from candidate zf1 below, whose sizes are those of the design file. We ran `scripts/candidate.sh` with the fmax and tune benches, then `signoff sim signoff/vcro.toml startup --schematic` and `signoff sim signoff/vcro.toml mc --schematic` in the candidate's copy. The runs were made on an uncommitted tree before commit c999af0 was made, and c999af0 is the first commit that holds zf1's sizes and the netlister's floor nfet. We aimed for 640 MHz, 660 uA, 5 % and a duty cycle within 46 to 54 %, so that the layout would have room. Only linearity reached its aim.
+
+## Sizes of zf1
+
+`designs/vcro.toml` has held these sizes since c999af0. W is the total width over all fingers, and no device sets a multiplier. Each half of `vcro_stage` has its own clocked inverter and tune element, the latch is placed once per cell, and the enable buffer once per ring.
+
+| Part | Device | Kind | W (um) | L (um) | nf |
+| --- | --- | --- | --- | --- | --- |
+| clocked inverter | input_p | pfet_01v8 | 3.5 | 0.15 | 1 |
+| clocked inverter | enable_p | pfet_01v8 | 21 | 0.15 | 6 |
+| clocked inverter | input_n | nfet_01v8 | 1.5 | 0.15 | 1 |
+| clocked inverter | enable_n | nfet_01v8 | 9 | 0.15 | 6 |
+| tune element | tune_n | nfet_01v8 | 1.5 | 0.15 | 1 |
+| tune element | tune_p | pfet_01v8 | 1.2 | 0.15 | 1 |
+| tune element | tune_floor_n | nfet_01v8 | 0.42 | 1.2 | 1 |
+| latch | nand_data_p | pfet_01v8 | 0.42 | 0.15 | 1 |
+| latch | nand_reset_p | pfet_01v8 | 0.42 | 0.15 | 1 |
+| latch | nand_data_n | nfet_01v8 | 0.42 | 0.15 | 1 |
+| latch | nand_reset_n | nfet_01v8 | 0.42 | 0.15 | 1 |
+| latch | latch_inv_p | pfet_01v8 | 0.42 | 0.15 | 1 |
+| latch | latch_inv_n | nfet_01v8 | 0.42 | 0.3 | 1 |
+| enable buffer | enb_driver_p | pfet_01v8 | 6 | 0.15 | 1 |
+| enable buffer | enb_driver_n | nfet_01v8 | 3 | 0.15 | 1 |
+| enable buffer | en_driver_p | pfet_01v8 | 3 | 0.15 | 1 |
+| enable buffer | en_driver_n | nfet_01v8 | 1.5 | 0.15 | 1 |
+
+zf1 ran with the load and the wiring allowance below, which the design file has held unchanged since ef8d97c.
+
+| Node | Load outside the ring (fF) | Wiring allowance (fF) |
+| --- | --- | --- |
+| PH0 | 6 (`[load] ph0_ff`) | 5 (`[allowance] phase_ff`) |
+| PH1 to PH7 | 3 (`[load] phase_ff`) | 5 (`[allowance] phase_ff`) |
+| inverter output of each half (AP, AN) | none | 2.7 (`[allowance] inverter_ff`) |
 
 ## How the duty cycle behaves
 
@@ -68,7 +100,7 @@ Every candidate ran the fmax and tune benches on the schematic at all 20 points 
 | zf1 | z7 with enable 21/9 in six fingers, enable buffer 6/3 and 3/1.5 | 605.7 (ss 1.62 -40) | 1.52 (fs 1.98 125) | 4.87 (fs 1.98 -40) | 45.05 (sf 1.62 -40) | 52.64 (fs 1.62 125) | 690.5 (ff 1.98 125) |
 | zf2 | zf1 with enable nfet 7.5 in five fingers | 602.6 (ss 1.62 -40) | 1.52 (fs 1.98 125) | 5.01 (fs 1.98 -40) | 45.08 (sf 1.62 -40) | 52.67 (fs 1.62 125) | 685.9 (ff 1.98 125) |
 
-The first cut's figures are from the whole sign-off run of commit 89873d1. c1 to c4 ran on the working tree of be462ce. The floor nfet was not yet part of the netlister when c5 to y2 ran, so for those a scratch script (not kept) added the line `XTUNE_FLOOR A VDD Y VSS sky130_fd_pr__nfet_01v8` with the netlister's own diffusion geometry to the built netlists before the benches. z1 to zf2 ran after the netlister took the floor nfet, on the working tree that became c999af0.
+The first cut's figures are from the whole sign-off run of commit 89873d1. c1 to c4 ran with be462ce checked out and `scripts/candidate.sh` not yet committed (42d348c is the first commit that holds it). The floor nfet was not yet part of the netlister when c5 to y2 ran, so for those a scratch script (not kept) added the line `XTUNE_FLOOR A VDD Y VSS sky130_fd_pr__nfet_01v8` with the netlister's own diffusion geometry to the built netlists before the benches. z1 to zf2 ran on an uncommitted tree whose netlister already wrote the floor nfet, before commit c999af0 was made. No earlier commit has the floor nfet in the netlister.
 
 ## What the candidates showed
 
