@@ -30,7 +30,7 @@ passed in that run.
      - The output first heads for VDD R_eq/(R_V + R_eq), so each edge takes
        C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)). The model reports no oscillation when
        R_eq <= R_V, and Reqn and Reqp are fitted with this form.
-     - Unit tests delay_form_of_the_review (the form at R_eq/R_V = 1.5 and its limit without a
+     - Unit tests latch_delay_form (the form at R_eq/R_V = 1.5 and its limit without a
        latch) and latch_at_or_above_tune_element_stops_the_ring in src/model.rs. The stop
        condition was later refined for the pseudo-differential cell (row P1). Not built yet:
        predict at TUNE = 0.8 V (model:vcro:prediction in signoff/pending).
