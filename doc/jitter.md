@@ -7,11 +7,11 @@ The period jitter row asks for 2 ps rms or less at TUNE = 1.7 V at tt. We measur
 The sources are sized at the ring's trip point. With EN and R high from t = 0, the ring's operating point has every stage at its trip point with its neighbours as loads. Every node of stage 1 (AP, AN, PUP, PDP, PUN, PDN, NAND_MID, PH0, PH4) and its two inputs is put at AC ground through 1 F, which leaves the operating point alone, and the current through each capacitor is read by a `.noise` run at 1 GHz.
 
 - Each node is read alone, and each pair of nodes that a device joins is read as the sum of its two currents. A device between two nodes puts equal and opposite currents on them, so it drops out of the sum, and half of (node a + node b - sum) is its density.
-- What is left on a node after its pairs is a source to ground. On AP and AN that remainder is below 1e-27 A2/Hz, as it should be, because no device joins them to a rail.
+- What is left on a node after its pairs is a source to ground. On AP and AN that remainder is about 1e-27 A2/Hz (1.2e-27 and 9.6e-28 at TUNE = 1.7 V), three decades under the smallest pair, as it should be, because no device joins them to a rail.
 - Flicker noise is taken out device by device, because the sources are white.
 - A source held for a step T with rms NA has the one-sided density 2 NA^2 T at low frequency, so NA = sqrt(S/(2T)) with T = 20 ps.
 
-This gives 16 sources per stage (9 to ground, 7 across device pairs), sized at TUNE = 1.7 and 0.8 V, and the same 16 go on all four stages. At TUNE = 1.7 V the largest are the enable devices at PUP and PDP (8.8e-23 and 1.5e-22 A2/Hz), then the input devices (5.7e-24 and 8.4e-24), the tune elements (1.3e-24 and 1.9e-24) and the latch (2.9e-24 on PH0).
+This gives 16 sources per stage (9 to ground, 7 across device pairs), sized at TUNE = 1.7 and 0.8 V, and the same 16 go on all four stages. At TUNE = 1.7 V the largest are the enable devices at PUP and PDP (8.8e-23 and 1.5e-22 A2/Hz), then the input devices (5.7e-24 and 8.4e-24), the tune elements (1.3e-24 and 1.9e-24) and the latch (2.9e-24 on PH0). These densities, and the remainders on AP and AN, are printed by `signoff sim signoff/vcro.toml noise_static --schematic --corner tt --samples 0` at commit aca9b7a.
 
 The sources are `trrandom` Gaussian values held for one step. `trnoise` does not repeat from run to run in this ngspice even with the seed fixed, while `trrandom` does (`cargo test --release --locked --test noise trrandom -- --nocapture`: 592.49 and 592.49 uV rms with `trrandom`, 635.36 and 618.52 uV rms with `trnoise` at commit 3ca5414). With `trrandom` every figure here is exactly repeatable at signoff's seed, and a second seed gives a second sample.
 
