@@ -443,8 +443,9 @@ fn device_line(
     )
 }
 
-// Area (um2) and perimeter (um) of one terminal, the gate edge included.
-// Every device is drawn as a single finger, so nf is not taken into account.
+// Area (um2) and perimeter (um) of one terminal, the gate edge included. nf is
+// not taken into account, so a device of several fingers (the enable devices)
+// gets the diffusion of one finger of its whole width.
 fn diffusion(w: f64, side: Diffusion) -> (f64, f64) {
     let part = match side {
         Outer => 1.0,
