@@ -776,6 +776,51 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn report_holds_the_row_the_latch_fits_and_the_weakest_point() {
+        let (fit, design) = fixture();
+        let text = report(&design, std::slice::from_ref(&fit), &bounds()).unwrap();
+        let (row, rise, fall) = evaluate(&fit, &design).unwrap();
+        assert!(
+            text.starts_with("designs/vcro.toml: model at every point"),
+            "{text}"
+        );
+        assert!(text.contains(&format_row(&row)), "{text}");
+        let latch = format!(
+            "| tt_1v98_m40 | {} | {:.1} |",
+            rise.shown(),
+            100.0 * rise.rms
+        );
+        assert!(text.contains(&latch), "{text}");
+        assert!(
+            text.contains(&format!("| {:.1} |\n", 100.0 * fall.rms)),
+            "{text}"
+        );
+
+        // The fixture's weakest figure is its linearity, past the 6 % limit
+        let margins: Vec<(String, f64)> = margins(&row, &fit.point, &bounds())
+            .into_iter()
+            .map(|(figure, value)| (format!("{figure} at tt_1v98_m40"), value))
+            .collect();
+        let (place, value) = weakest(&margins).unwrap();
+        assert_eq!(place, "linearity at tt_1v98_m40");
+        assert!(
+            text.ends_with(&format!(
+                "\nWeakest point: {place}, {:.1} % past its limit\n",
+                100.0 * value.abs()
+            )),
+            "{text}"
+        );
+
+        // A fit that the latch form cannot follow fails the report
+        let mut slow = fit.clone();
+        for delay in &mut slow.cell.delays {
+            delay.outn_fall = delay.outn_fall.map(|t| t * 10.0);
+            delay.outp_fall = delay.outp_fall.map(|t| t * 10.0);
+        }
+        assert!(report(&design, &[fit, slow], &bounds()).is_err());
+    }
+
+    #[test]
     fn figures_in_the_units_of_the_benches() {
         let mut row = row(800e6, 500e-6);
         row.jitter = Some(0.2e-12);
