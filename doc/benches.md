@@ -13,6 +13,10 @@ Every binding row of the specification is measured by one of four ngspice decks 
 
 The tune bench and the model take their TUNE points from `[sweep]` in `designs/vcro.toml`, 0.8 to 1.7 V in 0.15 V steps (seven points with both ends). CI runs that step because with the jitter benches the whole CI run took 2859 s on two cores at commit a7eeec8 with 0.1 V steps. On the seven points the worst linearity is 4.26 % of span (fs, 1.98 V, -40 C) and the lowest duty cycle 45.08 % (sf, 1.62 V, -40 C), where the ten points of the CI run at commit a7eeec8 gave 4.87 % and 45.05 % (the seven from `signoff sim signoff/vcro.toml tune --schematic` at commit 9b20916).
 
+## CI time
+
+CI must end within 60 minutes on two cores. A clean clone of commit 1e0ecb1 ran `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in 1319 s. Sign-off's spec check took 635 s of that and its three faults 266 s (report.json of the same run), and drc, lvs and pex took 9 s together. The rest, about 400 s, is the build, `cargo test` and the model's fit at the 20 points.
+
 ## What every deck includes
 
 Every deck includes `build/spice/vcro_bench.spice`, which `alytune netlist` writes from `designs/vcro.toml`. It holds:

@@ -76,10 +76,11 @@ Both lie inside the agreement band of 0.75 to 1.33. The model is low by a simila
 
 ## Where the sized ring stands
 
-The figures come from `alytune size designs/vcro.toml` at commit 29c7d47. doc/sizing.md holds the benches' figures for the same sizes, and `alytune beside` prints the two side by side at the benches' worst points.
+The figures come from `alytune size designs/vcro.toml` in the `make model` step of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 1e0ecb1, and the bench's figures from the sign-off run of the same CI run. The model takes its linearity at the tune bench's seven TUNE points (`[sweep]` in `designs/vcro.toml`). doc/sizing.md holds the benches' figures for the same sizes, and `alytune beside` prints the two side by side at the benches' worst points.
 
 - f at TUNE = 1.7 V is 633 MHz at ss, 1.62 V, -40 C, the lowest of the 20 points. The bench reads 605.7 MHz there.
-- The weakest point of the model's table is linearity at sf, 1.98 V, -40 C, 9.51 % of span, where the bench reads 0.99 %. The model's linearity passes 6 % at seven points, all at -40 C, while the bench's worst is 4.87 %. We have not traced where the model's curvature at the cold corners comes from.
+- The weakest point of the model's table is linearity at sf, 1.98 V, -40 C, 8.37 % of span, where the bench reads 0.85 %. The model's linearity passes 6 % at four points, all at -40 C, while the bench's worst is 4.26 %. We have not traced where the model's curvature at the cold corners comes from.
+- At tt, 1.98 V, -40 C the model's mean delay at TUNE = 0.8 V is 1.28 times the delay chain of the committed fit (size::tests::low_end_of_the_committed_fit), so the model's f at the low end of TUNE is slow there.
 - The model's current passes 700 uA at five points, up to 871 uA at ff, 1.98 V, 125 C, against 690.5 uA on the bench.
 - The tuning ratio is 1.77 or more, the duty cycle 47.4 to 51.3 %, and the start margin at three sigma 1.51 or more (ss, 1.62 V, 125 C). The latch fits at -40 C are unbounded, so their margins are lower bounds.
 
