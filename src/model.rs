@@ -988,6 +988,35 @@ mod tests {
         assert_eq!(ring(&point, &sizes(), 1.7), None);
     }
 
+    // A latch four times as strong must slow the ring, where the ln 2 form would have
+    // sped it up. Four times the width divides R_eq by four.
+    #[test]
+    fn four_times_the_latch_lowers_f() {
+        let mut point = point(flat());
+        point.latch_n = 20e3;
+        point.latch_p = 20e3;
+        let weak = ring(&point, &sizes(), 1.7).unwrap().frequency;
+        point.latch_n = 5e3;
+        point.latch_p = 5e3;
+        let strong = ring(&point, &sizes(), 1.7).unwrap().frequency;
+        assert!(strong < 0.97 * weak, "{strong} against {weak}");
+
+        let mut wide = sizes();
+        for width in [
+            &mut wide.nand_data_n,
+            &mut wide.nand_reset_n,
+            &mut wide.latch_inv_n,
+            &mut wide.nand_data_p,
+            &mut wide.nand_reset_p,
+            &mut wide.latch_inv_p,
+        ] {
+            *width *= 4.0;
+        }
+        point.latch_width = sizes().latch_width();
+        close(latch_resistance(&point, &wide, Edge::Rise), 1250.0, 1e-6);
+        close(latch_resistance(&point, &wide, Edge::Fall), 1250.0, 1e-6);
+    }
+
     #[test]
     fn stronger_half_flips_the_cell() {
         // The falling half (R_V 1222 ohm) loses to its 1200 ohm latch device, but the
