@@ -31,7 +31,9 @@ passed in that run.
        C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)). The model reports no oscillation when
        R_eq <= R_V, and Reqn and Reqp are fitted with this form.
      - Unit tests latch_delay_form (the form at R_eq/R_V = 1.5 and its limit without a
-       latch) and latch_at_or_above_tune_element_stops_the_ring in src/model.rs. The stop
+       latch, named delay_form_of_the_review at f878663),
+       latch_at_or_above_tune_element_stops_the_ring and four_times_the_latch_lowers_f
+       (added at commit 9f331b5, after that run) in src/model.rs. The stop
        condition was later refined for the pseudo-differential cell (row P1). Not built yet:
        predict at TUNE = 0.8 V (model:vcro:prediction in signoff/pending).
    * - R2
