@@ -3,7 +3,7 @@
 .include build/spice/vcro.spice
 .include $ROOT/build/spice/vcro_bench.spice
 
-.param tune=1.7
+.param tune={tune_high}
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune}
 VR r 0 PWL(0 0 0.2n 0 0.25n {vdd})

@@ -3,8 +3,7 @@
 .include build/spice/vcro.spice
 .include $ROOT/build/spice/vcro_bench.spice
 
-.param tune=1.2
-.csparam tune_now={tune}
+.param tune={tune_mismatch}
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune}
 VR r 0 PWL(0 0 0.2n 0 0.25n {vdd})
@@ -16,7 +15,7 @@ set num_threads=1
 
 * WINDOW
 * Three periods of the slowest ring expected at this TUNE, then eight
-let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
+let slowest = slowest_0v8 + slowest_slope*(tune_mismatch - tune_low)
 let skip = 0.55e-9 + 3/slowest
 let stop = skip + 8/slowest
 tran 20p $&stop

@@ -5,7 +5,7 @@
 
 * EN rises at 0.5 ns and falls after four periods of the slowest ring expected at
 * this TUNE
-.param tune=0.8
+.param tune={tune_low}
 .param slowest={slowest_0v8 + slowest_slope*(tune - tune_low)}
 .param freeze={0.55e-9 + 4/slowest}
 VDD vdd 0 {vdd}

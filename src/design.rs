@@ -71,6 +71,7 @@ pub const LATCH_DEVICES: &[&str] = DEVICES.split_at(7).1.split_at(6).0;
 // TUNE range of the specification
 pub const TUNE_LOW: f64 = 0.8; // V
 pub const TUNE_HIGH: f64 = 1.7; // V
+pub const TUNE_MISMATCH: f64 = 1.2; // V, of the mismatch row
 
 // A least-squares line through two points has no deviation to measure.
 pub const MIN_TUNE_POINTS: usize = 3;

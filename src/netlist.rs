@@ -3,7 +3,7 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
-use crate::design::{phase, Design, Kind, TUNE_HIGH, TUNE_LOW};
+use crate::design::{phase, Design, Kind, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
 
 pub const TUNE_FILE: &str = "vcro_tune.spice";
 pub const STAGE_FILE: &str = "vcro_stage.spice";
@@ -152,11 +152,12 @@ pub fn vcro_bench(design: &Design) -> String {
     let tunes = sweep.tune_points();
     writeln!(
         text,
-        ".param tune_low={} tune_high={} tune_step={} tune_count={}",
+        ".param tune_low={} tune_high={} tune_step={} tune_count={} tune_mismatch={}",
         number(TUNE_LOW),
         number(TUNE_HIGH),
         number(sweep.tune_step),
-        tunes.len()
+        tunes.len(),
+        number(TUNE_MISMATCH)
     )
     .unwrap();
     writeln!(
@@ -190,11 +191,12 @@ pub fn vcro_bench(design: &Design) -> String {
 }
 
 /// Parameters of the sweep that the benches read in .control
-pub const SWEEP_PARAMS: [&str; 7] = [
+pub const SWEEP_PARAMS: [&str; 8] = [
     "tune_low",
     "tune_high",
     "tune_step",
     "tune_count",
+    "tune_mismatch",
     "slowest_0v8",
     "slowest_1v7",
     "slowest_slope",

@@ -1,15 +1,12 @@
 use std::fmt;
 use std::fmt::Write as _;
 
-use crate::design::{Design, TUNE_HIGH, TUNE_LOW};
+use crate::design::{Design, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
 use crate::fit::{DeviceFit, PointFit};
 use crate::limits::Bounds;
 use crate::model::{self, Edge, Point, Sizes};
 
 pub const ELEMENTARY_CHARGE: f64 = 1.602176634e-19; // C
-
-// TUNE of the mismatch row
-pub const TUNE_MISMATCH: f64 = 1.2; // V
 
 // Worst RMS error of ln(delay) that the latch fit accepts, about 30 %, just past the
 // upper ratio that the comparison allows on a frequency

@@ -553,7 +553,9 @@ fn bench_include_states_the_sweep_of_the_design() {
     design.sweep.slowest_0v8_mhz = 120.0;
     let text = netlist::vcro_bench(&design);
     assert!(
-        text.contains(".param tune_low=0.8 tune_high=1.7 tune_step=0.1 tune_count=10\n"),
+        text.contains(
+            ".param tune_low=0.8 tune_high=1.7 tune_step=0.1 tune_count=10 tune_mismatch=1.2\n"
+        ),
         "{text}"
     );
     assert!(

@@ -29,13 +29,14 @@ CWIRE_AP4 xring.xstage4.ap 0 2.7f
 CWIRE_AN4 xring.xstage4.an 0 2.7f
 
 * SWEEP
-.param tune_low=0.8 tune_high=1.7 tune_step=0.15 tune_count=7
+.param tune_low=0.8 tune_high=1.7 tune_step=0.15 tune_count=7 tune_mismatch=1.2
 .param slowest_0v8=150e6 slowest_1v7=450e6
 .param slowest_slope={(slowest_1v7 - slowest_0v8)/(tune_high - tune_low)}
 .csparam tune_low={tune_low}
 .csparam tune_high={tune_high}
 .csparam tune_step={tune_step}
 .csparam tune_count={tune_count}
+.csparam tune_mismatch={tune_mismatch}
 .csparam slowest_0v8={slowest_0v8}
 .csparam slowest_1v7={slowest_1v7}
 .csparam slowest_slope={slowest_slope}
