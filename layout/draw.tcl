@@ -98,3 +98,25 @@ proc pin {name layer x0 y0 x1 y1 order} {
     label $name c $layer
     port make [expr {[lsearch -exact $order $name] + 1}]
 }
+
+# PAINTED DEVICES
+# Rows are painted as diffusion with poly across it, so that neighbouring
+# devices can share a contact even where their widths differ.
+
+# Contact column of width 0.17 from y0 to y1 on ndiff or pdiff, with li
+# reaching 0.08 past it at both ends
+proc diff_contact {type x y0 y1} {
+    rect $type [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+}
+
+# Poly contact with its li pad running along x (dir x) or y (dir y)
+proc gate_contact {x y dir} {
+    poly_contact $x $y $dir
+}
+
+# li to metal1 to metal2 at one point
+proc li_m2 {x y} {
+    li_via $x $y
+    m1_via $x $y
+}

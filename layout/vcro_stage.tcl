@@ -2,6 +2,8 @@ source build/layout/params.tcl
 source layout/draw.tcl
 
 # SIZES THE DRAWING TAKES
+# The design reader refuses every other size. These guards only catch a
+# params.tcl written by hand.
 foreach device $stage_devices {
     if {[set ${device}_m] != 1} {
         error "vcro_stage: $device is drawn with m = 1"
@@ -10,344 +12,638 @@ foreach device $stage_devices {
         error "vcro_stage: $device is drawn as one finger"
     }
 }
-foreach {input enable} {input_p enable_p input_n enable_n} {
-    set finger [expr {[set ${enable}_w] / [set ${enable}_nf]}]
-    if {abs($finger - [set ${input}_w]) > 0.001} {
-        error "vcro_stage: each finger of $enable shares a diffusion with $input and must be as wide\
-            ([format %.3f $finger] um against [set ${input}_w] um)"
-    }
-}
-foreach {a b} {input_n input_p tune_n tune_p nand_data_n nand_data_p nand_reset_n nand_reset_p} {
-    if {[set ${a}_l] != [set ${b}_l]} {
-        error "vcro_stage: $a and $b share one gate column and must be equally long"
-    }
-}
-foreach {a b} {nand_data_n nand_reset_n nand_data_n latch_inv_n nand_data_n tune_floor_n
-               nand_data_p nand_reset_p nand_data_p latch_inv_p} {
-    if {[set ${a}_w] != [set ${b}_w]} {
-        error "vcro_stage: $a and $b share one diffusion and must be equally wide"
-    }
-}
 
 load vcro_stage
 cellname delete vcro_stage
 load vcro_stage
 
-# FLOORPLAN
-# Half P (INP to OUTN) sits on the left, half N mirrored on the right and the
-# latch between them. From the cell edge inwards each half has its enable
-# fingers, the input device on the last enable contact, the tune element and
-# the floor nfet, whose Y contact is the latch's own OUTN or OUTP contact.
-set enable_n_pitch [expr {2 * [contact_offset $enable_n_l $enable_n_nf]}]
-set enable_p_pitch [expr {2 * [contact_offset $enable_p_l $enable_p_nf]}]
-set input_offset [contact_offset $input_n_l]
-set input_x [expr {0.38 + max($enable_n_nf * $enable_n_pitch, $enable_p_nf * $enable_p_pitch) + $input_offset}]
-set stack_x [expr {$input_x - $input_offset}]       ;# PDN and PUP
-set node_x [expr {$input_x + $input_offset}]        ;# AP and AN
-set inp_via_x [expr {$stack_x - min($enable_n_pitch, $enable_p_pitch) / 2.0}]
+# DIFFUSION RULES
+set contacted 0.28          ;# between two gates of one width, around a 0.17 contact
+set stepped 0.34            ;# the same beside a narrower gate, whose poly end needs 0.075
+set row_end 0.29            ;# from the last gate to the end of a row
+set endcap 0.13
+set poly_space 0.21
+set diff_space 0.27
+set well_enclosure 0.18
+set well_space 0.34
 
-set tune_offset [contact_offset $tune_n_l]
-set tune_a_x [expr {$node_x + 0.56}]
-set tune_x [expr {$tune_a_x + $tune_offset}]
-set tune_y_x [expr {$tune_x + $tune_offset}]
-set tune_via_x [expr {$tune_y_x + 0.53}]
-set floor_offset [contact_offset $tune_floor_n_l]
-set floor_a_x [expr {$tune_y_x + 0.56}]
-set floor_x [expr {$floor_a_x + $floor_offset}]
-
-set outn_x [expr {$floor_x + $floor_offset}]
-set data_x [expr {$outn_x + [contact_offset $nand_data_n_l]}]
-set mid_x [expr {$data_x + [contact_offset $nand_data_n_l]}]
-set reset_x [expr {$mid_x + [contact_offset $nand_reset_n_l]}]
-set latch_rail_x [expr {$reset_x + [contact_offset $nand_reset_n_l]}]
-set inverter_n_x [expr {$latch_rail_x + [contact_offset $latch_inv_n_l]}]
-set inverter_p_x [expr {$latch_rail_x + [contact_offset $latch_inv_p_l]}]
-set outp_n_x [expr {$inverter_n_x + [contact_offset $latch_inv_n_l]}]
-set outp_p_x [expr {$inverter_p_x + [contact_offset $latch_inv_p_l]}]
-set cell_width [expr {$outn_x + $outp_n_x}]
-
-# Between the rows lie the PDN and PUP bars, the INP gate contact and via
-# between them, and the gate contacts that the generator gives some enable
-# fingers on that side. Where the finger beside the input device has one, the
-# INP contact and the gap move up so that the two poly pads clear by 0.14 um.
-set n_bottom 1.1
-set stack_n_top [expr {$n_bottom + $input_n_w}]
-set n_top [expr {$n_bottom + max($input_n_w, $tune_n_w, $nand_data_n_w)}]
-set inp_rise [expr {[end_contact $enable_n_nf $enable_n_l top] ? 0.75 : 0.67}]
-set gap [expr {$inp_rise + ([end_contact $enable_p_nf $enable_p_l bottom] ? 0.79 : 0.67)}]
-set inp_gate_y [expr {$n_top + $inp_rise}]
-set well_bottom [expr {round(($n_top + $gap / 2.0) * 200.0) / 200.0}]
-set p_bottom [expr {$n_top + $gap}]
-set stack_p_top [expr {$p_bottom + $input_p_w}]
-set p_top [expr {$p_bottom + max($input_p_w, $tune_p_w, $nand_data_p_w)}]
-set tune_n_top [expr {$n_bottom + $tune_n_w}]
-set tune_p_top [expr {$p_bottom + $tune_p_w}]
-
-# RAILS AND TRACKS
-set vss_tap_y 0.24
-set en_y [expr {$n_bottom - 0.3}]
-set tune_track_y [expr {$en_y + 0.46}]
-set reset_track_y [expr {$tune_track_y + 0.46}]
-set enb_y [expr {$stack_p_top + 0.32}]
-set vdd_tap_y [expr {$p_top + 0.88}]
-set cell_height [expr {$p_top + 1.28}]
-set pin_bottom [expr {max($n_top - 0.6, $reset_track_y + 0.3)}]
-set pin_top [expr {$enb_y - 0.3}]
-
-proc mirror {side x} {
-    global cell_width
-    if {$side eq "P"} { return $x }
-    return [expr {$cell_width - $x}]
+proc finger_w {device} {
+    return [expr {[set ::${device}_w] / [set ::${device}_nf]}]
 }
 
-# Rectangle given in half P's coordinates
-proc mrect {layer side x0 y0 x1 y1} {
-    set x0 [mirror $side $x0]
-    set x1 [mirror $side $x1]
+# Width of the diffusion between two gates of widths a and b, and the offset of
+# its contact from the edge of gate a (the contact sits beside the wider gate)
+proc gap_width {a b} {
+    if {abs($a - $b) < 1e-6} {
+        return $::contacted
+    }
+    return $::stepped
+}
+proc contact_offset_from {a b} {
+    if {$a >= $b - 1e-6} {
+        return 0.14
+    }
+    return [expr {[gap_width $a $b] - 0.14}]
+}
+
+# HALF ROWS
+# Each half is laid out outwards from its output column: the tune gate, AP,
+# the input gate, then the enable fingers. u is the distance from the output
+# contact. Both halves share these offsets, half P running to the left of
+# OUTN and half N to the right of OUTP.
+proc half_row {tune input enable} {
+    set wt [set ::${tune}_w]
+    set lt [set ::${tune}_l]
+    set wi [set ::${input}_w]
+    set li [set ::${input}_l]
+    set we [finger_w $enable]
+    set le [set ::${enable}_l]
+    set nf [set ::${enable}_nf]
+
+    set row [dict create]
+    set u 0.14
+    dict set row tune [list $u [expr {$u + $lt}] $wt]
+    set u [expr {$u + $lt}]
+    dict set row ap [expr {$u + [contact_offset_from $wt $wi]}]
+    set u [expr {$u + [gap_width $wt $wi]}]
+    dict set row input [list $u [expr {$u + $li}] $wi]
+    set u [expr {$u + $li}]
+
+    # Fingers alternate the inner supply node (PUP or PDP) and the rail
+    set contacts [list [list [expr {$u + [contact_offset_from $wi $we]}] stack]]
+    set u [expr {$u + [gap_width $wi $we]}]
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [list $u [expr {$u + $le}]]
+        set u [expr {$u + $le}]
+        set node [expr {$k % 2 ? "stack" : "rail"}]
+        if {$k == $nf - 1} {
+            lappend contacts [list [expr {$u + 0.14}] $node]
+            set u [expr {$u + $::row_end}]
+        } else {
+            lappend contacts [list [expr {$u + 0.14}] $node]
+            set u [expr {$u + $::contacted}]
+        }
+    }
+    dict set row fingers $fingers
+    dict set row contacts $contacts
+    dict set row finger_w $we
+    dict set row end $u
+    return $row
+}
+
+set row_n [half_row tune_n input_n enable_n]
+set row_p [half_row tune_p input_p enable_p]
+
+# The INP gate is one poly from the nfet to the pfet. Where the two rows put
+# it at different offsets the poly jogs between the rows.
+proc centre {span} {
+    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+}
+set input_u_n [centre [dict get $row_n input]]
+set input_u_p [centre [dict get $row_p input]]
+
+# GAP COLUMNS
+# Between the rows the tune pfet's VSS tie sits on the output side of its
+# gate, clear of the data gate's poly. The AP strap runs outside it and the
+# INP contact outside that, each 0.17 apart on li.
+set out_n_right [expr {[gap_width $tune_n_w $nand_data_n_w] - [contact_offset_from $tune_n_w $nand_data_n_w]}]
+set out_p_right [expr {[gap_width $tune_p_w $nand_data_p_w] - [contact_offset_from $tune_p_w $nand_data_p_w]}]
+set out_n_left [contact_offset_from $tune_n_w $latch_inv_n_w]
+set out_p_left [contact_offset_from $tune_p_w $latch_inv_p_w]
+set data_offset [expr {max($out_n_right + $nand_data_n_l / 2.0, $out_p_right + $nand_data_p_l / 2.0)}]
+set data_l [expr {max($nand_data_n_l, $nand_data_p_l)}]
+set tie_u [expr {max(0.345 - ($data_offset - $data_l / 2.0),
+                     [lindex [dict get $row_p tune] 0] - 0.135 + 0.005)}]
+set ap_gap_u [expr {max([dict get $row_n ap], [dict get $row_p ap], $tie_u + 0.34)}]
+set input_u [expr {max($input_u_n, $input_u_p)}]
+set pad_u [expr {max($input_u + 0.13, $ap_gap_u + 0.34)}]
+
+# FLOOR NFET
+# It lies between the rows over the enable fingers, outside the INP contact,
+# with its gate along y. The contact nearer INP is the output, the far one AP.
+set floor_out_u [expr {$pad_u + 0.34}]
+set floor_gate_u0 [expr {$floor_out_u + 0.14}]
+set floor_gate_u1 [expr {$floor_gate_u0 + $tune_floor_n_l}]
+set floor_ap_u [expr {$floor_gate_u1 + 0.14}]
+set floor_end_u [expr {$floor_ap_u + 0.145}]
+
+set half_width [expr {max([dict get $row_n end] + 0.75, [dict get $row_p end] + 0.75, $floor_end_u + 0.3)}]
+
+# LATCH COLUMNS
+# Absolute x, from the OUTN contact at x_outn. The nfet row reads OUTN, data,
+# MID, reset, VSS, inverter, OUTP and the pfet row OUTN, data, VDD, reset,
+# OUTN, a break, VDD, inverter, OUTP. The n row's VSS diffusion is widened so
+# that the inverter gate lines up in both rows.
+set x_outn $half_width
+set reset_l [expr {max($nand_reset_n_l, $nand_reset_p_l)}]
+set inverter_l [expr {max($latch_inv_n_l, $latch_inv_p_l)}]
+
+set data_x [expr {$x_outn + $data_offset}]
+set mid_n [gap_width $nand_data_n_w $nand_reset_n_w]
+set vdd_p [gap_width $nand_data_p_w $nand_reset_p_w]
+set reset_x [expr {$data_x + max($nand_data_n_l / 2.0 + $mid_n + $nand_reset_n_l / 2.0,
+                                   $nand_data_p_l / 2.0 + $vdd_p + $nand_reset_p_l / 2.0)}]
+set inverter_x [expr {$reset_x + max(
+    $nand_reset_n_l / 2.0 + [gap_width $nand_reset_n_w $latch_inv_n_w] + $latch_inv_n_l / 2.0,
+    $nand_reset_p_l / 2.0 + 2 * $row_end + $diff_space + $latch_inv_p_l / 2.0)}]
+set x_outp [expr {$inverter_x + max($latch_inv_n_l / 2.0 + [gap_width $latch_inv_n_w $tune_n_w] - $out_n_left,
+                                      $latch_inv_p_l / 2.0 + [gap_width $latch_inv_p_w $tune_p_w] - $out_p_left)}]
+set cell_width [expr {$x_outp + $half_width}]
+
+proc half_x {side u} {
+    if {$side eq "P"} {
+        return [expr {$::x_outn - $u}]
+    }
+    return [expr {$::x_outp + $u}]
+}
+
+# Rectangle in half coordinates, u outwards from the output and y as drawn
+proc half_rect {layer side u0 y0 u1 y1} {
+    set x0 [half_x $side $u0]
+    set x1 [half_x $side $u1]
     rect $layer [expr {min($x0, $x1)}] $y0 [expr {max($x0, $x1)}] $y1
 }
 
-# Contact column with mcon over its diffusion and a metal1 strap from y0 to y1
-proc strap {side x bottom top y0 y1} {
-    mrect mcon $side [expr {$x - 0.085}] [expr {$bottom + 0.06}] [expr {$x + 0.085}] [expr {$top - 0.06}]
-    mrect metal1 $side [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+# HEIGHTS
+# From the bottom: the VSS rail, the TUNE, VSS, EN and R tracks on metal2, the
+# nfet row with its devices hung from its top, the gap, the pfet row with its
+# devices standing on its bottom, ENB on metal2 and the VDD rail.
+set n_devices {input_n tune_n nand_data_n nand_reset_n latch_inv_n}
+set p_devices {input_p tune_p nand_data_p nand_reset_p latch_inv_p}
+set n_height [finger_w enable_n]
+foreach device $n_devices {
+    set n_height [expr {max($n_height, [set ${device}_w])}]
+}
+set p_height [finger_w enable_p]
+foreach device $p_devices {
+    set p_height [expr {max($p_height, [set ${device}_w])}]
 }
 
+set tune_y 0.80
+set shield_y 1.26
+set en_y 1.72
+set reset_y 2.18
+set n_top [expr {$reset_y + 0.085 + 0.19 + $n_height}]
+
+# Gap rows: the VSS tie of the tune pfets, the OUTP and OUTN ties of the latch
+# gates, the floor nfet and the ring pins
+set vss_line_y [expr {$n_top + $endcap + $poly_space + 0.165}]
+set outp_line_y [expr {$vss_line_y + 0.54}]
+set outn_line_y [expr {$outp_line_y + 0.34}]
+set floor_bottom [expr {$n_top + 0.6}]
+set floor_top [expr {$floor_bottom + $tune_floor_n_w}]
+set floor_tie_y [expr {$floor_top + $endcap + 0.165}]
+set ap_line_y [expr {$n_top + 0.3}]
+set p_bottom [expr {max($floor_tie_y + 0.165 + $poly_space + $endcap,
+                        $outn_line_y + 0.085 + 0.19,
+                        $floor_top + $well_space + $well_enclosure)}]
+set pin_y [expr {$p_bottom - $endcap - $poly_space - 0.165}]
+set well_bottom [expr {$p_bottom - $well_enclosure}]
+set p_top [expr {$p_bottom + $p_height}]
+set enb_y [expr {$p_top + 0.275}]
+set vdd_y [expr {$p_top + 0.84}]
+set cell_height [expr {$vdd_y + 0.4}]
+
+# RAILS AND TRACKS
 rect metal1 0 0 $cell_width 0.48
-rect psubdiff 0.18 [expr {$vss_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vss_tap_y + 0.205}]
-rect li 0 [expr {$vss_tap_y - 0.085}] $cell_width [expr {$vss_tap_y + 0.085}]
-rect psubdiffcont 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
-rect mcon 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
+rect psubdiff 0.18 0.035 [expr {$cell_width - 0.18}] 0.445
+rect li 0 0.155 $cell_width 0.325
+rect psubdiffcont 0.3 0.155 [expr {$cell_width - 0.3}] 0.325
+rect mcon 0.3 0.155 [expr {$cell_width - 0.3}] 0.325
 
 rect nwell 0 $well_bottom $cell_width $cell_height
-rect metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}]
-rect nsubdiff 0.18 [expr {$vdd_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vdd_tap_y + 0.205}]
-rect li 0 [expr {$vdd_tap_y - 0.085}] $cell_width [expr {$vdd_tap_y + 0.085}]
-rect nsubdiffcont 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
-rect mcon 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
+rect metal1 0 [expr {$vdd_y - 0.24}] $cell_width [expr {$vdd_y + 0.24}]
+rect nsubdiff 0.18 [expr {$vdd_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vdd_y + 0.205}]
+rect li 0 [expr {$vdd_y - 0.085}] $cell_width [expr {$vdd_y + 0.085}]
+rect nsubdiffcont 0.3 [expr {$vdd_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_y + 0.085}]
+rect mcon 0.3 [expr {$vdd_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_y + 0.085}]
 
-foreach {track y} [list EN $en_y TUNE $tune_track_y R $reset_track_y ENB $enb_y] {
-    pin $track metal2 0 [expr {$y - 0.16}] $cell_width [expr {$y + 0.16}] $ports_vcro_stage
+foreach {track y} [list TUNE $tune_y EN $en_y R $reset_y ENB $enb_y] {
+    pin $track metal2 0 [expr {$y - 0.15}] $cell_width [expr {$y + 0.15}] $ports_vcro_stage
 }
 pin VSS metal1 0 0 $cell_width 0.48 $ports_vcro_stage
-pin VDD metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}] $ports_vcro_stage
+pin VDD metal1 0 [expr {$vdd_y - 0.24}] $cell_width [expr {$vdd_y + 0.24}] $ports_vcro_stage
 
-# TUNE ELEMENT
-# The A contacts take no mcon, since the VSS strap of the pfet gate tie runs
-# over them on metal1. The floor nfet lies along the top of the nfet row
-# beside the tune nfet, its Y being the latch contact, and its A reaches the
-# tune nfet's A on li just above the row, where Y crosses on metal1 only.
-proc vcro_tune {side output} {
-    global tune_n_w tune_n_l tune_p_w tune_p_l tune_floor_n_w tune_floor_n_l tune_x tune_a_x tune_y_x \
-        tune_via_x floor_a_x floor_x outn_x n_bottom n_top p_bottom tune_n_top tune_p_top gap \
-        en_y tune_track_y vdd_tap_y pin_bottom pin_top ports_vcro_stage
-    set half_l [expr {$tune_n_l / 2.0}]
-
-    device tune_n_$side nfet_01v8 $tune_n_w $tune_n_l [mirror $side $tune_x] [expr {$n_bottom + $tune_n_w / 2.0}]
-    device tune_p_$side pfet_01v8 $tune_p_w $tune_p_l [mirror $side $tune_x] [expr {$p_bottom + $tune_p_w / 2.0}]
-    device tune_floor_n_$side nfet_01v8 $tune_floor_n_w $tune_floor_n_l [mirror $side $floor_x] \
-        [expr {$n_top - $tune_floor_n_w / 2.0}]
-
-    # TUNE gate, taken sideways to its own via stack clear of Y
-    mrect poly $side [expr {$tune_x - $half_l}] $en_y [expr {$tune_x + $half_l}] $n_bottom
-    poly_contact [mirror $side $tune_x] $en_y x
-    mrect li $side $tune_x [expr {$en_y - 0.085}] [expr {$tune_via_x + 0.085}] [expr {$en_y + 0.085}]
-    li_via [mirror $side $tune_via_x] $en_y
-    mrect metal1 $side [expr {$tune_via_x - 0.16}] [expr {$en_y - 0.16}] [expr {$tune_via_x + 0.16}] [expr {$tune_track_y + 0.16}]
-    m1_via [mirror $side $tune_via_x] $tune_track_y
-
-    # tune pfet gate tied to VSS on metal1 down to the rail. The strap is
-    # drawn at the minimum width because it runs over A all the way.
-    set tie_y [expr {$tune_p_top + 0.32}]
-    mrect poly $side [expr {$tune_x - $half_l}] $tune_p_top [expr {$tune_x + $half_l}] $tie_y
-    poly_contact [mirror $side $tune_x] $tie_y x
-    mrect li $side [expr {$tune_a_x - 0.085}] [expr {$tie_y - 0.085}] $tune_x [expr {$tie_y + 0.085}]
-    li_via [mirror $side $tune_a_x] $tie_y
-    mrect metal1 $side [expr {$tune_a_x - 0.07}] 0 [expr {$tune_a_x + 0.07}] [expr {$tie_y + 0.145}]
-
-    # Y, the tune nfet and pfet joined on metal1 and taken to the latch
-    strap $side $tune_y_x $n_bottom $tune_n_top $n_bottom $tune_p_top
-    mrect mcon $side [expr {$tune_y_x - 0.085}] [expr {$p_bottom + 0.06}] [expr {$tune_y_x + 0.085}] [expr {$tune_p_top - 0.06}]
-    set latch_y [expr {$n_top - $tune_floor_n_w / 2.0}]
-    mrect metal1 $side [expr {$tune_y_x - 0.115}] [expr {$latch_y - 0.115}] [expr {$outn_x + 0.115}] [expr {$latch_y + 0.115}]
-    m1_via [mirror $side $tune_y_x] [expr {$n_top + $gap / 2.0}]
-    set x [mirror $side $tune_y_x]
-    pin $output metal2 [expr {$x - 0.13}] $pin_bottom [expr {$x + 0.13}] $pin_top $ports_vcro_stage
-
-    # floor A on li between the rows
-    set a_y [expr {$n_top + 0.3}]
-    mrect li $side [expr {$floor_a_x - 0.085}] $n_top [expr {$floor_a_x + 0.085}] [expr {$a_y + 0.085}]
-    mrect li $side [expr {$tune_a_x - 0.085}] [expr {$a_y - 0.085}] [expr {$floor_a_x + 0.085}] [expr {$a_y + 0.085}]
-    mrect li $side [expr {$tune_a_x - 0.085}] $tune_n_top [expr {$tune_a_x + 0.085}] [expr {$a_y + 0.085}]
-
-    # floor gate on li up to the VDD tap
-    set gate_y [expr {$n_top + 0.3}]
-    mrect poly $side [expr {$floor_x - 0.135}] $n_top [expr {$floor_x + 0.135}] $gate_y
-    poly_contact [mirror $side $floor_x] $gate_y y
-    mrect li $side [expr {$floor_x - 0.085}] $gate_y [expr {$floor_x + 0.085}] $vdd_tap_y
+# VSS shield between TUNE and EN, tied to the rail at both cell edges
+rect metal2 0 [expr {$shield_y - 0.15}] $cell_width [expr {$shield_y + 0.15}]
+foreach x [list 0.3 [expr {$cell_width - 0.3}]] {
+    rect metal1 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] [expr {$shield_y + 0.16}]
+    m1_via $x $shield_y
 }
 
-# CLOCKED INVERTER, ONE HALF
-# Half N flips its enable devices, so that the gate contacts which the
-# generator alternates along the fingers are mirrored with the rest.
+# ONE HALF
+# Rows of one half are painted from the output outwards. The output contact
+# itself is drawn with the latch.
 proc half {side input output} {
-    global input_n_w input_n_l input_p_w input_p_l enable_n_w enable_n_l enable_n_nf enable_p_w enable_p_l \
-        enable_p_nf tune_n_w tune_p_w enable_n_pitch enable_p_pitch input_x stack_x node_x inp_via_x tune_a_x \
-        n_bottom n_top stack_n_top p_bottom stack_p_top inp_gate_y en_y enb_y vdd_tap_y pin_bottom pin_top \
-        ports_vcro_stage
-    set flip [expr {$side eq "N"}]
-    set stack_n_y [expr {$n_bottom + $input_n_w / 2.0}]
-    set stack_p_y [expr {$p_bottom + $input_p_w / 2.0}]
-    set n_center [expr {$stack_x - $enable_n_nf * $enable_n_pitch / 2.0}]
-    set p_center [expr {$stack_x - $enable_p_nf * $enable_p_pitch / 2.0}]
+    global row_n row_p n_top p_bottom n_height p_height input_u_n input_u_p tune_floor_n_w tie_u pad_u \
+        floor_out_u floor_gate_u0 floor_gate_u1 floor_ap_u floor_end_u floor_bottom floor_top \
+        floor_tie_y ap_line_y vss_line_y pin_y en_y enb_y tune_y endcap ports_vcro_stage
 
-    device enable_n_$side nfet_01v8 [expr {$enable_n_w / $enable_n_nf}] $enable_n_l [mirror $side $n_center] \
-        $stack_n_y $enable_n_nf $flip
-    device input_n_$side nfet_01v8 $input_n_w $input_n_l [mirror $side $input_x] $stack_n_y
-    device enable_p_$side pfet_01v8 [expr {$enable_p_w / $enable_p_nf}] $enable_p_l [mirror $side $p_center] \
-        $stack_p_y $enable_p_nf $flip
-    device input_p_$side pfet_01v8 $input_p_w $input_p_l [mirror $side $input_x] $stack_p_y
-
-    # nfet row: VSS straps down to the rail, PDN straps up to a bar above the row
-    for {set k 0} {$k <= $enable_n_nf} {incr k} {
-        set x [expr {$stack_x - $k * $enable_n_pitch}]
-        if {$k % 2} {
-            strap $side $x $n_bottom $stack_n_top 0 $stack_n_top
+    foreach kind {n p} {
+        set row [set row_$kind]
+        set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+        set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+        lassign [dict get $row tune] t0 t1 wt
+        lassign [dict get $row input] i0 i1 wi
+        set we [dict get $row finger_w]
+        if {$kind eq "n"} {
+            set span_y [list [expr {$n_top - $wt}] $n_top]
+            set input_y [list [expr {$n_top - $wi}] $n_top]
+            set finger_y [list [expr {$n_top - $we}] $n_top]
         } else {
-            strap $side $x $n_bottom $stack_n_top $n_bottom [expr {$n_top + 0.37}]
-            set pdn_end $x
+            set span_y [list $p_bottom [expr {$p_bottom + $wt}]]
+            set input_y [list $p_bottom [expr {$p_bottom + $wi}]]
+            set finger_y [list $p_bottom [expr {$p_bottom + $we}]]
+        }
+
+        # Diffusion: the tune channel, AP, the input channel and the fingers,
+        # each gap as wide as the wider of its two gates, pulled back 0.075 from
+        # the narrower gate's poly
+        half_rect $diff $side 0 {*}[lrange $span_y 0 0] $t1 [lindex $span_y 1]
+        paint_gap $diff $side $t1 $i0 $span_y $input_y $kind
+        half_rect $diff $side $i0 [lindex $input_y 0] $i1 [lindex $input_y 1]
+        set fingers [dict get $row fingers]
+        set previous_end $i1
+        set previous_y $input_y
+        foreach finger $fingers {
+            lassign $finger f0 f1
+            paint_gap $diff $side $previous_end $f0 $previous_y $finger_y $kind
+            half_rect $diff $side $f0 [lindex $finger_y 0] $f1 [lindex $finger_y 1]
+            set previous_end $f1
+            set previous_y $finger_y
+        }
+        half_rect $diff $side $previous_end {*}[lrange $finger_y 0 0] [dict get $row end] [lindex $finger_y 1]
+
+        # AP contact and the contacts of the fingers
+        set ap_u [dict get $row ap]
+        set short_y [narrower $span_y $input_y]
+        half_contact $contact $side $ap_u {*}[wider $span_y $input_y]
+        set rail_x {}
+        set stack_x {}
+        foreach item [dict get $row contacts] {
+            lassign $item u node
+            half_contact $contact $side $u {*}$finger_y
+            lappend ${node}_x [half_x $side $u]
+        }
+        dict set ::contacts $side $kind rail $rail_x
+        dict set ::contacts $side $kind stack $stack_x
+        dict set ::contacts $side $kind ap [half_x $side $ap_u]
+    }
+
+    # GATES
+    # Tune nfet gate taken down to the TUNE track, tune pfet gate up into the
+    # gap where its VSS tie runs, INP across the gap
+    lassign [dict get $row_n tune] t0 t1 wt
+    half_rect poly $side $t0 [expr {$tune_y - 0.165}] $t1 [expr {$n_top + $endcap}]
+    set x [half_x $side [expr {($t0 + $t1) / 2.0}]]
+    poly_contact $x $tune_y y
+    li_m2 $x $tune_y
+
+    lassign [dict get $row_p tune] t0 t1 wt
+    half_rect poly $side $t0 [expr {$vss_line_y - 0.165}] $t1 [expr {$p_bottom + $wt + $endcap}]
+    half_rect poly $side [expr {$tie_u - 0.135}] [expr {$vss_line_y - 0.165}] $t1 [expr {$vss_line_y + 0.165}]
+    poly_contact [half_x $side $tie_u] $vss_line_y y
+    dict set ::vss_ties $side [half_x $side $tie_u]
+
+    lassign [dict get $row_n input] n0 n1 wi_n
+    lassign [dict get $row_p input] p0 p1 wi_p
+    set jog_y [expr {$floor_tie_y + 0.165 + 0.21}]
+    half_rect poly $side $n0 [expr {$n_top - $wi_n - $endcap}] $n1 $jog_y
+    half_rect poly $side $p0 $jog_y $p1 [expr {$p_bottom + $wi_p + $endcap}]
+    half_rect poly $side [expr {min($n0, $p0)}] [expr {$jog_y - 0.15}] [expr {max($n1, $p1)}] $jog_y
+    half_rect poly $side [expr {($n0 + $n1) / 2.0}] [expr {$pin_y - 0.165}] $pad_u $jog_y
+    set x [half_x $side $pad_u]
+    poly_contact $x $pin_y y
+    li_via $x $pin_y
+    m1_via $x $pin_y
+    pin $input metal2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}] \
+        $ports_vcro_stage
+
+    # Enable gates joined by a poly bar outside each row, contacted once on the
+    # stack side and taken to EN or ENB
+    foreach kind {n p} track_y [list $en_y $enb_y] {
+        set row [set row_$kind]
+        set we [dict get $row finger_w]
+        set fingers [dict get $row fingers]
+        set first [lindex $fingers 0 0]
+        set last [lindex $fingers end 1]
+        if {$kind eq "n"} {
+            set edge [expr {$n_top - $we}]
+            set bar [list [expr {$edge - $endcap - 0.2}] [expr {$edge - $endcap}]]
+            set reach [list [expr {$track_y - 0.165}] $n_top]
+        } else {
+            set edge [expr {$p_bottom + $we}]
+            set bar [list [expr {$edge + $endcap}] [expr {$edge + $endcap + 0.2}]]
+            set reach [list $p_bottom [expr {$track_y + 0.165}]]
+        }
+        foreach finger $fingers {
+            lassign $finger f0 f1
+            if {$kind eq "n"} {
+                half_rect poly $side $f0 [lindex $bar 0] $f1 [expr {$n_top + $endcap}]
+            } else {
+                half_rect poly $side $f0 [expr {$p_bottom - $endcap}] $f1 [lindex $bar 1]
+            }
+        }
+        # The bar runs on past the row's end, where its contact clears every
+        # contact column of the row
+        set u [expr {[dict get $row end] + 0.3}]
+        half_rect poly $side $first {*}[lrange $bar 0 0] [expr {$u + 0.135}] [lindex $bar 1]
+        if {$kind eq "n"} {
+            half_rect poly $side [expr {$u - 0.135}] [expr {$track_y - 0.165}] [expr {$u + 0.135}] [lindex $bar 1]
+        } else {
+            half_rect poly $side [expr {$u - 0.135}] [lindex $bar 0] [expr {$u + 0.135}] [expr {$track_y + 0.165}]
+        }
+        set x [half_x $side $u]
+        poly_contact $x $track_y y
+        li_m2 $x $track_y
+    }
+}
+
+proc narrower {a b} {
+    if {[lindex $a 1] - [lindex $a 0] <= [lindex $b 1] - [lindex $b 0]} {
+        return $a
+    }
+    return $b
+}
+proc wider {a b} {
+    if {[lindex $a 1] - [lindex $a 0] > [lindex $b 1] - [lindex $b 0]} {
+        return $a
+    }
+    return $b
+}
+
+# Diffusion between two gates at u0 and u1 whose channels span y ranges a and b.
+# The common part is full width; the part only the wider channel has is
+# pulled back 0.075 from the narrower gate.
+proc paint_gap {diff side u0 u1 a b kind} {
+    set lo [expr {max([lindex $a 0], [lindex $b 0])}]
+    set hi [expr {min([lindex $a 1], [lindex $b 1])}]
+    half_rect $diff $side $u0 $lo $u1 $hi
+    set all_lo [expr {min([lindex $a 0], [lindex $b 0])}]
+    set all_hi [expr {max([lindex $a 1], [lindex $b 1])}]
+    set a_wider [expr {[lindex $a 1] - [lindex $a 0] > [lindex $b 1] - [lindex $b 0]}]
+    if {$a_wider} {
+        set v0 $u0
+        set v1 [expr {$u1 - 0.075}]
+    } else {
+        set v0 [expr {$u0 + 0.075}]
+        set v1 $u1
+    }
+    if {$all_lo < $lo} {
+        half_rect $diff $side $v0 $all_lo $v1 $lo
+    }
+    if {$all_hi > $hi} {
+        half_rect $diff $side $v0 $hi $v1 $all_hi
+    }
+}
+
+proc half_contact {contact side u y0 y1} {
+    diff_contact $contact [half_x $side $u] [expr {$y0 + 0.06}] [expr {$y1 - 0.06}]
+}
+
+
+# SUPPLIES, STACK NODES AND AP OF ONE HALF
+# Rail contacts run on li to their rail across the gate bar. The stack
+# contacts (PDP, PUP) are joined on metal1 over the row.
+proc half_wiring {side} {
+    global n_top p_bottom vdd_y row_n row_p ap_line_y floor_bottom floor_top floor_out_u floor_ap_u \
+        floor_gate_u0 floor_gate_u1 floor_tie_y endcap
+    foreach kind {n p} {
+        set row [set row_$kind]
+        set we [dict get $row finger_w]
+        if {$kind eq "n"} {
+            set row_y [list [expr {$n_top - $we}] $n_top]
+            set bar_y [expr {$n_top - 0.2}]
+        } else {
+            set row_y [list $p_bottom [expr {$p_bottom + $we}]]
+            set bar_y [expr {$p_bottom + 0.2}]
+        }
+        foreach x [dict get $::contacts $side $kind rail] {
+            if {$kind eq "n"} {
+                rect li [expr {$x - 0.085}] 0.155 [expr {$x + 0.085}] [lindex $row_y 1]
+            } else {
+                rect li [expr {$x - 0.085}] [lindex $row_y 0] [expr {$x + 0.085}] $vdd_y
+            }
+        }
+        set stack [dict get $::contacts $side $kind stack]
+        foreach x $stack {
+            li_via $x $bar_y
+        }
+        set x0 [expr {[tcl::mathfunc::min {*}$stack] - 0.115}]
+        set x1 [expr {[tcl::mathfunc::max {*}$stack] + 0.115}]
+        rect metal1 $x0 [expr {$bar_y - 0.145}] $x1 [expr {$bar_y + 0.145}]
+    }
+
+    # AP joins its two contacts on li across the gap
+    set xn [dict get $::contacts $side n ap]
+    set xp [dict get $::contacts $side p ap]
+    set xg [half_x $side $::ap_gap_u]
+    rect li [expr {min($xn, $xg) - 0.085}] [expr {$n_top - 0.2}] [expr {max($xn, $xg) + 0.085}] $n_top
+    rect li [expr {$xg - 0.085}] [expr {$n_top - 0.2}] [expr {$xg + 0.085}] [expr {$p_bottom + 0.2}]
+    rect li [expr {min($xp, $xg) - 0.085}] $p_bottom [expr {max($xp, $xg) + 0.085}] [expr {$p_bottom + 0.2}]
+
+    # FLOOR NFET
+    set out_x [half_x $side $floor_out_u]
+    set ap_x [half_x $side $floor_ap_u]
+    half_rect ndiff $side [expr {$floor_out_u - 0.145}] $floor_bottom [expr {$floor_ap_u + 0.145}] $floor_top
+    half_rect poly $side $floor_gate_u0 [expr {$floor_bottom - $endcap}] $floor_gate_u1 [expr {$floor_top + $endcap}]
+    foreach x [list $out_x $ap_x] {
+        diff_contact ndiffc $x [expr {$floor_bottom + 0.06}] [expr {$floor_top - 0.06}]
+    }
+
+    # Floor AP on li under the device to the AP line
+    rect li [expr {$ap_x - 0.085}] [expr {$ap_line_y - 0.085}] [expr {$ap_x + 0.085}] $floor_bottom
+    rect li [expr {min($ap_x, $xg) - 0.085}] [expr {$ap_line_y - 0.085}] [expr {max($ap_x, $xg) + 0.085}] \
+        [expr {$ap_line_y + 0.085}]
+
+    # Floor output on metal1 to the output strap
+    set floor_y [expr {($floor_bottom + $floor_top) / 2.0}]
+    li_via $out_x $floor_y
+    set strap_x [half_x $side 0]
+    rect metal1 [expr {min($out_x, $strap_x) - 0.115}] [expr {$floor_y - 0.115}] \
+        [expr {max($out_x, $strap_x) + 0.115}] [expr {$floor_y + 0.115}]
+
+    # Floor gate tied to the nearest VDD contact of the enable pfets
+    set vdd_contacts [dict get $::contacts $side p rail]
+    set best [lindex $vdd_contacts 0]
+    set x_gate0 [half_x $side $floor_gate_u0]
+    set x_gate1 [half_x $side $floor_gate_u1]
+    set target [half_x $side [expr {($floor_gate_u0 + $floor_gate_u1) / 2.0}]]
+    foreach x $vdd_contacts {
+        if {abs($x - $target) < abs($best - $target)} {
+            set best $x
         }
     }
-    mrect metal1 $side [expr {$pdn_end - 0.115}] [expr {$n_top + 0.14}] [expr {$stack_x + 0.115}] [expr {$n_top + 0.37}]
-
-    # pfet row: VDD straps up to the rail, PUP straps down to a bar below the row
-    for {set k 0} {$k <= $enable_p_nf} {incr k} {
-        set x [expr {$stack_x - $k * $enable_p_pitch}]
-        if {$k % 2} {
-            strap $side $x $p_bottom $stack_p_top $p_bottom [expr {$vdd_tap_y + 0.24}]
-        } else {
-            strap $side $x $p_bottom $stack_p_top [expr {$p_bottom - 0.37}] $stack_p_top
-            set pup_end $x
-        }
-    }
-    mrect metal1 $side [expr {$pup_end - 0.115}] [expr {$p_bottom - 0.37}] [expr {$stack_x + 0.115}] [expr {$p_bottom - 0.14}]
-
-    # EN below the nfet row and ENB above the pfet row. Poly bars join the
-    # gates, li bars the gate contacts, and each takes its via over the shared
-    # contact, which has no strap on that side.
-    set n_pad [expr {[alternate_contacts $enable_n_nf $enable_n_l] ? 0.165 : max($enable_n_l / 2.0, 0.135)}]
-    set first_n [expr {$stack_x - ($enable_n_nf - 0.5) * $enable_n_pitch}]
-    set last_n [expr {$stack_x - $enable_n_pitch / 2.0}]
-    mrect poly $side [expr {$first_n - $n_pad}] [expr {$n_bottom - 0.44}] [expr {$last_n + $n_pad}] [expr {$n_bottom - 0.11}]
-    if {![alternate_contacts $enable_n_nf $enable_n_l]} {
-        poly_contact [mirror $side $last_n] [expr {$n_bottom - 0.275}] x
-    }
-    mrect li $side [expr {$first_n - 0.165}] [expr {$n_bottom - 0.385}] [expr {$stack_x + 0.085}] [expr {$n_bottom - 0.19}]
-    li_via [mirror $side $stack_x] $en_y
-    m1_via [mirror $side $stack_x] $en_y
-    set p_pad [expr {[alternate_contacts $enable_p_nf $enable_p_l] ? 0.165 : max($enable_p_l / 2.0, 0.135)}]
-    set first_p [expr {$stack_x - ($enable_p_nf - 0.5) * $enable_p_pitch}]
-    set last_p [expr {$stack_x - $enable_p_pitch / 2.0}]
-    mrect poly $side [expr {$first_p - $p_pad}] [expr {$stack_p_top + 0.11}] [expr {$last_p + $p_pad}] [expr {$stack_p_top + 0.485}]
-    if {![alternate_contacts $enable_p_nf $enable_p_l]} {
-        poly_contact [mirror $side $last_p] $enb_y x
-    }
-    mrect li $side [expr {$first_p - 0.165}] [expr {$stack_p_top + 0.235}] [expr {$stack_x + 0.085}] [expr {$stack_p_top + 0.405}]
-    li_via [mirror $side $stack_x] $enb_y
-    m1_via [mirror $side $stack_x] $enb_y
-
-    # input gate, poly joined across the well edge, taken out on li to the pin
-    mrect poly $side [expr {$input_x - $input_n_l / 2.0}] $stack_n_top [expr {$input_x + $input_n_l / 2.0}] $p_bottom
-    poly_contact [mirror $side $input_x] $inp_gate_y x
-    mrect li $side [expr {$inp_via_x - 0.085}] [expr {$inp_gate_y - 0.085}] $input_x [expr {$inp_gate_y + 0.085}]
-    li_via [mirror $side $inp_via_x] $inp_gate_y
-    m1_via [mirror $side $inp_via_x] $inp_gate_y
-    set x [mirror $side $inp_via_x]
-    pin $input metal2 [expr {$x - 0.13}] $pin_bottom [expr {$x + 0.13}] $pin_top $ports_vcro_stage
-
-    # inverter output: metal1 joins the rows, a li plate joins the tune element
-    # over the shorter of the two devices in each row
-    strap $side $node_x $n_bottom $stack_n_top $n_bottom $stack_p_top
-    mrect mcon $side [expr {$node_x - 0.085}] [expr {$p_bottom + 0.06}] [expr {$node_x + 0.085}] [expr {$stack_p_top - 0.06}]
-    mrect li $side [expr {$node_x - 0.085}] [expr {$n_bottom - 0.02}] [expr {$tune_a_x + 0.085}] \
-        [expr {$n_bottom + min($input_n_w, $tune_n_w) + 0.02}]
-    mrect li $side [expr {$node_x - 0.085}] [expr {$p_bottom - 0.02}] [expr {$tune_a_x + 0.085}] \
-        [expr {$p_bottom + min($input_p_w, $tune_p_w) + 0.02}]
-
-    vcro_tune $side $output
+    half_rect poly $side $floor_gate_u0 $floor_top $floor_gate_u1 [expr {$floor_tie_y + 0.165}]
+    rect poly [expr {min($x_gate0, $x_gate1, $best - 0.135)}] [expr {$floor_tie_y - 0.165}] \
+        [expr {max($x_gate0, $x_gate1, $best + 0.135)}] [expr {$floor_tie_y + 0.165}]
+    poly_contact $best $floor_tie_y y
+    rect li [expr {$best - 0.085}] $floor_tie_y [expr {$best + 0.085}] $p_bottom
 }
 
 half P INP OUTN
 half N INN OUTP
+half_wiring P
+half_wiring N
 
-# LATCH
-# NAND2 (OUTP, R) driving OUTN and the inverter driving OUTP, each row one
-# diffusion. The nfet row reads OUTN, MID, VSS, OUTP and the pfet row VDD,
-# OUTN, VDD, OUTP, so the inverter's gates line up on their left edges. The
-# nfets sit at the top of their row with the floor nfets, R is taken below
-# them and OUTN and OUTP cross between the rows.
-set latch_n_bottom [expr {$n_top - $nand_data_n_w}]
-set latch_n_y [expr {$n_top - $nand_data_n_w / 2.0}]
-set latch_p_y [expr {$p_bottom + $nand_data_p_w / 2.0}]
-device nand_data_n nfet_01v8 $nand_data_n_w $nand_data_n_l $data_x $latch_n_y
-device nand_reset_n nfet_01v8 $nand_reset_n_w $nand_reset_n_l $reset_x $latch_n_y
-device latch_inv_n nfet_01v8 $latch_inv_n_w $latch_inv_n_l $inverter_n_x $latch_n_y
-device nand_data_p pfet_01v8 $nand_data_p_w $nand_data_p_l $data_x $latch_p_y
-device nand_reset_p pfet_01v8 $nand_reset_p_w $nand_reset_p_l $reset_x $latch_p_y
-device latch_inv_p pfet_01v8 $latch_inv_p_w $latch_inv_p_l $inverter_p_x $latch_p_y
-
-foreach {x l} [list $data_x $nand_data_n_l $reset_x $nand_reset_n_l] {
-    rect poly [expr {$x - $l / 2.0}] $n_top [expr {$x + $l / 2.0}] $p_bottom
+# LATCH ROWS
+set n_span [list [expr {$n_top - $tune_n_w}] $n_top]
+set p_span [list $p_bottom [expr {$p_bottom + $tune_p_w}]]
+proc n_y {w} {
+    return [list [expr {$::n_top - $w}] $::n_top]
 }
-set inverter_gate_left [expr {$latch_rail_x + 0.145}]
-set inverter_gate_x [expr {$inverter_gate_left + min($latch_inv_n_l, $latch_inv_p_l) / 2.0}]
-rect poly $inverter_gate_left $n_top [expr {$inverter_gate_left + min($latch_inv_n_l, $latch_inv_p_l)}] $p_bottom
-
-set reset_gate_y [expr {$latch_n_bottom - 0.52}]
-set data_gate_y [expr {$n_top + 0.3}]
-set inverter_gate_y [expr {$data_gate_y + 0.34}]
-set jog_y [expr {$n_top + 0.3}]
-if {$inverter_gate_y + 0.275 > $p_bottom} {
-    error "vcro_stage: latch gate contacts do not fit between the rows"
-}
-if {$reset_gate_y - 0.145 < 0.48 + 0.14} {
-    error "vcro_stage: the R contact does not fit below the latch nfets"
+proc p_y {w} {
+    return [list $::p_bottom [expr {$::p_bottom + $w}]]
 }
 
-# R to its track, the contact moved under MID so that the VSS strap clears it
-rect poly [expr {$reset_x - $nand_reset_n_l / 2.0}] [expr {$reset_gate_y - 0.165}] \
-    [expr {$reset_x + $nand_reset_n_l / 2.0}] $latch_n_bottom
-rect poly [expr {$mid_x - 0.135}] [expr {$reset_gate_y - 0.165}] [expr {$reset_x + $nand_reset_n_l / 2.0}] \
-    [expr {$reset_gate_y + 0.165}]
-poly_contact $mid_x $reset_gate_y y
-li_via $mid_x $reset_gate_y
-rect metal1 [expr {$mid_x - 0.115}] [expr {$reset_track_y - 0.16}] [expr {$mid_x + 0.115}] [expr {$reset_gate_y + 0.145}]
-m1_via $mid_x $reset_track_y
+# Diffusion between gate edges x0 and x1, the gates' channels spanning a and b
+proc gap_abs {diff x0 x1 a b} {
+    set lo [expr {max([lindex $a 0], [lindex $b 0])}]
+    set hi [expr {min([lindex $a 1], [lindex $b 1])}]
+    rect $diff $x0 $lo $x1 $hi
+    set all_lo [expr {min([lindex $a 0], [lindex $b 0])}]
+    set all_hi [expr {max([lindex $a 1], [lindex $b 1])}]
+    if {[lindex $a 1] - [lindex $a 0] > [lindex $b 1] - [lindex $b 0]} {
+        set v0 $x0
+        set v1 [expr {$x1 - 0.075}]
+    } else {
+        set v0 [expr {$x0 + 0.075}]
+        set v1 $x1
+    }
+    if {$all_lo < $lo} {
+        rect $diff $v0 $all_lo $v1 $lo
+    }
+    if {$all_hi > $hi} {
+        rect $diff $v0 $hi $v1 $all_hi
+    }
+}
 
-# OUTN: NAND drains and the inverter gate
-li_via $outn_x $latch_n_y
-rect metal1 [expr {$outn_x - 0.115}] [expr {$latch_n_y - 0.145}] [expr {$outn_x + 0.115}] [expr {$jog_y + 0.115}]
-rect metal1 [expr {$outn_x - 0.115}] [expr {$jog_y - 0.115}] [expr {$mid_x + 0.115}] [expr {$jog_y + 0.115}]
-rect metal1 [expr {$mid_x - 0.115}] [expr {$jog_y - 0.115}] [expr {$mid_x + 0.115}] [expr {$latch_p_y + 0.145}]
-li_via $mid_x $latch_p_y
-poly_contact $inverter_gate_x $inverter_gate_y x
-rect li [expr {$mid_x - 0.085}] [expr {$inverter_gate_y - 0.085}] $inverter_gate_x [expr {$inverter_gate_y + 0.085}]
-li_via $mid_x $inverter_gate_y
+# Shared gate through the gap, ln wide over the nfet and lp over the pfet. The
+# wider part stops 0.075 short of the narrower gate's diffusion.
+proc shared_gate {x ln lp} {
+    set wide [expr {max($ln, $lp) / 2.0}]
+    set y0 [expr {$::n_top + ($lp > $ln ? 0.075 : 0)}]
+    set y1 [expr {$::p_bottom - ($ln > $lp ? 0.075 : 0)}]
+    rect poly [expr {$x - $ln / 2.0}] [expr {$::n_top - 0.01}] [expr {$x + $ln / 2.0}] [expr {$y0 + 0.01}]
+    rect poly [expr {$x - $wide}] $y0 [expr {$x + $wide}] $y1
+    rect poly [expr {$x - $lp / 2.0}] [expr {$y1 - 0.01}] [expr {$x + $lp / 2.0}] [expr {$::p_bottom + 0.01}]
+}
 
-# OUTP: inverter drains and the NAND data gate
-li_via $outp_n_x $latch_n_y
-li_via $outp_p_x $latch_p_y
-rect metal1 [expr {min($outp_n_x, $outp_p_x) - 0.115}] [expr {$latch_n_y - 0.145}] \
-    [expr {max($outp_n_x, $outp_p_x) + 0.115}] [expr {$latch_p_y + 0.145}]
-poly_contact $data_x $data_gate_y x
-rect li $data_x [expr {$data_gate_y - 0.085}] [expr {$outp_p_x + 0.085}] [expr {$data_gate_y + 0.085}]
-li_via $outp_p_x $data_gate_y
+proc span_of {a b} {
+    return [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {max([lindex $a 1], [lindex $b 1])}]]
+}
 
-# latch rails
-rect li [expr {$latch_rail_x - 0.085}] $vss_tap_y [expr {$latch_rail_x + 0.085}] [expr {$latch_n_bottom + 0.1}]
-foreach x [list $outn_x $latch_rail_x] {
-    li_via $x $latch_p_y
-    rect metal1 [expr {$x - 0.115}] [expr {$latch_p_y - 0.145}] [expr {$x + 0.115}] $vdd_tap_y
+proc column {contact x span} {
+    diff_contact $contact $x [expr {[lindex $span 0] + 0.06}] [expr {[lindex $span 1] - 0.06}]
+}
+
+set tune_in [expr {$x_outn - 0.14}]
+set tune_in_n [expr {$x_outp + 0.14}]
+
+# nfet row: OUTN, data, MID, reset, VSS, inverter, OUTP
+set data_n_y [n_y $nand_data_n_w]
+set reset_n_y [n_y $nand_reset_n_w]
+set inv_n_y [n_y $latch_inv_n_w]
+set d0 [expr {$data_x - $nand_data_n_l / 2.0}]
+set d1 [expr {$data_x + $nand_data_n_l / 2.0}]
+set r0 [expr {$reset_x - $nand_reset_n_l / 2.0}]
+set r1 [expr {$reset_x + $nand_reset_n_l / 2.0}]
+set i0 [expr {$inverter_x - $latch_inv_n_l / 2.0}]
+set i1 [expr {$inverter_x + $latch_inv_n_l / 2.0}]
+gap_abs ndiff $tune_in $d0 $n_span $data_n_y
+rect ndiff $d0 {*}[lrange $data_n_y 0 0] $d1 [lindex $data_n_y 1]
+gap_abs ndiff $d1 $r0 $data_n_y $reset_n_y
+rect ndiff $r0 {*}[lrange $reset_n_y 0 0] $r1 [lindex $reset_n_y 1]
+gap_abs ndiff $r1 $i0 $reset_n_y $inv_n_y
+rect ndiff $i0 {*}[lrange $inv_n_y 0 0] $i1 [lindex $inv_n_y 1]
+gap_abs ndiff $i1 $tune_in_n $inv_n_y $n_span
+column ndiffc $x_outn [span_of $n_span $data_n_y]
+column ndiffc $x_outp [span_of $n_span $inv_n_y]
+if {$latch_inv_n_w >= $nand_reset_n_w} {
+    set vss_x [expr {$i0 - 0.14}]
+} else {
+    set vss_x [expr {$i0 - 0.2}]
+}
+column ndiffc $vss_x [span_of $reset_n_y $inv_n_y]
+
+# pfet row: OUTN, data, VDD, reset, OUTN, a break, VDD, inverter, OUTP
+set data_p_y [p_y $nand_data_p_w]
+set reset_p_y [p_y $nand_reset_p_w]
+set inv_p_y [p_y $latch_inv_p_w]
+set pd0 [expr {$data_x - $nand_data_p_l / 2.0}]
+set pd1 [expr {$data_x + $nand_data_p_l / 2.0}]
+set pr0 [expr {$reset_x - $nand_reset_p_l / 2.0}]
+set pr1 [expr {$reset_x + $nand_reset_p_l / 2.0}]
+set pi0 [expr {$inverter_x - $latch_inv_p_l / 2.0}]
+set pi1 [expr {$inverter_x + $latch_inv_p_l / 2.0}]
+gap_abs pdiff $tune_in $pd0 $p_span $data_p_y
+rect pdiff $pd0 {*}[lrange $data_p_y 0 0] $pd1 [lindex $data_p_y 1]
+gap_abs pdiff $pd1 $pr0 $data_p_y $reset_p_y
+rect pdiff $pr0 {*}[lrange $reset_p_y 0 0] $pr1 [lindex $reset_p_y 1]
+rect pdiff $pr1 {*}[lrange $reset_p_y 0 0] [expr {$pr1 + $row_end}] [lindex $reset_p_y 1]
+rect pdiff [expr {$pi0 - $row_end}] {*}[lrange $inv_p_y 0 0] $pi0 [lindex $inv_p_y 1]
+rect pdiff $pi0 {*}[lrange $inv_p_y 0 0] $pi1 [lindex $inv_p_y 1]
+gap_abs pdiff $pi1 $tune_in_n $inv_p_y $p_span
+column pdiffc $x_outn [span_of $p_span $data_p_y]
+column pdiffc $x_outp [span_of $p_span $inv_p_y]
+if {$nand_data_p_w >= $nand_reset_p_w} {
+    set vdd_x [expr {$pd1 + [contact_offset_from $nand_data_p_w $nand_reset_p_w]}]
+} else {
+    set vdd_x [expr {$pr0 - [contact_offset_from $nand_reset_p_w $nand_data_p_w]}]
+}
+column pdiffc $vdd_x [span_of $data_p_y $reset_p_y]
+set outn2_x [expr {$pr1 + 0.14}]
+column pdiffc $outn2_x $reset_p_y
+set vdd2_x [expr {$pi0 - 0.14}]
+column pdiffc $vdd2_x $inv_p_y
+
+# Latch gates run through the gap from row to row. R is taken down to its
+# track under the nfet.
+foreach {x ln lp wn wp} [list $data_x $nand_data_n_l $nand_data_p_l $nand_data_n_w $nand_data_p_w \
+                             $inverter_x $latch_inv_n_l $latch_inv_p_l $latch_inv_n_w $latch_inv_p_w] {
+    rect poly [expr {$x - $ln / 2.0}] [expr {$n_top - $wn - $endcap}] [expr {$x + $ln / 2.0}] $n_top
+    shared_gate $x $ln $lp
+    rect poly [expr {$x - $lp / 2.0}] $p_bottom [expr {$x + $lp / 2.0}] [expr {$p_bottom + $wp + $endcap}]
+}
+rect poly $r0 [expr {$reset_y - 0.165}] $r1 $n_top
+shared_gate $reset_x $nand_reset_n_l $nand_reset_p_l
+rect poly $pr0 $p_bottom $pr1 [expr {$p_bottom + $nand_reset_p_w + $endcap}]
+poly_contact $reset_x $reset_y y
+li_m2 $reset_x $reset_y
+
+# Latch supplies
+rect li [expr {$vss_x - 0.085}] 0.155 [expr {$vss_x + 0.085}] [expr {$vss_line_y + 0.085}]
+foreach x [list $vdd_x $vdd2_x] {
+    rect li [expr {$x - 0.085}] $p_bottom [expr {$x + 0.085}] $vdd_y
+}
+
+# GAP LINES
+# VSS ties of both tune pfets, OUTP to the data gate and OUTN to the inverter
+# gate, each on li across the latch gates
+set tie_p [dict get $vss_ties P]
+set tie_n [dict get $vss_ties N]
+rect li [expr {$tie_p - 0.085}] [expr {$vss_line_y - 0.085}] [expr {$tie_n + 0.085}] [expr {$vss_line_y + 0.085}]
+
+poly_contact $data_x $outp_line_y x
+rect li $data_x [expr {$outp_line_y - 0.085}] [expr {$x_outp + 0.085}] [expr {$outp_line_y + 0.085}]
+li_via $x_outp $outp_line_y
+
+poly_contact $inverter_x $outn_line_y x
+rect li [expr {$x_outn - 0.085}] [expr {$outn_line_y - 0.085}] $inverter_x [expr {$outn_line_y + 0.085}]
+li_via $x_outn $outn_line_y
+rect li [expr {$outn2_x - 0.085}] $outn_line_y [expr {$outn2_x + 0.085}] [expr {$p_bottom + 0.2}]
+
+# OUTPUT STRAPS
+# Each output joins its two contacts on metal1 across the gap and leaves the
+# cell through one via to a metal2 pin
+foreach {name x} [list OUTN $x_outn OUTP $x_outp] {
+    li_via $x [expr {$n_top - 0.145}]
+    li_via $x [expr {$p_bottom + 0.145}]
+    rect metal1 [expr {$x - 0.115}] [expr {$n_top - 0.29}] [expr {$x + 0.115}] [expr {$p_bottom + 0.29}]
+    m1_via $x $pin_y
+    pin $name metal2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}] \
+        $ports_vcro_stage
 }
 
 # OUTPUT
@@ -359,7 +655,7 @@ drc catchup
 set errors 0
 foreach {why boxes} [drc listall why] {
     incr errors [llength $boxes]
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+    puts "  $why: [llength $boxes] at [lrange $boxes 0 40]"
 }
 puts "vcro_stage: $errors magic DRC errors"
 
