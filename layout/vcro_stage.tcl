@@ -190,13 +190,13 @@ set n_top [expr {$reset_y + 0.085 + 0.19 + $n_height}]
 # gates, the floor nfet and the ring pins
 set vss_line_y [expr {$n_top + $endcap + $poly_space + 0.165}]
 set outp_line_y [expr {$vss_line_y + 0.54}]
-set outn_line_y [expr {$outp_line_y + 0.34}]
+set outn_line_y [expr {$outp_line_y + 0.45}]
 set floor_bottom [expr {$n_top + 0.6}]
 set floor_top [expr {$floor_bottom + $tune_floor_n_w}]
 set floor_tie_y [expr {$floor_top + $endcap + 0.165}]
 set ap_line_y [expr {$n_top + 0.3}]
 set p_bottom [expr {max($floor_tie_y + 0.165 + $poly_space + $endcap,
-                        $outn_line_y + 0.085 + 0.19,
+                        $outn_line_y + 0.085 + 0.235,
                         $floor_top + $well_space + $well_enclosure)}]
 set pin_y [expr {$p_bottom - $endcap - $poly_space - 0.165}]
 set well_bottom [expr {$p_bottom - $well_enclosure}]
