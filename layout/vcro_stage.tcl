@@ -51,7 +51,7 @@ proc contact_offset_from {a b} {
 # the input gate, then the enable fingers. u is the distance from the output
 # contact. Both halves share these offsets, half P running to the left of
 # OUTN and half N to the right of OUTP.
-proc half_row {tune input enable} {
+proc half_row {tune input enable start} {
     set wt [set ::${tune}_w]
     set lt [set ::${tune}_l]
     set wi [set ::${input}_w]
@@ -61,7 +61,7 @@ proc half_row {tune input enable} {
     set nf [set ::${enable}_nf]
 
     set row [dict create]
-    set u 0.14
+    set u $start
     dict set row tune [list $u [expr {$u + $lt}] $wt]
     set u [expr {$u + $lt}]
     dict set row ap [expr {$u + [contact_offset_from $wt $wi]}]
@@ -70,8 +70,10 @@ proc half_row {tune input enable} {
     set u [expr {$u + $li}]
 
     # Fingers alternate the inner supply node (PUP or PDP) and the rail
-    set contacts [list [list [expr {$u + [contact_offset_from $wi $we]}] stack]]
-    set u [expr {$u + [gap_width $wi $we]}]
+    # The first stack contact keeps 0.2 from the input gate, so that the AP
+    # strap can run outside AP between the rows
+    set contacts [list [list [expr {$u + 0.2}] stack]]
+    set u [expr {$u + $::stepped}]
     set fingers {}
     for {set k 0} {$k < $nf} {incr k} {
         lappend fingers [list $u [expr {$u + $le}]]
@@ -92,64 +94,90 @@ proc half_row {tune input enable} {
     return $row
 }
 
-set row_n [half_row tune_n input_n enable_n]
-set row_p [half_row tune_p input_p enable_p]
-
 # The INP gate is one poly from the nfet to the pfet. Where the two rows put
 # it at different offsets the poly jogs between the rows.
 proc centre {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
-set input_u_n [centre [dict get $row_n input]]
-set input_u_p [centre [dict get $row_p input]]
+
+# OUTPUT COLUMNS
+# Each output contact sits 0.14 from the wider of its two gates, the tune
+# gate of its half or the latch gate beside it (data for OUTN, inverter for
+# OUTP). tune is the contact's distance from the tune gate in each row and
+# latch its distance from the latch gate.
+foreach {side latch} {P nand_data N latch_inv} {
+    foreach kind {n p} {
+        set wt [set tune_${kind}_w]
+        set wl [set ${latch}_${kind}_w]
+        set gap [gap_width $wt $wl]
+        set tune [expr {$wt >= $wl - 1e-6 ? 0.14 : $gap - 0.14}]
+        set geo($side,tune_$kind) $tune
+        set geo($side,latch_$kind) [expr {$gap - $tune}]
+    }
+    set geo($side,latch_offset) [expr {max($geo($side,latch_n) + [set ${latch}_n_l] / 2.0,
+                                           $geo($side,latch_p) + [set ${latch}_p_l] / 2.0)}]
+    set geo($side,latch_edge) [expr {$geo($side,latch_offset)
+                                     - max([set ${latch}_n_l], [set ${latch}_p_l]) / 2.0}]
+}
 
 # GAP COLUMNS
 # Between the rows the tune pfet's VSS tie sits on the output side of its
-# gate, clear of the data gate's poly. The AP strap runs outside it and the
-# INP contact outside that, each 0.17 apart on li.
-set out_n_right [expr {[gap_width $tune_n_w $nand_data_n_w] - [contact_offset_from $tune_n_w $nand_data_n_w]}]
-set out_p_right [expr {[gap_width $tune_p_w $nand_data_p_w] - [contact_offset_from $tune_p_w $nand_data_p_w]}]
-set out_n_left [contact_offset_from $tune_n_w $latch_inv_n_w]
-set out_p_left [contact_offset_from $tune_p_w $latch_inv_p_w]
-set data_offset [expr {max($out_n_right + $nand_data_n_l / 2.0, $out_p_right + $nand_data_p_l / 2.0)}]
-set data_l [expr {max($nand_data_n_l, $nand_data_p_l)}]
-set tie_u [expr {max(0.345 - ($data_offset - $data_l / 2.0),
-                     [lindex [dict get $row_p tune] 0] - 0.135 + 0.005)}]
-set ap_gap_u [expr {max([dict get $row_n ap], [dict get $row_p ap], $tie_u + 0.34)}]
-set input_u [expr {max($input_u_n, $input_u_p)}]
-set pad_u [expr {max($input_u + 0.13, $ap_gap_u + 0.34)}]
+# gate, clear of the latch gate's poly. The AP strap runs outside it and the
+# INP contact outside that, each 0.17 apart on li. The floor nfet lies over
+# the enable fingers outside the INP contact, its gate along y, the contact
+# nearer INP being the output and the far one AP.
+foreach side {P N} {
+    set row_n [half_row tune_n input_n enable_n $geo($side,tune_n)]
+    set row_p [half_row tune_p input_p enable_p $geo($side,tune_p)]
+    set geo($side,row_n) $row_n
+    set geo($side,row_p) $row_p
+    set input_u [expr {max([centre [dict get $row_n input]], [centre [dict get $row_p input]])}]
+    set tune_p0 [lindex [dict get $row_p tune] 0]
+    set tie_u [expr {max(0.345 - $geo($side,latch_edge), $tune_p0 - 0.13)}]
+    set ap_gap_u [expr {max([dict get $row_n ap], [dict get $row_p ap], $tie_u + 0.34)}]
+    set pad_u [expr {max($input_u + 0.13, $ap_gap_u + 0.34)}]
+    set input_edge [expr {max([lindex [dict get $row_n input] 1], [lindex [dict get $row_p input] 1])}]
+    set floor_out_u [expr {max($pad_u + 0.34, $input_edge + 0.22)}]
+    set floor_gate_u0 [expr {$floor_out_u + 0.14}]
+    set floor_gate_u1 [expr {$floor_gate_u0 + $tune_floor_n_l}]
+    set floor_ap_u [expr {$floor_gate_u1 + 0.14}]
+    set floor_end_u [expr {$floor_ap_u + 0.145}]
+    foreach key {tie_u ap_gap_u pad_u floor_out_u floor_gate_u0 floor_gate_u1 floor_ap_u} {
+        set geo($side,$key) [set $key]
+    }
+    set geo($side,width) [expr {max([dict get $row_n end] + 0.75, [dict get $row_p end] + 0.75,
+                                    $floor_end_u + 0.3)}]
+}
 
-# FLOOR NFET
-# It lies between the rows over the enable fingers, outside the INP contact,
-# with its gate along y. The contact nearer INP is the output, the far one AP.
-set floor_out_u [expr {$pad_u + 0.34}]
-set floor_gate_u0 [expr {$floor_out_u + 0.14}]
-set floor_gate_u1 [expr {$floor_gate_u0 + $tune_floor_n_l}]
-set floor_ap_u [expr {$floor_gate_u1 + 0.14}]
-set floor_end_u [expr {$floor_ap_u + 0.145}]
-
-set half_width [expr {max([dict get $row_n end] + 0.75, [dict get $row_p end] + 0.75, $floor_end_u + 0.3)}]
+# Per-side values into the caller's scope
+proc side_values {side} {
+    foreach key {row_n row_p tie_u ap_gap_u pad_u floor_out_u floor_gate_u0 floor_gate_u1 floor_ap_u} {
+        uplevel 1 [list set $key $::geo($side,$key)]
+    }
+}
 
 # LATCH COLUMNS
 # Absolute x, from the OUTN contact at x_outn. The nfet row reads OUTN, data,
 # MID, reset, VSS, inverter, OUTP and the pfet row OUTN, data, VDD, reset,
 # OUTN, a break, VDD, inverter, OUTP. The n row's VSS diffusion is widened so
 # that the inverter gate lines up in both rows.
-set x_outn $half_width
+set x_outn $geo(P,width)
 set reset_l [expr {max($nand_reset_n_l, $nand_reset_p_l)}]
 set inverter_l [expr {max($latch_inv_n_l, $latch_inv_p_l)}]
 
-set data_x [expr {$x_outn + $data_offset}]
+set data_x [expr {$x_outn + $geo(P,latch_offset)}]
 set mid_n [gap_width $nand_data_n_w $nand_reset_n_w]
 set vdd_p [gap_width $nand_data_p_w $nand_reset_p_w]
 set reset_x [expr {$data_x + max($nand_data_n_l / 2.0 + $mid_n + $nand_reset_n_l / 2.0,
                                    $nand_data_p_l / 2.0 + $vdd_p + $nand_reset_p_l / 2.0)}]
+# The VSS contact keeps 0.34 from the R contact below the row, so that its li
+# passes it on the way to the rail
 set inverter_x [expr {$reset_x + max(
     $nand_reset_n_l / 2.0 + [gap_width $nand_reset_n_w $latch_inv_n_w] + $latch_inv_n_l / 2.0,
+    0.34 + 0.2 + $latch_inv_n_l / 2.0,
     $nand_reset_p_l / 2.0 + 2 * $row_end + $diff_space + $latch_inv_p_l / 2.0)}]
-set x_outp [expr {$inverter_x + max($latch_inv_n_l / 2.0 + [gap_width $latch_inv_n_w $tune_n_w] - $out_n_left,
-                                      $latch_inv_p_l / 2.0 + [gap_width $latch_inv_p_w $tune_p_w] - $out_p_left)}]
-set cell_width [expr {$x_outp + $half_width}]
+set x_outp [expr {$inverter_x + $geo(N,latch_offset)}]
+set cell_width [expr {$x_outp + $geo(N,width)}]
 
 proc half_x {side u} {
     if {$side eq "P"} {
@@ -236,9 +264,9 @@ foreach x [list 0.3 [expr {$cell_width - 0.3}]] {
 # Rows of one half are painted from the output outwards. The output contact
 # itself is drawn with the latch.
 proc half {side input output} {
-    global row_n row_p n_top p_bottom n_height p_height input_u_n input_u_p tune_floor_n_w tie_u pad_u \
-        floor_out_u floor_gate_u0 floor_gate_u1 floor_ap_u floor_end_u floor_bottom floor_top \
-        floor_tie_y ap_line_y vss_line_y pin_y en_y enb_y tune_y endcap ports_vcro_stage
+    global n_top p_bottom floor_bottom floor_top floor_tie_y ap_line_y vss_line_y pin_y en_y enb_y tune_y \
+        endcap ports_vcro_stage
+    side_values $side
 
     foreach kind {n p} {
         set row [set row_$kind]
@@ -308,11 +336,11 @@ proc half {side input output} {
 
     lassign [dict get $row_n input] n0 n1 wi_n
     lassign [dict get $row_p input] p0 p1 wi_p
-    set jog_y [expr {$floor_tie_y + 0.165 + 0.21}]
+    set jog_y [expr {$pin_y + 0.165}]
     half_rect poly $side $n0 [expr {$n_top - $wi_n - $endcap}] $n1 $jog_y
     half_rect poly $side $p0 $jog_y $p1 [expr {$p_bottom + $wi_p + $endcap}]
     half_rect poly $side [expr {min($n0, $p0)}] [expr {$jog_y - 0.15}] [expr {max($n1, $p1)}] $jog_y
-    half_rect poly $side [expr {($n0 + $n1) / 2.0}] [expr {$pin_y - 0.165}] $pad_u $jog_y
+    half_rect poly $side [expr {($n0 + $n1) / 2.0}] [expr {$pin_y - 0.165}] $pad_u [expr {$pin_y + 0.165}]
     set x [half_x $side $pad_u]
     poly_contact $x $pin_y y
     li_via $x $pin_y
@@ -407,8 +435,8 @@ proc half_contact {contact side u y0 y1} {
 # Rail contacts run on li to their rail across the gate bar. The stack
 # contacts (PDP, PUP) are joined on metal1 over the row.
 proc half_wiring {side} {
-    global n_top p_bottom vdd_y row_n row_p ap_line_y floor_bottom floor_top floor_out_u floor_ap_u \
-        floor_gate_u0 floor_gate_u1 floor_tie_y endcap
+    global n_top p_bottom vdd_y ap_line_y floor_bottom floor_top floor_tie_y endcap
+    side_values $side
     foreach kind {n p} {
         set row [set row_$kind]
         set we [dict get $row finger_w]
@@ -427,6 +455,9 @@ proc half_wiring {side} {
             }
         }
         set stack [dict get $::contacts $side $kind stack]
+        if {[llength $stack] < 2} {
+            continue
+        }
         foreach x $stack {
             li_via $x $bar_y
         }
@@ -438,10 +469,13 @@ proc half_wiring {side} {
     # AP joins its two contacts on li across the gap
     set xn [dict get $::contacts $side n ap]
     set xp [dict get $::contacts $side p ap]
-    set xg [half_x $side $::ap_gap_u]
+    set xg [half_x $side $ap_gap_u]
     rect li [expr {min($xn, $xg) - 0.085}] [expr {$n_top - 0.2}] [expr {max($xn, $xg) + 0.085}] $n_top
-    rect li [expr {$xg - 0.085}] [expr {$n_top - 0.2}] [expr {$xg + 0.085}] [expr {$p_bottom + 0.2}]
-    rect li [expr {min($xp, $xg) - 0.085}] $p_bottom [expr {max($xp, $xg) + 0.085}] [expr {$p_bottom + 0.2}]
+    set joint_y [expr {$p_bottom - 0.275}]
+    rect li [expr {$xg - 0.085}] [expr {$n_top - 0.2}] [expr {$xg + 0.085}] [expr {$joint_y + 0.085}]
+    rect li [expr {min($xp, $xg) - 0.085}] [expr {$joint_y - 0.085}] [expr {max($xp, $xg) + 0.085}] \
+        [expr {$joint_y + 0.085}]
+    rect li [expr {$xp - 0.085}] [expr {$joint_y - 0.085}] [expr {$xp + 0.085}] $p_bottom
 
     # FLOOR NFET
     set out_x [half_x $side $floor_out_u]
@@ -464,21 +498,21 @@ proc half_wiring {side} {
     rect metal1 [expr {min($out_x, $strap_x) - 0.115}] [expr {$floor_y - 0.115}] \
         [expr {max($out_x, $strap_x) + 0.115}] [expr {$floor_y + 0.115}]
 
-    # Floor gate tied to the nearest VDD contact of the enable pfets
+    # Floor gate tied to the nearest VDD contact of the enable pfets, on li
+    # along the tie row and up into the pfet row
     set vdd_contacts [dict get $::contacts $side p rail]
+    set tie_x [half_x $side [expr {($floor_gate_u0 + $floor_gate_u1) / 2.0}]]
     set best [lindex $vdd_contacts 0]
-    set x_gate0 [half_x $side $floor_gate_u0]
-    set x_gate1 [half_x $side $floor_gate_u1]
-    set target [half_x $side [expr {($floor_gate_u0 + $floor_gate_u1) / 2.0}]]
     foreach x $vdd_contacts {
-        if {abs($x - $target) < abs($best - $target)} {
+        if {abs($x - $tie_x) < abs($best - $tie_x)} {
             set best $x
         }
     }
     half_rect poly $side $floor_gate_u0 $floor_top $floor_gate_u1 [expr {$floor_tie_y + 0.165}]
-    rect poly [expr {min($x_gate0, $x_gate1, $best - 0.135)}] [expr {$floor_tie_y - 0.165}] \
-        [expr {max($x_gate0, $x_gate1, $best + 0.135)}] [expr {$floor_tie_y + 0.165}]
-    poly_contact $best $floor_tie_y y
+    rect poly [expr {$tie_x - 0.135}] [expr {$floor_tie_y - 0.165}] [expr {$tie_x + 0.135}] [expr {$floor_tie_y + 0.165}]
+    poly_contact $tie_x $floor_tie_y x
+    rect li [expr {min($tie_x, $best) - 0.085}] [expr {$floor_tie_y - 0.085}] [expr {max($tie_x, $best) + 0.085}] \
+        [expr {$floor_tie_y + 0.085}]
     rect li [expr {$best - 0.085}] $floor_tie_y [expr {$best + 0.085}] $p_bottom
 }
 
@@ -538,8 +572,6 @@ proc column {contact x span} {
     diff_contact $contact $x [expr {[lindex $span 0] + 0.06}] [expr {[lindex $span 1] - 0.06}]
 }
 
-set tune_in [expr {$x_outn - 0.14}]
-set tune_in_n [expr {$x_outp + 0.14}]
 
 # nfet row: OUTN, data, MID, reset, VSS, inverter, OUTP
 set data_n_y [n_y $nand_data_n_w]
@@ -551,13 +583,13 @@ set r0 [expr {$reset_x - $nand_reset_n_l / 2.0}]
 set r1 [expr {$reset_x + $nand_reset_n_l / 2.0}]
 set i0 [expr {$inverter_x - $latch_inv_n_l / 2.0}]
 set i1 [expr {$inverter_x + $latch_inv_n_l / 2.0}]
-gap_abs ndiff $tune_in $d0 $n_span $data_n_y
+gap_abs ndiff [expr {$x_outn - $geo(P,tune_n)}] $d0 $n_span $data_n_y
 rect ndiff $d0 {*}[lrange $data_n_y 0 0] $d1 [lindex $data_n_y 1]
 gap_abs ndiff $d1 $r0 $data_n_y $reset_n_y
 rect ndiff $r0 {*}[lrange $reset_n_y 0 0] $r1 [lindex $reset_n_y 1]
 gap_abs ndiff $r1 $i0 $reset_n_y $inv_n_y
 rect ndiff $i0 {*}[lrange $inv_n_y 0 0] $i1 [lindex $inv_n_y 1]
-gap_abs ndiff $i1 $tune_in_n $inv_n_y $n_span
+gap_abs ndiff $i1 [expr {$x_outp + $geo(N,tune_n)}] $inv_n_y $n_span
 column ndiffc $x_outn [span_of $n_span $data_n_y]
 column ndiffc $x_outp [span_of $n_span $inv_n_y]
 if {$latch_inv_n_w >= $nand_reset_n_w} {
@@ -565,6 +597,7 @@ if {$latch_inv_n_w >= $nand_reset_n_w} {
 } else {
     set vss_x [expr {$i0 - 0.2}]
 }
+set vss_x [expr {max($vss_x, $reset_x + 0.34)}]
 column ndiffc $vss_x [span_of $reset_n_y $inv_n_y]
 
 # pfet row: OUTN, data, VDD, reset, OUTN, a break, VDD, inverter, OUTP
@@ -577,14 +610,14 @@ set pr0 [expr {$reset_x - $nand_reset_p_l / 2.0}]
 set pr1 [expr {$reset_x + $nand_reset_p_l / 2.0}]
 set pi0 [expr {$inverter_x - $latch_inv_p_l / 2.0}]
 set pi1 [expr {$inverter_x + $latch_inv_p_l / 2.0}]
-gap_abs pdiff $tune_in $pd0 $p_span $data_p_y
+gap_abs pdiff [expr {$x_outn - $geo(P,tune_p)}] $pd0 $p_span $data_p_y
 rect pdiff $pd0 {*}[lrange $data_p_y 0 0] $pd1 [lindex $data_p_y 1]
 gap_abs pdiff $pd1 $pr0 $data_p_y $reset_p_y
 rect pdiff $pr0 {*}[lrange $reset_p_y 0 0] $pr1 [lindex $reset_p_y 1]
 rect pdiff $pr1 {*}[lrange $reset_p_y 0 0] [expr {$pr1 + $row_end}] [lindex $reset_p_y 1]
 rect pdiff [expr {$pi0 - $row_end}] {*}[lrange $inv_p_y 0 0] $pi0 [lindex $inv_p_y 1]
 rect pdiff $pi0 {*}[lrange $inv_p_y 0 0] $pi1 [lindex $inv_p_y 1]
-gap_abs pdiff $pi1 $tune_in_n $inv_p_y $p_span
+gap_abs pdiff $pi1 [expr {$x_outp + $geo(N,tune_p)}] $inv_p_y $p_span
 column pdiffc $x_outn [span_of $p_span $data_p_y]
 column pdiffc $x_outp [span_of $p_span $inv_p_y]
 if {$nand_data_p_w >= $nand_reset_p_w} {
