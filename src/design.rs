@@ -29,6 +29,16 @@ pub fn find_kit(name: &str) -> Option<&'static Kit> {
 }
 
 // DESIGN RULES
+// Sizes that the hand-drawn cells of layout/ can draw
+pub const DRAWN_M: u32 = 1; // every device, the cells draw one copy of each
+pub const DRAWN_NF: u32 = 1; // every device but the FINGERED_DEVICES
+pub const FINGERED_DEVICES: [&str; 2] = ["enable_p", "enable_n"]; // the stage's only fingers
+pub const DRAWN_MAX_FINGERS: u32 = 16; // nf of each FINGERED_DEVICES entry
+pub const DRAWN_MAX_FINGER_W: f64 = 10.0; // um, w / nf
+pub const DRAWN_MAX_L: f64 = 2.0; // um
+pub const DRAWN_GRID: f64 = 0.01; // um, w / nf and l, so that half of each is on the 5 nm grid
+const GRID_SLACK: f64 = 1e-6; // in DRAWN_GRID steps
+
 pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
 pub const STAGE_PORTS: [&str; 10] = [
@@ -94,7 +104,7 @@ const SWEEP_KEYS: [&str; 3] = ["tune_step", "slowest_0v8_mhz", "slowest_1v7_mhz"
 const PORT_KEYS: [&str; 4] = ["vcro_stage", "vcro_tune", "vcro_enable", "vcro"];
 const DEVICE_KEYS: [&str; 5] = ["kind", "w", "l", "nf", "m"];
 
-// A sliver that keeps w = 3 * 0.42 from failing the finger check through rounding.
+// A sliver that keeps w = 3 * 0.42 from failing the finger checks through rounding.
 const WIDTH_SLACK: f64 = 1e-9;
 
 pub fn phase(index: u32) -> String {
@@ -595,6 +605,8 @@ impl Checker<'_> {
             ));
         }
 
+        self.drawable(name, w, l, nf, m)?;
+
         Ok(Device {
             name: name.to_string(),
             kind,
@@ -603,6 +615,68 @@ impl Checker<'_> {
             nf,
             m,
         })
+    }
+
+    // Sizes that layout/ cannot draw, refused here rather than by Magic half way
+    fn drawable(&self, name: &str, w: f64, l: f64, nf: u32, m: u32) -> Result<(), Error> {
+        let key = |field: &str| format!("device.{name}.{field}");
+        if m != DRAWN_M {
+            return Err(self.error(
+                &key("m"),
+                format!("m = {m} cannot be drawn, the layout draws m = {DRAWN_M}"),
+            ));
+        }
+        if FINGERED_DEVICES.contains(&name) {
+            if nf > DRAWN_MAX_FINGERS {
+                return Err(self.error(
+                    &key("nf"),
+                    format!(
+                        "nf = {nf} cannot be drawn, the layout draws at most {DRAWN_MAX_FINGERS} fingers"
+                    ),
+                ));
+            }
+        } else if nf != DRAWN_NF {
+            return Err(self.error(
+                &key("nf"),
+                format!(
+                    "nf = {nf} cannot be drawn, the layout draws nf = {DRAWN_NF} for every device but {}",
+                    FINGERED_DEVICES.join(" and ")
+                ),
+            ));
+        }
+
+        let finger = w / f64::from(nf);
+        let width = if nf == 1 {
+            format!("{w} um")
+        } else {
+            format!("{w} um over {nf} fingers is {finger} um a finger, which")
+        };
+        if finger > DRAWN_MAX_FINGER_W + WIDTH_SLACK {
+            return Err(self.error(
+                &key("w"),
+                format!("{width} is over the layout's maximum of {DRAWN_MAX_FINGER_W} um a finger"),
+            ));
+        }
+        if !on_grid(finger) {
+            return Err(self.error(
+                &key("w"),
+                format!("{width} is not on the layout's {DRAWN_GRID} um grid"),
+            ));
+        }
+
+        if l > DRAWN_MAX_L {
+            return Err(self.error(
+                &key("l"),
+                format!("{l} um is over the layout's maximum of {DRAWN_MAX_L} um"),
+            ));
+        }
+        if !on_grid(l) {
+            return Err(self.error(
+                &key("l"),
+                format!("{l} um is not on the layout's {DRAWN_GRID} um grid"),
+            ));
+        }
+        Ok(())
     }
 
     // nf and m default to 1
@@ -682,6 +756,11 @@ impl Checker<'_> {
             format!("expected {expected}, found {}", value.type_str()),
         )
     }
+}
+
+fn on_grid(size: f64) -> bool {
+    let steps = size / DRAWN_GRID;
+    (steps - steps.round()).abs() <= GRID_SLACK
 }
 
 fn join(prefix: &str, key: &str) -> String {
@@ -883,13 +962,14 @@ mod tests {
 
     #[test]
     fn fingers_and_multiplier_are_read() {
+        // The layout draws fingers only on the enable devices, and m = 1 everywhere
         let mut table = good();
-        set_device(&mut table, "input_p", "nf", Value::Integer(2));
-        set_device(&mut table, "input_p", "m", Value::Integer(3));
+        set_device(&mut table, "enable_p", "nf", Value::Integer(2));
+        set_device(&mut table, "enable_p", "m", Value::Integer(1));
         let design = check(&table).unwrap();
         assert_eq!(
-            (design.device("input_p").nf, design.device("input_p").m),
-            (2, 3)
+            (design.device("enable_p").nf, design.device("enable_p").m),
+            (2, 1)
         );
     }
 
@@ -1125,17 +1205,195 @@ mod tests {
 
     #[test]
     fn finger_width_limit() {
+        // enable_n, as the layout draws fingers only on the enable devices
+        let mut table = good();
+        set_device(&mut table, "enable_n", "nf", Value::Integer(2));
+        set_device(&mut table, "enable_n", "w", Value::Float(0.83));
+        fails(&table, "device.enable_n.w", "over 2 fingers");
+
+        set_device(&mut table, "enable_n", "w", Value::Float(0.84));
+        assert!(check(&table).is_ok());
+
+        set_device(&mut table, "enable_n", "nf", Value::Integer(3));
+        set_device(&mut table, "enable_n", "w", Value::Float(1.26));
+        assert!(check(&table).is_ok());
+    }
+
+    // DRAWABLE SIZES
+    #[test]
+    fn drawn_multiplier() {
+        let mut table = good();
+        set_device(&mut table, "input_p", "m", Value::Integer(2));
+        fails(
+            &table,
+            "device.input_p.m",
+            "m = 2 cannot be drawn, the layout draws m = 1",
+        );
+
+        set_device(&mut table, "input_p", "m", Value::Integer(1));
+        assert_eq!(check(&table).unwrap().device("input_p").m, 1);
+
+        for name in FINGERED_DEVICES {
+            let mut table = good();
+            set_device(&mut table, name, "m", Value::Integer(2));
+            fails(&table, &format!("device.{name}.m"), "m = 2 cannot be drawn");
+        }
+    }
+
+    #[test]
+    fn enable_buffer_drawn_multiplier_and_fingers() {
+        let mut table = good();
+        set_device(&mut table, "en_driver_n", "m", Value::Integer(2));
+        fails(&table, "device.en_driver_n.m", "m = 2 cannot be drawn");
+
+        let mut table = good();
+        set_device(&mut table, "en_driver_n", "nf", Value::Integer(2));
+        set_device(&mut table, "en_driver_n", "w", Value::Float(1.0));
+        fails(&table, "device.en_driver_n.nf", "nf = 2 cannot be drawn");
+
+        set_device(&mut table, "en_driver_n", "nf", Value::Integer(1));
+        assert_eq!(check(&table).unwrap().device("en_driver_n").nf, 1);
+    }
+
+    #[test]
+    fn drawn_fingers() {
+        let mut table = good();
+        set_device(&mut table, "input_p", "nf", Value::Integer(2));
+        fails(
+            &table,
+            "device.input_p.nf",
+            "nf = 2 cannot be drawn, the layout draws nf = 1 for every device but enable_p and enable_n",
+        );
+
+        set_device(&mut table, "input_p", "nf", Value::Integer(1));
+        assert!(check(&table).is_ok());
+    }
+
+    #[test]
+    fn drawn_enable_finger_limit() {
+        for name in FINGERED_DEVICES {
+            let mut table = good();
+            set_device(&mut table, name, "nf", Value::Integer(16));
+            set_device(&mut table, name, "w", Value::Float(8.0));
+            assert_eq!(check(&table).unwrap().device(name).nf, 16);
+
+            set_device(&mut table, name, "nf", Value::Integer(17));
+            set_device(&mut table, name, "w", Value::Float(8.5));
+            fails(
+                &table,
+                &format!("device.{name}.nf"),
+                "nf = 17 cannot be drawn, the layout draws at most 16 fingers",
+            );
+        }
+    }
+
+    #[test]
+    fn drawn_finger_width_limit() {
+        let mut table = good();
+        set_device(&mut table, "enable_p", "nf", Value::Integer(2));
+        set_device(&mut table, "enable_p", "w", Value::Float(20.0));
+        assert_eq!(check(&table).unwrap().device("enable_p").w, 20.0);
+
+        set_device(&mut table, "enable_p", "w", Value::Float(20.02));
+        fails(
+            &table,
+            "device.enable_p.w",
+            "20.02 um over 2 fingers is 10.01 um a finger, which is over the layout's maximum of 10 um a finger",
+        );
+
+        let mut table = good();
+        set_device(&mut table, "tune_p", "w", Value::Float(10.0));
+        assert_eq!(check(&table).unwrap().device("tune_p").w, 10.0);
+
+        set_device(&mut table, "tune_p", "w", Value::Float(10.01));
+        fails(
+            &table,
+            "device.tune_p.w",
+            "10.01 um is over the layout's maximum of 10 um a finger",
+        );
+    }
+
+    #[test]
+    fn drawn_length_limit() {
+        let mut table = good();
+        set_device(&mut table, "tune_floor_n", "l", Value::Float(2.0));
+        assert_eq!(check(&table).unwrap().device("tune_floor_n").l, 2.0);
+
+        set_device(&mut table, "tune_floor_n", "l", Value::Float(2.01));
+        fails(
+            &table,
+            "device.tune_floor_n.l",
+            "2.01 um is over the layout's maximum of 2 um",
+        );
+    }
+
+    #[test]
+    fn drawn_grid() {
+        let mut table = good();
+        set_device(&mut table, "input_n", "w", Value::Float(1.505));
+        fails(
+            &table,
+            "device.input_n.w",
+            "1.505 um is not on the layout's 0.01 um grid",
+        );
+
+        set_device(&mut table, "input_n", "w", Value::Float(1.51));
+        assert_eq!(check(&table).unwrap().device("input_n").w, 1.51);
+
+        // 3.01 um is on the grid, but not its half on each finger
+        let mut table = good();
+        set_device(&mut table, "enable_n", "nf", Value::Integer(2));
+        set_device(&mut table, "enable_n", "w", Value::Float(3.01));
+        fails(
+            &table,
+            "device.enable_n.w",
+            "is 1.505 um a finger, which is not on the layout's 0.01 um grid",
+        );
+        set_device(&mut table, "enable_n", "w", Value::Float(3.02));
+        assert!(check(&table).is_ok());
+
+        let mut table = good();
+        set_device(&mut table, "latch_inv_p", "l", Value::Float(0.155));
+        fails(
+            &table,
+            "device.latch_inv_p.l",
+            "0.155 um is not on the layout's 0.01 um grid",
+        );
+
+        set_device(&mut table, "latch_inv_p", "l", Value::Float(0.16));
+        assert_eq!(check(&table).unwrap().device("latch_inv_p").l, 0.16);
+    }
+
+    #[test]
+    fn enable_buffer_drawn_sizes() {
+        let mut table = good();
+        set_device(&mut table, "enb_driver_p", "w", Value::Float(10.01));
+        fails(&table, "device.enb_driver_p.w", "over the layout's maximum");
+
+        let mut table = good();
+        set_device(&mut table, "enb_driver_n", "l", Value::Float(0.155));
+        fails(
+            &table,
+            "device.enb_driver_n.l",
+            "not on the layout's 0.01 um grid",
+        );
+    }
+
+    #[test]
+    fn kit_minimum_comes_before_drawn_limits() {
+        // The kit's finger check speaks first, also on a device drawn as one finger
         let mut table = good();
         set_device(&mut table, "input_n", "nf", Value::Integer(2));
         set_device(&mut table, "input_n", "w", Value::Float(0.83));
         fails(&table, "device.input_n.w", "over 2 fingers");
 
-        set_device(&mut table, "input_n", "w", Value::Float(0.84));
-        assert!(check(&table).is_ok());
-
-        set_device(&mut table, "input_n", "nf", Value::Integer(3));
-        set_device(&mut table, "input_n", "w", Value::Float(1.26));
-        assert!(check(&table).is_ok());
+        let mut table = good();
+        set_device(&mut table, "input_n", "w", Value::Float(0.415));
+        fails(
+            &table,
+            "device.input_n.w",
+            "under the kit's minimum of 0.42 um",
+        );
     }
 
     #[test]
