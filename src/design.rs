@@ -34,7 +34,7 @@ pub const DRAWN_M: u32 = 1; // every device, the cells draw one copy of each
 pub const DRAWN_NF: u32 = 1; // every device but the FINGERED_DEVICES
 pub const FINGERED_DEVICES: [&str; 2] = ["enable_p", "enable_n"]; // the stage's only fingers
 pub const DRAWN_MAX_FINGERS: u32 = 16; // nf of each FINGERED_DEVICES entry
-pub const DRAWN_MAX_FINGER_W: f64 = 10.0; // um, w / nf
+pub const DRAWN_MAX_FINGER_W: f64 = 6.0; // um, w / nf
 pub const DRAWN_MAX_L: f64 = 2.0; // um
 pub const DRAWN_GRID: f64 = 0.01; // um, w / nf and l, so that half of each is on the 5 nm grid
 const GRID_SLACK: f64 = 1e-6; // in DRAWN_GRID steps
@@ -1291,25 +1291,25 @@ mod tests {
     fn drawn_finger_width_limit() {
         let mut table = good();
         set_device(&mut table, "enable_p", "nf", Value::Integer(2));
-        set_device(&mut table, "enable_p", "w", Value::Float(20.0));
-        assert_eq!(check(&table).unwrap().device("enable_p").w, 20.0);
+        set_device(&mut table, "enable_p", "w", Value::Float(12.0));
+        assert_eq!(check(&table).unwrap().device("enable_p").w, 12.0);
 
-        set_device(&mut table, "enable_p", "w", Value::Float(20.02));
+        set_device(&mut table, "enable_p", "w", Value::Float(12.02));
         fails(
             &table,
             "device.enable_p.w",
-            "20.02 um over 2 fingers is 10.01 um a finger, which is over the layout's maximum of 10 um a finger",
+            "12.02 um over 2 fingers is 6.01 um a finger, which is over the layout's maximum of 6 um a finger",
         );
 
         let mut table = good();
-        set_device(&mut table, "tune_p", "w", Value::Float(10.0));
-        assert_eq!(check(&table).unwrap().device("tune_p").w, 10.0);
+        set_device(&mut table, "tune_p", "w", Value::Float(6.0));
+        assert_eq!(check(&table).unwrap().device("tune_p").w, 6.0);
 
-        set_device(&mut table, "tune_p", "w", Value::Float(10.01));
+        set_device(&mut table, "tune_p", "w", Value::Float(6.01));
         fails(
             &table,
             "device.tune_p.w",
-            "10.01 um is over the layout's maximum of 10 um a finger",
+            "6.01 um is over the layout's maximum of 6 um a finger",
         );
     }
 
@@ -1367,7 +1367,7 @@ mod tests {
     #[test]
     fn enable_buffer_drawn_sizes() {
         let mut table = good();
-        set_device(&mut table, "enb_driver_p", "w", Value::Float(10.01));
+        set_device(&mut table, "enb_driver_p", "w", Value::Float(6.01));
         fails(&table, "device.enb_driver_p.w", "over the layout's maximum");
 
         let mut table = good();
