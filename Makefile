@@ -13,7 +13,8 @@ $(ALYTUNE): $(SOURCES)
 	cargo build --release --locked
 
 # NETLISTS
-NETLISTS = $(addprefix build/spice/,vcro_tune.spice vcro_stage.spice vcro_enable.spice vcro.spice vcro_bench.spice)
+NETLISTS = $(addprefix build/spice/,vcro_tune.spice vcro_stage.spice vcro_enable.spice vcro_dummy.spice vcro.spice \
+	vcro_bench.spice)
 
 netlist: $(NETLISTS)
 
@@ -21,13 +22,18 @@ $(NETLISTS) &: $(DESIGN) $(ALYTUNE)
 	$(ALYTUNE) netlist $(DESIGN) --out build/spice
 
 # LAYOUT
-layout: build/gds/vcro_stage.gds
+LEAVES = vcro_stage vcro_enable vcro_dummy
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
 
 build/layout/params.tcl: $(DESIGN) $(ALYTUNE)
 	$(ALYTUNE) params $(DESIGN) --out $@
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl build/layout/params.tcl
+# Magic exits 0 when a script stops with an error, so the log is shown whenever
+# the cell's size and DRC lines are missing.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl build/layout/params.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@grep -E '^$*: .* magic DRC errors' build/layout/$*.log > /dev/null || (tail -20 build/layout/$*.log; exit 1)
 	@grep -E '^$*:' build/layout/$*.log
 
 # MODEL

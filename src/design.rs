@@ -49,6 +49,11 @@ pub const TUNE_PORTS: [&str; 5] = ["A", "Y", "TUNE", "VDD", "VSS"];
 
 pub const ENABLE_PORTS: [&str; 5] = ["EN", "ENI", "ENB", "VDD", "VSS"];
 
+// The end dummy has its rails only, and each of its rows holds DUMMY_GATES
+// gates of the enable fingers' size, every terminal on the row's rail.
+pub const DUMMY_PORTS: [&str; 2] = ["VDD", "VSS"];
+pub const DUMMY_GATES: u32 = 2;
+
 // The ring also has one port per phase, PH0 to PH(2M - 1).
 pub const RING_PORTS: [&str; 5] = ["TUNE", "EN", "R", "VDD", "VSS"];
 

@@ -3,11 +3,14 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
-use crate::design::{phase, Design, Kind, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
+use crate::design::{
+    phase, Design, Kind, DUMMY_GATES, DUMMY_PORTS, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH,
+};
 
 pub const TUNE_FILE: &str = "vcro_tune.spice";
 pub const STAGE_FILE: &str = "vcro_stage.spice";
 pub const ENABLE_FILE: &str = "vcro_enable.spice";
+pub const DUMMY_FILE: &str = "vcro_dummy.spice";
 pub const RING_FILE: &str = "vcro.spice";
 pub const BENCH_FILE: &str = "vcro_bench.spice";
 
@@ -75,6 +78,10 @@ pub fn vcro_enable(design: &Design) -> String {
     file("vcro_enable", design, &[enable_subckt])
 }
 
+pub fn vcro_dummy(design: &Design) -> String {
+    file("vcro_dummy", design, &[dummy_subckt])
+}
+
 pub fn vcro(design: &Design) -> String {
     file(
         "vcro",
@@ -90,6 +97,7 @@ pub fn write(design: &Design, dir: &Path) -> io::Result<Vec<PathBuf>> {
         (TUNE_FILE, vcro_tune(design)),
         (STAGE_FILE, vcro_stage(design)),
         (ENABLE_FILE, vcro_enable(design)),
+        (DUMMY_FILE, vcro_dummy(design)),
         (RING_FILE, vcro(design)),
         (BENCH_FILE, vcro_bench(design)),
     ] {
@@ -380,6 +388,26 @@ fn enable_subckt(design: &Design) -> String {
         );
     }
     text += ".ends vcro_enable\n";
+    text
+}
+
+// Every gate, source, drain and body on its row's rail, so that LVS drops the
+// devices as shorted dummies
+fn dummy_subckt(design: &Design) -> String {
+    let mut text = format!(".subckt vcro_dummy {}\n", DUMMY_PORTS.join(" "));
+    for (row, device, rail) in [("N", "enable_n", "VSS"), ("P", "enable_p", "VDD")] {
+        let device = design.device(device);
+        let finger = device.w / f64::from(device.nf);
+        for k in 1..=DUMMY_GATES {
+            text += &format!(
+                "XDUMMY_{row}{k} {rail} {rail} {rail} {rail} {} w={} l={} nf=1 m=1\n",
+                device.kind.subckt(design.kit),
+                number(finger),
+                number(device.l)
+            );
+        }
+    }
+    text += ".ends vcro_dummy\n";
     text
 }
 

@@ -2,7 +2,7 @@ use std::fs;
 use std::io;
 use std::path::Path;
 
-use crate::design::{Design, DEVICES, ENABLE_DEVICES, LATCH_DEVICES};
+use crate::design::{Design, DEVICES, DUMMY_GATES, DUMMY_PORTS, ENABLE_DEVICES, LATCH_DEVICES};
 
 pub fn tcl(design: &Design) -> String {
     let mut text = format!("# written by alytune params from {}\n", design.path);
@@ -36,6 +36,8 @@ pub fn tcl(design: &Design) -> String {
         design.ports.vcro_enable.join(" ")
     );
     text += &format!("set ports_vcro {{{}}}\n", design.ports.vcro.join(" "));
+    text += &format!("set ports_vcro_dummy {{{}}}\n", DUMMY_PORTS.join(" "));
+    text += &format!("set dummy_gates {DUMMY_GATES}\n");
     text
 }
 
