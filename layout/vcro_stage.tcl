@@ -121,7 +121,7 @@ foreach side {P N} {
     set input_u [expr {max([centre [dict get $row_n input]], [centre [dict get $row_p input]])}]
     set tune_p0 [lindex [dict get $row_p tune] 0]
     set tie_u [expr {max(0.345 - $geo($side,latch_edge), $tune_p0 - 0.13)}]
-    set ap_gap_u [expr {max([dict get $row_n ap], [dict get $row_p ap], $tie_u + 0.34)}]
+    set ap_gap_u [expr {max([dict get $row_n ap], $tie_u + 0.34)}]
     set pad_u [expr {max($input_u + 0.13, $ap_gap_u + 0.34)}]
     set input_edge [expr {max([lindex [dict get $row_n input] 1], [lindex [dict get $row_p input] 1])}]
     set floor_out_u [expr {max($pad_u + 0.34, $input_edge + 0.22)}]
@@ -262,8 +262,12 @@ proc half {side input output} {
     li_m2 $x $tune_y
 
     lassign [dict get $row_p tune] t0 t1 wt
-    half_rect poly $side $t0 [expr {$vss_line_y - 0.165}] $t1 [expr {$p_bottom + $wt + $endcap}]
-    half_rect poly $side [expr {$tie_u - 0.135}] [expr {$vss_line_y - 0.165}] $t1 [expr {$vss_line_y + 0.165}]
+    # Below its end cap the gate narrows to 0.15 on the output side on its way
+    # to the tie, to clear the INP gate
+    half_rect poly $side $t0 [expr {$p_bottom - $endcap}] $t1 [expr {$p_bottom + $wt + $endcap}]
+    half_rect poly $side $t0 [expr {$vss_line_y - 0.165}] [expr {$t0 + 0.15}] [expr {$p_bottom - $endcap}]
+    half_rect poly $side [expr {$tie_u - 0.135}] [expr {$vss_line_y - 0.165}] [expr {max($t0 + 0.15, $tie_u + 0.135)}] \
+        [expr {$vss_line_y + 0.165}]
     poly_contact [half_x $side $tie_u] $vss_line_y y
     dict set ::vss_ties $side [half_x $side $tie_u]
 

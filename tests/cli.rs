@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const BAD_DESIGNS: [(&str, &str); 8] = [
+const BAD_DESIGNS: [(&str, &str); 9] = [
     ("garbled.toml", "not valid TOML: line 46"),
     ("nokit.toml", "kit: unknown kit nokit"),
     ("unknown_key.toml", "device.tune_p.width: unknown key"),
@@ -20,12 +20,17 @@ const BAD_DESIGNS: [(&str, &str); 8] = [
         "narrow_en_driver_n.toml",
         "device.en_driver_n.w: 0.41 um is under the kit's minimum of 0.42 um",
     ),
+    (
+        "fingered_input_p.toml",
+        "device.input_p.nf: nf = 2 cannot be drawn",
+    ),
 ];
 
-const NETLISTS: [&str; 5] = [
+const NETLISTS: [&str; 6] = [
     "vcro_tune.spice",
     "vcro_stage.spice",
     "vcro_enable.spice",
+    "vcro_dummy.spice",
     "vcro.spice",
     "vcro_bench.spice",
 ];
