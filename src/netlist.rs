@@ -693,6 +693,33 @@ mod tests {
         }
     }
 
+    #[test]
+    fn dummy_ties_every_terminal_to_its_rail() {
+        let design = design();
+        let text = vcro_dummy(&design);
+        assert_eq!(text.lines().nth(2), Some(".subckt vcro_dummy VDD VSS"));
+        let finger_n = design.device("enable_n").w / f64::from(design.device("enable_n").nf);
+        let finger_p = design.device("enable_p").w / f64::from(design.device("enable_p").nf);
+        for (row, rail, subckt, width, device) in [
+            ("N", "VSS", "nfet_01v8", finger_n, "enable_n"),
+            ("P", "VDD", "pfet_01v8", finger_p, "enable_p"),
+        ] {
+            let lines: Vec<&str> = text
+                .lines()
+                .filter(|line| line.starts_with(&format!("XDUMMY_{row}")))
+                .collect();
+            assert_eq!(lines.len(), DUMMY_GATES as usize, "{row}");
+            for line in lines {
+                let fields: Vec<&str> = line.split_whitespace().collect();
+                assert_eq!(fields[1..5], [rail; 4], "{line}");
+                assert!(fields[5].ends_with(subckt), "{line}");
+                assert_eq!(fields[6], format!("w={}", number(width)), "{line}");
+                assert_eq!(fields[7], format!("l={}", number(design.device(device).l)), "{line}");
+            }
+        }
+        assert_eq!(text.lines().last(), Some(".ends vcro_dummy"));
+    }
+
     // RING
     #[test]
     fn enable_cell_is_two_inverters() {

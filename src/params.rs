@@ -93,7 +93,7 @@ mod tests {
                 );
             }
         }
-        assert_eq!(text.lines().count(), 1 + 17 * 4 + 7);
+        assert_eq!(text.lines().count(), 1 + 17 * 4 + 9);
     }
 
     #[test]
@@ -125,6 +125,8 @@ mod tests {
         assert!(text.contains("set ports_vcro_stage {INP INN OUTP OUTN EN ENB R TUNE VDD VSS}\n"));
         assert!(text.contains("set ports_vcro_tune {Y A VSS VDD TUNE}\n"));
         assert!(text.contains("set ports_vcro_enable {EN ENI ENB VDD VSS}\n"));
+        assert!(text.contains("set ports_vcro_dummy {VDD VSS}\n"));
+        assert!(text.contains("set dummy_gates 2\n"));
         assert!(
             text.contains("set ports_vcro {TUNE EN R PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS}\n")
         );

@@ -480,6 +480,7 @@ fn write_creates_every_file() {
             dir.join("spice/vcro_tune.spice"),
             dir.join("spice/vcro_stage.spice"),
             dir.join("spice/vcro_enable.spice"),
+            dir.join("spice/vcro_dummy.spice"),
             dir.join("spice/vcro.spice"),
             dir.join("spice/vcro_bench.spice"),
         ]
@@ -490,6 +491,10 @@ fn write_creates_every_file() {
     );
     assert_eq!(
         fs::read_to_string(&written[3]).unwrap(),
+        netlist::vcro_dummy(&design)
+    );
+    assert_eq!(
+        fs::read_to_string(&written[4]).unwrap(),
         netlist::vcro(&design)
     );
 }
