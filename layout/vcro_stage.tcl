@@ -490,15 +490,16 @@ proc gap_abs {diff x0 x1 a b} {
     }
 }
 
-# Shared gate through the gap, ln wide over the nfet and lp over the pfet. The
-# wider part stops 0.075 short of the narrower gate's diffusion.
+# Shared gate through the gap, ln wide over the nfet and lp over the pfet.
+# Each keeps its width through its end cap, and between the end caps the poly
+# runs at the narrower width to keep the gap's poly off the node.
 proc shared_gate {x ln lp} {
-    set wide [expr {max($ln, $lp) / 2.0}]
-    set y0 [expr {$::n_top + ($lp > $ln ? 0.075 : 0)}]
-    set y1 [expr {$::p_bottom - ($ln > $lp ? 0.075 : 0)}]
-    rect poly [expr {$x - $ln / 2.0}] [expr {$::n_top - 0.01}] [expr {$x + $ln / 2.0}] [expr {$y0 + 0.01}]
-    rect poly [expr {$x - $wide}] $y0 [expr {$x + $wide}] $y1
-    rect poly [expr {$x - $lp / 2.0}] [expr {$y1 - 0.01}] [expr {$x + $lp / 2.0}] [expr {$::p_bottom + 0.01}]
+    set narrow [expr {min($ln, $lp) / 2.0}]
+    set y0 [expr {$::n_top + $::endcap}]
+    set y1 [expr {$::p_bottom - $::endcap}]
+    rect poly [expr {$x - $ln / 2.0}] [expr {$::n_top - 0.01}] [expr {$x + $ln / 2.0}] $y0
+    rect poly [expr {$x - $narrow}] [expr {$y0 - 0.01}] [expr {$x + $narrow}] [expr {$y1 + 0.01}]
+    rect poly [expr {$x - $lp / 2.0}] $y1 [expr {$x + $lp / 2.0}] [expr {$::p_bottom + 0.01}]
 }
 
 proc span_of {a b} {
