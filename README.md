@@ -73,7 +73,9 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 ## The delay cell
 
-Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is drawn as one row of 14.97 um by 8.80 um, with VSS on metal1 at the bottom and VDD on metal1 at the top. EN, TUNE and R run as metal2 tracks across the bottom of the cell and ENB across the top, so cells placed side by side share them. INP, INN, OUTP and OUTN are vertical metal2 strips in the upper half for the ring wiring above.
+Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is painted in two rows, nfets below and pfets above, at 10.97 um by 10.51 um with the sizes of `designs/vcro.toml`. In each row the input device shares its AP contact with the tune element, and the tune element shares its output contact with the latch. VSS runs on metal1 along the bottom with the TUNE, VSS, EN and R tracks on metal2 above it, so a VSS track lies between TUNE and EN. ENB (metal2) and VDD (metal1) run along the top, and cells placed side by side share every rail and track. The four ring pins are metal2 pads between the rows, each on the one via of its node. `doc/layout.md` gives the floorplan of the ring and the wiring of every node.
+
+Two more leaves are drawn from the same sizes. `vcro_enable` holds the EN buffer and the ENB driver. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
 
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |
@@ -84,3 +86,5 @@ Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pf
 | R | input | metal2 | latch reset, active low |
 | TUNE | input, analog | metal2 | tune nfet gates, 0.8 to 1.7 V |
 | VDD, VSS | supply | metal1 | 1.62 to 1.98 V |
+
+The design reader refuses any size that these cells cannot draw, with the key named. The drawn limits (multiplier, fingers, widest finger, longest gate and grid) are the `DRAWN_` constants of `src/design.rs`, and `tests/layout.rs` draws every leaf at those limits and at the sizes of the planted faults.
