@@ -270,3 +270,77 @@ shortest run that shows it.
        condition, and the model was compared with a schematic ring before layout.
      - Unit test ring_matches_hand_calculation in src/model.rs, and ``alytune compare`` in the
        CI run at f878663 (row R2), which gives the same figures as the table in doc/model.md.
+
+Cases from the review of the layout step
+----------------------------------------
+
+Before the tiler, the layout plan was read against the sized design, with a Magic extraction
+of the vcro_stage drawn at that time and lumped-ring runs of the fmax and tune decks. The
+figures in the failing cases are the ones given with each case, and no run of them is kept
+here, except where the row names one. Rows whose cover comes with the tiler or with the
+sizing on the extracted ring say so, and their items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - The stage's pin strips put 2.85 fF on the driving output and 1.72 fF on the next input,
+       4.57 fF of the 5 fF allowance per phase, and PUP and PDP carried 5.5 and 3.0 fF that
+       the allowance leaves out. Built from extracted stages with the ring wires of a single
+       row, the sized ring read 536.1 MHz at ss, 1.62 V, -40 C, where the allowance gave
+       607.1 MHz. The pex of the stage at ca3d2e3 gives the same wiring (OUTN 2.87, INP 1.72,
+       PUP 5.51 and PDP 2.96 fF).
+     - The stage is painted in two rows in which each input device shares its AP contact with
+       the tune element and the tune element shares its output contact with the latch. Each
+       phase leaves the stage through one via. The floorplan is chosen by the wire of every
+       phase (doc/layout.md).
+     - The wiring table of doc/layout.md, from the pex of the redrawn stage (@AFTER@). The
+       ring's extracted wiring and the sizing on the extracted ring are not built yet
+       (vcro:spec rows in signoff/pending).
+   * - L2
+     - high
+     - INP and OUTN sat at the left of the cell and OUTP and INN at the right, so each hop of
+       the ring swapped the pair, and the two wires of a pair differed by 14.5 um on three of
+       four hops. With those lengths duty_low fell from 45.09 to 44.91 % at sf, 1.62 V, -40 C.
+     - Each half's input and output pins now sit together (INP and OUTN in half P, INN and
+       OUTP in half N), and the floorplan mirrors the stages so that PH[k] and PH[k+4] have
+       the same length.
+     - The per-phase estimate of doc/layout.md. The tiler's report of each phase's length and
+       the duty rows on the extracted ring come with the tiler.
+   * - L3
+     - high
+     - Both ring faults built with ``make netlist``, so on a laid-out ring signoff's copy would
+       judge the unpatched layout, and the oversized_latch patch stopped Magic ("nand_data_n
+       and tune_floor_n share one diffusion and must be equally wide").
+     - tg_nfet_min and oversized_latch build with ``make netlist layout``. vcro_stage draws
+       every size that the design reader accepts, the floor nfet on a diffusion of its own,
+       and the reader refuses any other size with the key named.
+     - fault_sizes_draw_clean and the limit cases in tests/layout.rs, the drawn_* tests in
+       src/design.rs and the fingered_input_p case in tests/cli.rs. Both faults caught on the
+       extracted ring come with the tiler.
+   * - L4
+     - medium
+     - Each stage's TUNE track coupled 1.87 fF to EN and 1.73 fF to R on the next metal2
+       tracks, so an EN or R edge would kick an undriven TUNE by about 0.3 V, and 256 rings
+       starting together would put 3.5 pC on the line.
+     - TUNE runs on the lowest metal2 track, a VSS track lies between it and EN, and the tune
+       gates reach it on poly under the EN and R tracks.
+     - The wiring table of doc/layout.md (TUNE to EN and to R, @AFTER@). The array's start-up
+       case comes with the array.
+   * - L5
+     - medium
+     - CI measured 2859 s on two cores with 0.1 V tune steps (a7eeec8), its one lever (0.15 V
+       steps) was already used, and the extracted ring adds about 12 % per simulation with
+       the ring's DRC, LVS, PEX and the layout faults' rebuilds on top.
+     - .ci/run is measured under ``taskset -c 0,1`` in each closing note. Past 50 minutes,
+       work that gates nothing (the project's own 0.8 V jitter row) moves to
+       ``make characterise``, and pex stays rc.
+     - The two-core CI time of each closing note. The time with the extracted ring comes with
+       the tiler.
