@@ -1,0 +1,246 @@
+# Layout of the ring
+
+The ring is placed as two rows of two stages that face each other across a shared VDD rail. Stages 1 and 2 form the left column and stages 4 and 3 the right one. The bottom row is drawn as the leaf cell is, and the top row is turned by 180 degrees. A dummy closes each end of both rows, the enable cell stands at the left end, and a guard ring goes around everything. The outline is 31.15 um by 23.23 um (724 um2). Every phase wire, with its branch to the phase pin at the top edge, is between 17.3 and 28.6 um long, and PH[k] and PH[k+4] have the same length.
+
+We chose this floorplan from the wire length and capacitance of every phase, estimated from pin coordinates for four placements. No layout of the ring has been drawn or extracted yet, so every figure below is an estimate. The lengths were summed by a scratch Python script that is not kept in the repository, from the pins and rules given here.
+
+## Leaf cells
+
+We read the pins from the GDS of the leaf cells with the klayout Python module (`$PYTHON_EXE`) after `cargo build --release --locked`, `make netlist`, `make layout` and `make build/gds/vcro_enable.gds` at commit 8dcb31d.
+
+vcro_stage is 10.975 um wide and 10.51 um tall, and its p+ implant reaches 0.09 um below y = 0. The four ring pins are metal2 pads, 0.32 um square with a via1 under each, all at y = 5.27 um.
+
+| Pin | Half | x (um) | Offset from the cell centre (um) |
+| --- | --- | --- | --- |
+| INP | P | 3.625 | -1.8625 |
+| OUTN | P | 4.460 | -1.0275 |
+| OUTP | N | 6.515 | +1.0275 |
+| INN | N | 7.350 | +1.8625 |
+
+The pins are symmetric about the cell centre (x = 5.4875). A stage mirrored in x therefore has INP and OUTN on the right at the mirror positions of INN and OUTP.
+
+| Rail or track | Layer | y (um) |
+| --- | --- | --- |
+| VSS | metal1 | along the bottom, tap centred at 0.24 |
+| TUNE | metal2 | 0.64 to 0.96 |
+| VSS shield | metal2 | 1.10 to 1.42 |
+| EN | metal2 | 1.56 to 1.88 |
+| R | metal2 | 2.02 to 2.34 |
+| ENB | metal2 | 9.39 to 9.71 |
+| VDD | metal1 | 9.875 to 10.355, tap centred at 10.115 |
+
+The metal2 tracks run the full width of the cell. Between the R track and the ENB track the only metal2 is the four pads, so ring wires can run across a stage on metal2 in that band. A wire from one row of stages to another must cross the tracks and therefore runs on metal3.
+
+The rail shapes (metal1, tap and implants) are centred on the rail's centre line. A copy flipped in y about y = 10.115 (or 0.24) lies on the same rail and overlaps the first cell by 0.79 um, so stacked stages take 9.875 um each. We composed five arrangements with KLayout (a flip about each rail, two stages abutted, two abutted with one mirrored in x, and a 2x2 grid with the top row flipped about the VDD rail) and ran Magic's DRC on each. All five gave 0 errors. A flip about y = 9.9 gave 32, so the check does see overlaps.
+
+vcro_enable is 2.20 um by 11.70 um, with VSS centred at y = 0.24 and VDD at 11.30. EN is a metal2 pin at the left edge (x 0 to 0.54, y 3.86 to 4.18). ENI (x 1.66 to 2.20, y 3.86 to 4.18) and ENB (x 0.66 to 2.20, y 4.34 to 4.66) reach the right edge on metal2. Its metal1 meets the right edge only at the two rails.
+
+For the outlines we take the dummy as 2.0 um wide and as tall as a stage, and the guard ring as 1.5 um on every side.
+
+## Wire capacitance
+
+We drew 20 um test wires in scratch cells in Magic 8.3.629 with the kit's sky130A tech, at minimum width and spacing (li 0.17 um, metal1 and metal2 0.14 um, metal3 0.30 um), and extracted them. The figure is the sum of every capacitor on the wire in the extracted netlist, with its neighbours and the plane held at ground, divided by 20 um. The plane is a metal1 sheet 24 um by 10 um under the wires.
+
+| Wire | Alone (fF/um) | One neighbour (fF/um) | Between two neighbours (fF/um) |
+| --- | --- | --- | --- |
+| li over substrate | 0.088 | 0.133 | 0.178 |
+| metal1 over substrate | 0.085 | 0.159 | 0.234 |
+| metal2 over substrate | 0.079 | 0.156 | 0.233 |
+| metal3 over substrate | 0.087 | 0.154 | 0.220 |
+| metal2 over a metal1 plane | 0.173 | 0.225 | 0.278 |
+| metal3 over a metal1 plane | 0.138 | 0.188 | 0.238 |
+
+- The figures used so far for li, metal1 and metal2 beside a neighbour (0.178, 0.234 and 0.233 fF/um) are those of a wire between two neighbours. A single neighbour gives about two thirds of them.
+- A metal1 plane doubles both ring layers. Over an li plane metal2 reads 0.108 and metal3 0.110 fF/um, and metal3 over a metal2 plane 0.194 fF/um.
+- Every estimate below takes 0.173 fF/um for metal2 and 0.138 fF/um for metal3, as over a metal1 plane with no neighbour at minimum spacing. The stage's metal1 covers about 15 % of its area and 8 % of the band around the pins, so this errs high over the stages.
+
+The coupling to a single neighbour over a metal1 plane falls slowly with spacing. It matters where the two wires of a pair run side by side, because they switch in opposite directions and their coupling then counts twice.
+
+| Spacing (um) | 0.14 | 0.28 | 0.30 | 0.55 | 0.90 | 1.30 | 2.00 | 3.00 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| metal2 coupling (fF/um) | 0.114 | 0.086 | | 0.059 | 0.041 | 0.031 | 0.022 | |
+| metal3 coupling (fF/um) | | | 0.106 | 0.078 | 0.057 | 0.044 | 0.031 | 0.022 |
+
+Each case was one Magic run in its own folder. The case of metal3 with one neighbour over a metal1 plane was
+
+```
+magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc wires.tcl
+```
+
+with wires.tcl
+
+```
+load m3_plane_pair -force
+snap internal
+box -2um -5um 22um 5um
+paint metal1
+box -2um -5um -1.5um -4.5um
+label PLANE c metal1
+box 0um 0um 20um 0.3um
+paint metal3
+box 0um 0um 0.1um 0.3um
+label A c metal3
+box 0um 0.6um 20um 0.9um
+paint metal3
+box 0um 0.6um 0.1um 0.9um
+label B c metal3
+save m3_plane_pair
+extract all
+ext2spice cthresh 0
+ext2spice
+quit -noprompt
+```
+
+The other cases change the layer, width and spacing, leave out the plane or the neighbour, or add a second neighbour at the same spacing on the other side.
+
+## Frequency cost of phase wiring
+
+In a scratch copy of commit 8dcb31d we set `[allowance] phase_ff` to 3, 5, 7 and 8 fF, ran `make netlist` and then `signoff sim signoff/vcro.toml fmax --schematic --corner ss --at vdd=1.62 --at temp=-40 --samples 0`.
+
+| Phase allowance (fF) | 3 | 5 | 7 | 8 |
+| --- | --- | --- | --- | --- |
+| f at TUNE = 1.7 V (MHz) | 654.4 | 605.7 | 563.8 | 545.0 |
+
+Around the present 5 fF, f falls about 23 MHz for every fF on every phase, and the period grows 61 ps. The period holds eight stage delays, so one fF on the two outputs of a single stage lengthens that stage's delay by about 7.7 ps, or 3.7 % of T/8, and so moves the phase spacing.
+
+## Placements compared
+
+We counted the wire of every phase from the output pin to the input pin, with the cells abutted and the pins as above, by these rules:
+- A hop within a row runs on metal2 at 0.37 um above or below the pin row, the first track clear of the pads. The two wires of a pair take opposite sides, so they never cross. A hop that passes over another stage takes the next track out, 0.65 um from the pin row.
+- A hop between rows runs on metal3, with via2 on both pads.
+- Every phase also has a metal3 branch from its wire to its pin at the top edge, because the phase pins are on metal3 there. The routed length includes it.
+- Where the two wires of a pair differ, the shorter one is moved to a track farther from the pin row until both are equal.
+
+Two stages whose origins are a distance D apart in one row give hop wires of D - 0.835 and D + 0.835 um when they are mirrored in x relative to each other, and D - 2.89 and D + 2.89 um when they are not (the other way round for the crossed closing hop). A hop within a row is therefore never equal as drawn, and its shorter wire needs at least 1.67 um more. In a column the two wires of a hop have the same vertical length and jogs that are mirror images, so they are equal as drawn. The jogs are 0.835 um and the wires stay apart when the stages are mirrored relative to each other, and 2.89 um with the wires crossing when they are not (again reversed for the crossed hop). A crossing needs both layers.
+
+Because the closing hop is crossed, no choice of mirrors gives every hop its good case. At least one hop of every placement takes the bad one, either 5.78 um of padding in a row or a crossing with 2.89 um jogs in a column.
+
+The four placements are these:
+- (a) One row in the ring order 1, 2, 3, 4, with stage 2 mirrored in x. The closing hop runs 32 um back over stages 2 and 3.
+- (b) One row in the folded order 1, 4, 2, 3, with stages 2 and 3 mirrored in x. Two pairs span two cell widths.
+- (c) One column, from the top 1, 4, 2, 3, with alternate stages flipped in y to share their rails and stage 3 mirrored in x. Two pairs span two stages, and the pair from stage 1 to stage 2 crosses. The column in ring order gives the same mean and worst, because there the branches to the top edge take back what its shorter hops save.
+- (d) The 2x2 described in the last section.
+
+| Phase | (a) pin to pin | (b) pin to pin | (c) pin to pin | (d) pin to pin |
+| --- | --- | --- | --- | --- |
+| PH0 | 11.81 | 22.79 | 22.64 | 10.53 |
+| PH4 | 10.14 | 21.12 | 22.64 | 10.53 |
+| PH1 | 10.14 | 13.87 | 10.53 | 13.87 |
+| PH5 | 11.81 | 8.09 | 10.53 | 8.09 |
+| PH2 | 8.09 | 22.79 | 20.59 | 10.53 |
+| PH6 | 13.87 | 21.12 | 20.59 | 10.53 |
+| PH3 | 32.09 | 10.14 | 10.53 | 10.14 |
+| PH7 | 33.76 | 11.81 | 10.53 | 11.81 |
+
+The table gives the shortest Manhattan length from pin to pin in um. PH[k] and PH[k+4] are equal as drawn only where the hop is vertical, which is every pair in (c) and the pairs PH0/PH4 and PH2/PH6 in (d).
+
+| Phase | (a) routed | (b) routed | (c) routed | (d) routed |
+| --- | --- | --- | --- | --- |
+| PH0 | 18.92 um, 3.05 fF | 30.18 um, 5.00 fF | 30.15 um, 4.16 fF | 17.30 um, 2.39 fF |
+| PH4 | 18.92 um, 3.03 fF | 30.18 um, 4.98 fF | 30.15 um, 4.28 fF | 17.30 um, 2.39 fF |
+| PH1 | 18.92 um, 3.03 fF | 20.98 um, 3.40 fF | 37.04 um, 5.11 fF | 21.01 um, 3.41 fF |
+| PH5 | 18.92 um, 3.05 fF | 20.98 um, 3.39 fF | 37.04 um, 5.11 fF | 21.01 um, 3.32 fF |
+| PH2 | 20.98 um, 3.39 fF | 30.18 um, 5.00 fF | 37.04 um, 5.11 fF | 17.30 um, 2.39 fF |
+| PH6 | 20.98 um, 3.40 fF | 30.18 um, 4.98 fF | 37.04 um, 5.11 fF | 17.30 um, 2.39 fF |
+| PH3 | 41.15 um, 6.88 fF | 18.92 um, 3.03 fF | 17.29 um, 2.38 fF | 28.64 um, 4.35 fF |
+| PH7 | 41.15 um, 6.90 fF | 18.92 um, 3.05 fF | 17.29 um, 2.38 fF | 28.64 um, 4.39 fF |
+
+The routed length is the equalised hop with the branch to the top edge. Every pair is equal after padding. In (a) and (b) the hops run on metal2 across the stages and the branches climb 6.1 to 6.7 um on metal3. In (c) every hop is on metal3 except 3.6 um of PH4 that passes under PH0 on metal2, and the branches from the lower stages climb up to 26.5 um. In (d) the column hops are on metal3, the row hops on metal2 and the branches on metal3.
+
+| Placement | Outline (um) | Area (um2) | Pin to pin, mean (um) | Routed, mean and worst (um) | Mean and worst (fF) | Worst spacing error |
+| --- | --- | --- | --- | --- | --- | --- |
+| (a) row 1, 2, 3, 4 | 53.10 x 14.70 | 781 | 16.5 | 25.0 and 41.2 | 4.09 and 6.90 | 10.4 % |
+| (b) row 1, 4, 2, 3 | 53.10 x 14.70 | 781 | 16.5 | 25.1 and 30.2 | 4.10 and 5.00 | 3.9 % |
+| (c) column | 20.18 x 42.98 | 867 | 16.1 | 30.4 and 37.0 | 4.21 and 5.11 | 6.8 % |
+| (d) 2x2 | 31.15 x 23.23 | 724 | 10.8 | 21.1 and 28.6 | 3.13 and 4.39 | 4.6 % |
+
+The outline counts the guard ring, the enable cell and two dummies for every row of stages. A row is as tall as the enable cell, which stands 1.19 um below the stages so that their pins keep the short branch to the top edge. The column is 14.98 um wide with its dummies and has the enable cell beside it. The worst spacing error is the largest departure of a stage's pair load from the mean of the four, at 3.7 % of T/8 per fF. The 0.09 um of p+ implant below a stage lies within the guard ring's 1.5 um. Only (c) exceeds the 800 um2 of the ring_area row.
+
+The 2x2 has the least wire on every measure, about 1 fF per phase less than either row, which is worth about 22 MHz at ss, 1.62 V, -40 C. Its worst spacing error is a little above that of (b), because PH3 and PH7 carry the long branches. The branches to the top edge are a large part of every placement. In the 2x2 they are 6.4 to 8.8 um for the three pairs that reach the top row and 16.1 to 17.1 um for PH3 and PH7, which stay in the bottom row. If the encoder could take PH3 and PH7 from the bottom edge, their branches would be about 9 um shorter (about 1.2 fF), and the spread of the pair loads would halve.
+
+## Chosen floorplan
+
+Coordinates are in um from the lower left corner of the guard ring's outer edge, and every y of a pin or wire is its centre line.
+
+```
+               PH4 PH7 PH0 PH1       PH5 PH2 PH3 PH6
+  +---------+-----+-----------------+-----------------+-----+
+  |         |dummy|     XSTAGE2     |     XSTAGE3     |dummy|  top row, turned 180 degrees
+  +---------+     |                 |                 |     |
+  |         +-----+-----------------+-----------------+-----+  shared VDD, y = 11.615
+  | XENABLE |dummy|     XSTAGE1     |     XSTAGE4     |dummy|  bottom row, as drawn
+  |         |     |                 |                 |     |
+  +---------+-----+-----------------+-----------------+-----+
+     EN      R                                         TUNE
+```
+
+| Instance | Cell | Orientation | x (um) | y (um) |
+| --- | --- | --- | --- | --- |
+| guard ring | p+ tap on VSS outside an n-well ring on VDD | | 0 to 31.15, 1.5 wide | 0 to 23.23, 1.5 wide |
+| XENABLE | vcro_enable | as drawn | 1.50 to 3.70 | 1.50 to 13.20 |
+| left dummies | dummy | as its row | 3.70 to 5.70 | bottom and top row |
+| XSTAGE1 | vcro_stage | as drawn | 5.70 to 16.675 | 1.50 to 12.01 |
+| XSTAGE4 | vcro_stage | as drawn | 16.675 to 27.65 | 1.50 to 12.01 |
+| XSTAGE2 | vcro_stage | mirrored in x and flipped in y | 5.70 to 16.675 | 11.22 to 21.73 |
+| XSTAGE3 | vcro_stage | mirrored in x and flipped in y | 16.675 to 27.65 | 11.22 to 21.73 |
+| right dummies | dummy | as its row | 27.65 to 29.65 | bottom and top row |
+
+The top row is flipped about the centre of the VDD rail (y = 11.615), so a point at y in the cell lies at 21.73 - y in that row, and a point at x at 16.675 - x in stage 2 or 27.65 - x in stage 3. The rails are VSS at y = 1.74, the shared VDD at 11.615 and VSS at 21.49. In the bottom row the tracks lie at TUNE 2.30, shield 2.76, EN 3.22, R 3.68 and ENB 11.05, and in the top row at ENB 12.18, R 19.55, EN 20.01, shield 20.47 and TUNE 20.93. The dummies carry both rails and all five tracks through, and keep other metal off their side edges, because the enable cell and the rail connections abut them.
+
+### Controls and supplies
+
+| Signal | Pin | Route |
+| --- | --- | --- |
+| EN | metal3 at the bottom edge, x = 1.77 | up on metal3 to the enable cell's EN pin at y = 5.52, via2 |
+| ENI | none, internal | metal2 from the ENI pin into the left dummies, metal3 at x = 4.10 from y = 3.22 to 20.01 with via2 on both EN tracks |
+| ENB | none, internal | metal2 from the ENB pin into the left dummies, metal3 at x = 4.70 from y = 6.00 to 12.18 with via2 on both ENB tracks |
+| R | metal3 at the bottom edge, x = 5.30 | up on metal3 to y = 19.55 with via2 on both R tracks |
+| TUNE | metal3 at the bottom edge, x = 28.65 | up on metal3 over the right dummies to y = 20.93 with via2 on both TUNE tracks |
+| VDD, VSS | metal3 stripes over the guard ring on both sides, full height | rails joined to them at both ends |
+
+TUNE enters at the far end from EN and R, and within the rows the stage's VSS shield track lies between TUNE and EN.
+
+Each metal1 rail ends at the inner edge of the guard ring in a via1 to a short metal2 jumper, which crosses the guard ring to the stripe of its supply and steps up through via2. The jumpers keep the VSS rails clear of the n-well ring. At the right end the three rails run through the dummies. At the left end the bottom VSS rail runs on through the enable cell's own VSS rail, and the top VSS rail passes over the free area above the enable cell. The shared VDD rail cannot cross the enable cell on metal1, whose ENB drain strap reaches y = 12.32. It steps up through via1 in the left dummy and crosses the enable cell on metal2 at y = 11.615, between the two ENB tracks with 0.245 um to each. The enable cell's own VDD rail (y = 12.80) has a jumper of its own.
+
+### Phase wires
+
+| Phase | From, to | Route | Layer |
+| --- | --- | --- | --- |
+| PH0 | XSTAGE1 OUTP (12.215, 6.77), XSTAGE2 INP (13.05, 16.46) | up at x = 12.215 to y = 11.615, across to 13.05, up through the pin to the top edge | metal3 |
+| PH4 | XSTAGE1 OUTN (10.16, 6.77), XSTAGE2 INN (9.325, 16.46) | mirror image of PH0 at x = 10.16 and 9.325 | metal3 |
+| PH1 | XSTAGE2 OUTP (10.16, 16.46), XSTAGE3 INP (24.025, 16.46) | track at y = 16.83, branch up from it at x = 14.875 | metal2, branch metal3 |
+| PH5 | XSTAGE2 OUTN (12.215, 16.46), XSTAGE3 INN (20.3, 16.46) | track at y = 14.41, branch up from it at x = 18.475 | metal2, branch metal3 |
+| PH2 | XSTAGE3 OUTP (21.135, 16.46), XSTAGE4 INP (20.3, 6.77) | from the top edge down at x = 21.135 through the pin to y = 11.615, across to 20.3, down | metal3 |
+| PH6 | XSTAGE3 OUTN (23.19, 16.46), XSTAGE4 INN (24.025, 6.77) | mirror image of PH2 at x = 23.19 and 24.025 | metal3 |
+| PH3 | XSTAGE4 OUTP (23.19, 6.77), XSTAGE1 INN (13.05, 6.77) | track at y = 6.09, branch up from it at x = 22.16 | metal2, branch metal3 |
+| PH7 | XSTAGE4 OUTN (21.135, 6.77), XSTAGE1 INP (9.325, 6.77) | track at y = 7.14, branch up from it at x = 11.19 | metal2, branch metal3 |
+
+Metal2 runs are 0.14 um wide and metal3 runs 0.30 um. A metal2 track leaves each pad straight up or down to its y. The two tracks farther from their pin row (PH5 at 2.05 um and PH3 at 0.68 um) are the padding that makes each pair equal. The metal3 jogs of the column hops lie over the shared VDD rail between the two ENB tracks, and they point away from the column's centre line, which carries the branch of PH7 or PH3.
+
+No pair crosses. The odd hop that the crossed closing hop forces is the one from stage 2 to stage 3, whose stages have the same orientation. Its wires differ by 5.78 um before padding. Taking it on a column hop instead, as a crossing, costs the same length.
+
+The pads are 0.32 um square, less than via2's metal2 enclosure in one direction, and Magic's DRC flags via2.4a on a via2 centred on one. Every pad that takes a via2 is therefore widened to 0.37 um in x, which keeps the 0.14 um spacing to the tracks at 0.37 um from the pin row. Where a branch leaves a metal2 track, the track is widened to a via2 landing 0.28 um by 0.37 um, clear of the pads.
+
+The phase pins are on metal3 at the top edge (y = 23.23), where the wires above end.
+
+| Pin | PH4 | PH7 | PH0 | PH1 | PH5 | PH2 | PH3 | PH6 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| x (um) | 9.325 | 11.19 | 13.05 | 14.875 | 18.475 | 21.135 | 22.16 | 23.19 |
+
+### Estimate
+
+| Phase | 2x2 metal2 (um) | 2x2 metal3 (um) | 2x2 total (um) | 2x2 (fF) | Row 1, 4, 2, 3 (um) | Row 1, 4, 2, 3 (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| PH0 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 5.00 |
+| PH4 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 4.98 |
+| PH1 | 14.61 | 6.40 | 21.01 | 3.41 | 20.98 | 3.40 |
+| PH5 | 12.19 | 8.82 | 21.01 | 3.32 | 20.98 | 3.39 |
+| PH2 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 5.00 |
+| PH6 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 4.98 |
+| PH3 | 11.50 | 17.14 | 28.64 | 4.35 | 18.92 | 3.03 |
+| PH7 | 12.55 | 16.09 | 28.64 | 4.39 | 18.92 | 3.05 |
+| mean | | | 21.1 | 3.13 | 25.1 | 4.10 |
+
+These are estimates from the pin coordinates of the leaf GDS at commit 8dcb31d, with the Magic test wire figures over a metal1 plane and without vias. PH1 and PH5 are the same length but differ by 0.09 fF, because PH5 has more of its length on metal3. PH0, which also clocks the ripple counter, has the shortest wire.
+
+The two wires of a pair run at least 0.91 um apart (the PH3 and PH7 tracks, over 8.1 um) and elsewhere 1.75 um or more. Counting their coupling twice adds about 0.3 to 0.4 fF to every phase by the coupling figures above, which the tables leave out. Without that coupling, the ring wire alone takes 2.4 to 4.4 fF of the 5 fF phase allowance, before the stages' own pin wiring is counted.
