@@ -301,7 +301,7 @@ sizing on the extracted ring say so, and their items stand in ``signoff/pending`
        the tune element and the tune element shares its output contact with the latch. Each
        phase leaves the stage through one via. The floorplan is chosen by the wire of every
        phase (doc/layout.md).
-     - The wiring table of doc/layout.md, from the pex of the redrawn stage (@AFTER@). The
+     - The wiring table of doc/layout.md, from the pex of the redrawn stage (301becf). The
        ring's extracted wiring and the sizing on the extracted ring are not built yet
        (vcro:spec rows in signoff/pending).
    * - L2
@@ -332,7 +332,7 @@ sizing on the extracted ring say so, and their items stand in ``signoff/pending`
        starting together would put 3.5 pC on the line.
      - TUNE runs on the lowest metal2 track, a VSS track lies between it and EN, and the tune
        gates reach it on poly under the EN and R tracks.
-     - The wiring table of doc/layout.md (TUNE to EN and to R, @AFTER@). The array's start-up
+     - The wiring table of doc/layout.md (TUNE to EN and to R, 301becf). The array's start-up
        case comes with the array.
    * - L5
      - medium

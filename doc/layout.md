@@ -244,3 +244,69 @@ The phase pins are on metal3 at the top edge (y = 23.23), where the wires above 
 These are estimates from the pin coordinates of the leaf GDS at commit 8dcb31d, with the Magic test wire figures over a metal1 plane and without vias. PH1 and PH5 are the same length but differ by 0.09 fF, because PH5 has more of its length on metal3. PH0, which also clocks the ripple counter, has the shortest wire.
 
 The two wires of a pair run at least 0.91 um apart (the PH3 and PH7 tracks, over 8.1 um) and elsewhere 1.75 um or more. Counting their coupling twice adds about 0.3 to 0.4 fF to every phase by the coupling figures above, which the tables leave out. Without that coupling, the ring wire alone takes 2.4 to 4.4 fF of the 5 fF phase allowance, before the stages' own pin wiring is counted.
+
+## Drawing of the leaf cells
+
+The three leaves are painted by Magic Tcl from `build/layout/params.tcl`. vcro_stage and vcro_dummy share `layout/rows.tcl`, so their rails, wells and rows sit at the same heights and a dummy abuts a stage. With the sizes of `designs/vcro.toml` at 301becf they measure:
+
+| Leaf | Size (um) | Area in sign-off (um2) | Wiring (fF) |
+| --- | --- | --- | --- |
+| vcro_stage | 10.97 x 10.51 | 116.39 | 31.83 |
+| vcro_enable | 2.20 x 11.70 | 25.94 | 8.32 |
+| vcro_dummy | 2.21 x 10.51 | 23.44 | 1.74 |
+
+The areas and wiring come from the sign-off run inside `HOME=$(mktemp -d) bash .ci/run` on a clean clone of 301becf, which passed drc, lvs and pex for all three. Sign-off's area includes the p+ implant that reaches 0.09 um below each cell.
+
+### vcro_stage
+
+Each row is one painted diffusion. In half P the nfet row reads, from the cell edge inwards, the enable fingers, PDP, the input gate, AP, the tune gate and OUTN, and the latch continues the row with the data gate, MID, the reset gate, VSS, the inverter gate and OUTP, after which half N repeats the half mirrored. The pfet row follows the same columns with VDD in place of MID and a break before the inverter. So AP is one contact per row, shared by the input device and the tune element, and each output is one contact per row, shared by the tune element and the latch. A contact beside two gates of different widths sits next to the wider one, and the diffusion steps back 0.075 um from the narrower gate's poly.
+
+The floor nfet gets a diffusion of its own between the rows, over the enable fingers and outside the INP contact, with its gate along y. Its output runs on metal1 to the output strap and its AP on li under it to the AP strap. The tune pfet's gate runs down into the gap, where a li line ties both halves to the latch's VSS contact. TUNE has the lowest metal2 track, beside the VSS rail, and a VSS track lies between it and EN, so that EN and R never run beside TUNE. The tune nfet gates reach the TUNE track on poly under the EN and R tracks.
+
+Each ring node leaves the cell through one metal2 pad between the rows, on a via of its own strap, at the coordinates of the pin table above.
+
+### Wiring of the stage, before and after
+
+Each figure is the sum of the C lines of every piece of the net in the extracted netlist (`build/signoff/vcro/netlists/vcro_stage.spice`), so a coupling between two nets counts in both sums. "Before" is the stage drawn at ca3d2e3, from `signoff run signoff/vcro.toml --only drc,lvs,pex` on that commit, and "after" the stage drawn at 301becf, from the CI run named above. The phase row adds the output of one stage to the input of the next, which is what a phase node carries inside the stages. The last column is the target that the redraw aimed at.
+
+| Node | Before (fF) | After (fF) | Target (fF) |
+| --- | --- | --- | --- |
+| OUTN, OUTP | 2.87, 2.83 | 1.78, 1.76 | |
+| INP, INN | 1.72, 1.72 | 0.74, 0.74 | |
+| Phase (output and next input) | 4.59 | 2.52 | 2.0 |
+| AP, AN | 2.57, 2.57 | 1.40, 1.40 | 1.2 |
+| PUP, PUN | 5.51, 5.51 | 2.54, 2.54 | 1.5 |
+| PDP, PDN | 2.96, 2.96 | 1.37, 1.37 | 1.5 |
+| TUNE | 5.23 | 3.18 | |
+| TUNE to EN | 1.872 | 0.035 | |
+| TUNE to R | 1.729 | 0.033 | |
+| EN, ENB, R | 7.04, 6.61, 3.93 | 4.84, 3.92, 2.55 | |
+| All wiring | 52.51 | 31.83 | |
+
+- The phase and AP are under half what they were, but above the target. The output strap and the floor nfet's output line cross a 1.82 um gap between the rows, whose height the floor nfet and its VDD tie set, and the 3.5 um input pfet sets the length of the AP contact in the pfet row.
+- Of OUTN's 1.78 fF, 0.54 fF is to VSS and 0.34 fF to VDD, 0.31 fF to AP beside it and 0.27 fF to OUTP, where the two latch ties run side by side between the rows.
+- PUP and PUN sit behind enable pfets that are fully on while the ring runs, so they hardly swing and their wiring costs little speed.
+
+### TUNE checked against its drawn wire
+
+TUNE in one stage is a metal2 track 10.975 um long and 0.30 um wide with the VSS track 0.16 um above it, two poly stubs 1.82 um long and 0.15 um wide from the tune gates down to the track, and at the bottom of each stub a poly contact, an li pad and a via stack to the track. We sum it from Magic's coefficients in the kit's `sky130A.tech` (area, perimeter) and the measured 0.233 fF/um of a metal2 wire beside a minimum-spaced neighbour:
+
+| Part | Estimate (fF) |
+| --- | --- |
+| Track: 0.079 fF/um alone, 0.003 fF/um for the extra width and 0.147 fF/um to the shield at 0.16 um, over 10.975 um | 2.51 |
+| Poly stubs: 2 x (0.27 um2 x 106.13 aF/um2 + 3.64 um x 55.27 aF/um) | 0.46 |
+| Poly pads: 2 x (0.089 um2 x 106.13 aF/um2 + 1.2 um x 55.27 aF/um) | 0.15 |
+| Metal1 and li pads of the via stacks | 0.20 |
+| Total | 3.32 |
+
+The extraction gives 3.18 fF, 4 % under the sum, which leaves out that the tracks above shield part of each stub's fringe. The coupling to EN comes only from the two stubs crossing under the EN track: 2 x (0.045 um2 x 24.5 aF/um2 + 0.3 um x 41.22 aF/um + 0.6 um x 11.17 aF/um) gives 0.04 fF, against 0.035 fF extracted.
+
+### vcro_enable and vcro_dummy
+
+vcro_enable holds the ENB inverter on the left and the ENI inverter on the right, with EN entering on metal2 at the left and ENI and ENB leaving at the right. Its wiring at 301becf is 3.87 fF on ENB, 1.69 fF on ENI and 0.73 fF on EN.
+
+vcro_dummy repeats, in each row, two gates of the enable fingers' width and length, with every gate, source and drain on the row's rail. Its right edge faces a stage, and its rows start 0.75 um from that edge, as far as a stage's own fingers end from its edge, so that an end stage sees the same poly and diffusion beside it as an inner one. LVS matches its four devices, and the netlister writes them as shorted dummies.
+
+### Sizes the leaves draw
+
+The design reader refuses every size that the leaves cannot draw (the `DRAWN_` constants of `src/design.rs`), and `tests/layout.rs` draws all three leaves in Magic with no DRC error at the limits: every device at 0.42/0.15 um, every finger at 6 um, 16 enable fingers, every gate 2 um long, unequal widths and lengths in the two rows either way round, the sizes of tg_nfet_min and oversized_latch, and a resized candidate of the sizing study. The same designs also passed sign-off's drc (the kit's KLayout deck and Magic) and lvs at 301becf in scratch copies of the project, a run that CI does not repeat.
