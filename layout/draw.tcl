@@ -120,3 +120,45 @@ proc li_m2 {x y} {
     li_via $x $y
     m1_via $x $y
 }
+
+# RAILS
+# VSS on metal1 over a p+ tap row at the bottom, VDD on metal1 at vdd_y over an
+# n-well tap row, the n-well from well_bottom to the top of the cell
+proc rails {width vdd_y well_bottom height ports} {
+    rect metal1 0 0 $width 0.48
+    rect psubdiff 0.18 0.035 [expr {$width - 0.18}] 0.445
+    rect li 0 0.155 $width 0.325
+    rect psubdiffcont 0.3 0.155 [expr {$width - 0.3}] 0.325
+    rect mcon 0.3 0.155 [expr {$width - 0.3}] 0.325
+
+    rect nwell 0 $well_bottom $width $height
+    rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
+    rect nsubdiff 0.18 [expr {$vdd_y - 0.205}] [expr {$width - 0.18}] [expr {$vdd_y + 0.205}]
+    rect li 0 [expr {$vdd_y - 0.085}] $width [expr {$vdd_y + 0.085}]
+    rect nsubdiffcont 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
+    rect mcon 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
+
+    pin VSS metal1 0 0 $width 0.48 $ports
+    pin VDD metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}] $ports
+}
+
+# OUTPUT
+# Prints the cell's size and its count of Magic DRC errors, which the Makefile
+# and the layout tests read, and writes the GDS
+proc finish {cell width height} {
+    select top cell
+    puts [format "$cell: %.2f x %.2f um" $width $height]
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        incr errors [llength $boxes]
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 40]"
+    }
+    puts "$cell: $errors magic DRC errors"
+
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}

@@ -54,25 +54,3 @@ set p_top [expr {$p_bottom + $p_height}]
 set enb_y [expr {$p_top + 0.275}]
 set vdd_y [expr {$p_top + 0.84}]
 set cell_height [expr {$vdd_y + 0.4}]
-
-# RAILS
-# VSS on metal1 over a p+ tap row at the bottom, VDD on metal1 over an n-well
-# tap row at the top, both labelled as ports of the cell
-proc rails {width ports} {
-    global vdd_y well_bottom cell_height
-    rect metal1 0 0 $width 0.48
-    rect psubdiff 0.18 0.035 [expr {$width - 0.18}] 0.445
-    rect li 0 0.155 $width 0.325
-    rect psubdiffcont 0.3 0.155 [expr {$width - 0.3}] 0.325
-    rect mcon 0.3 0.155 [expr {$width - 0.3}] 0.325
-
-    rect nwell 0 $well_bottom $width $cell_height
-    rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
-    rect nsubdiff 0.18 [expr {$vdd_y - 0.205}] [expr {$width - 0.18}] [expr {$vdd_y + 0.205}]
-    rect li 0 [expr {$vdd_y - 0.085}] $width [expr {$vdd_y + 0.085}]
-    rect nsubdiffcont 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
-    rect mcon 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
-
-    pin VSS metal1 0 0 $width 0.48 $ports
-    pin VDD metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}] $ports
-}

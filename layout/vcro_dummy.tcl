@@ -21,7 +21,7 @@ set row_n [row_width enable_n]
 set row_p [row_width enable_p]
 set cell_width [expr {$outer_margin + max($row_n, $row_p) + $stage_margin}]
 
-rails $cell_width $ports_vcro_dummy
+rails $cell_width $vdd_y $well_bottom $cell_height $ports_vcro_dummy
 
 # ROWS
 # Every contact goes on li to its rail, and the gates are joined by a poly
@@ -71,19 +71,4 @@ foreach {device diff contact} {enable_n ndiff ndiffc enable_p pdiff pdiffc} {
     poly_contact $bar_x $bar_y y
 }
 
-# OUTPUT
-select top cell
-puts [format "vcro_dummy: %.2f x %.2f um" $cell_width $cell_height]
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    incr errors [llength $boxes]
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 40]"
-}
-puts "vcro_dummy: $errors magic DRC errors"
-
-file mkdir build/gds
-gds write build/gds/vcro_dummy.gds
-quit -noprompt
+finish vcro_dummy $cell_width $cell_height

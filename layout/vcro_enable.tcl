@@ -45,25 +45,10 @@ set well_bottom [expr {$n_top + 0.62}]
 set p_top [expr {$p_bottom + max($enb_driver_p_w, $en_driver_p_w)}]
 
 # RAILS
-set vss_tap_y 0.24
 set vdd_tap_y [expr {$p_top + 0.48}]
 set cell_height [expr {$vdd_tap_y + 0.4}]
 
-rect metal1 0 0 $cell_width 0.48
-rect psubdiff 0.18 [expr {$vss_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vss_tap_y + 0.205}]
-rect li 0 [expr {$vss_tap_y - 0.085}] $cell_width [expr {$vss_tap_y + 0.085}]
-rect psubdiffcont 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
-rect mcon 0.3 [expr {$vss_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vss_tap_y + 0.085}]
-
-rect nwell 0 $well_bottom $cell_width $cell_height
-rect metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}]
-rect nsubdiff 0.18 [expr {$vdd_tap_y - 0.205}] [expr {$cell_width - 0.18}] [expr {$vdd_tap_y + 0.205}]
-rect li 0 [expr {$vdd_tap_y - 0.085}] $cell_width [expr {$vdd_tap_y + 0.085}]
-rect nsubdiffcont 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
-rect mcon 0.3 [expr {$vdd_tap_y - 0.085}] [expr {$cell_width - 0.3}] [expr {$vdd_tap_y + 0.085}]
-
-pin VSS metal1 0 0 $cell_width 0.48 $ports_vcro_enable
-pin VDD metal1 0 [expr {$vdd_tap_y - 0.24}] $cell_width [expr {$vdd_tap_y + 0.24}] $ports_vcro_enable
+rails $cell_width $vdd_tap_y $well_bottom $cell_height $ports_vcro_enable
 
 # Contact column with mcon over its diffusion and a metal1 strap from y0 to y1
 proc strap {x bottom top y0 y1} {
@@ -129,19 +114,4 @@ pin ENB metal2 $pin_left [expr {$upper_y - 0.16}] $cell_width [expr {$upper_y + 
 m1_via $eni_drain_x $lower_y
 pin ENI metal2 $pin_left [expr {$lower_y - 0.16}] $cell_width [expr {$lower_y + 0.16}] $ports_vcro_enable
 
-# OUTPUT
-select top cell
-puts [format "vcro_enable: %.2f x %.2f um" $cell_width $cell_height]
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    incr errors [llength $boxes]
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
-}
-puts "vcro_enable: $errors magic DRC errors"
-
-file mkdir build/gds
-gds write build/gds/vcro_enable.gds
-quit -noprompt
+finish vcro_enable $cell_width $cell_height

@@ -180,7 +180,7 @@ proc half_rect {layer side u0 y0 u1 y1} {
     rect $layer [expr {min($x0, $x1)}] $y0 [expr {max($x0, $x1)}] $y1
 }
 
-rails $cell_width $ports_vcro_stage
+rails $cell_width $vdd_y $well_bottom $cell_height $ports_vcro_stage
 pin TUNE metal2 0 [expr {$tune_y - 0.15}] $cell_width [expr {$tune_y + 0.15}] $ports_vcro_stage
 pin EN metal2 0 [expr {$en_y - 0.15}] $cell_width [expr {$en_y + 0.15}] $ports_vcro_stage
 pin R metal2 0 [expr {$reset_y - 0.15}] $cell_width [expr {$reset_y + 0.15}] $ports_vcro_stage
@@ -617,19 +617,4 @@ foreach {name x} [list OUTN $x_outn OUTP $x_outp] {
         $ports_vcro_stage
 }
 
-# OUTPUT
-select top cell
-puts [format "vcro_stage: %.2f x %.2f um" $cell_width $cell_height]
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    incr errors [llength $boxes]
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 40]"
-}
-puts "vcro_stage: $errors magic DRC errors"
-
-file mkdir build/gds
-gds write build/gds/vcro_stage.gds
-quit -noprompt
+finish vcro_stage $cell_width $cell_height
