@@ -24,7 +24,10 @@ $(NETLISTS) &: $(DESIGN) $(ALYTUNE)
 # LAYOUT
 LEAVES = vcro_stage vcro_enable vcro_dummy
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
+layout: build/gds/vcro.gds
+
+build/gds/vcro.gds: $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES))) $(DESIGN) $(ALYTUNE)
+	$(ALYTUNE) tile $(DESIGN) --out $@
 
 build/layout/params.tcl: $(DESIGN) $(ALYTUNE)
 	$(ALYTUNE) params $(DESIGN) --out $@

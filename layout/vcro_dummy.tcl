@@ -23,6 +23,16 @@ set cell_width [expr {$outer_margin + max($row_n, $row_p) + $stage_margin}]
 
 rails $cell_width $vdd_y $well_bottom $cell_height $ports_vcro_dummy
 
+# TRACKS
+# The stage's metal2 tracks run on through the dummy, so that a row's tracks
+# reach its ends. The VSS shield is tied to the rail here too.
+foreach y [list $tune_y $shield_y $en_y $reset_y $enb_y] {
+    rect metal2 0 [expr {$y - 0.15}] $cell_width [expr {$y + 0.15}]
+}
+set tie_x [expr {$outer_margin / 2.0 + 0.01}]
+rect metal1 [expr {$tie_x - 0.16}] 0 [expr {$tie_x + 0.16}] [expr {$shield_y + 0.16}]
+m1_via $tie_x $shield_y
+
 # ROWS
 # Every contact goes on li to its rail, and the gates are joined by a poly
 # bar outside the row whose contact sits on one of those li columns.

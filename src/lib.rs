@@ -7,3 +7,4 @@ pub mod model;
 pub mod netlist;
 pub mod params;
 pub mod size;
+pub mod tile;

@@ -4,11 +4,12 @@ use std::process::ExitCode;
 
 use alytune::design::Design;
 use alytune::limits::Limits;
-use alytune::{beside, compare, fit, netlist, params, size};
+use alytune::{beside, compare, fit, netlist, params, size, tile};
 
 const USAGE: &str = "\
 usage: alytune netlist DESIGN [--out DIR]
        alytune params DESIGN [--out FILE]
+       alytune tile DESIGN [--out FILE]
        alytune table DESIGN
        alytune fit DESIGN [--out DIR] [--limits FILE]
        alytune size DESIGN [--out DIR] [--limits FILE] [--reuse]
@@ -19,6 +20,8 @@ usage: alytune netlist DESIGN [--out DIR]
   netlist   write the tune element, delay cell, enable cell and ring netlists to DIR
             (default build/spice)
   params    write the layout sizes as Tcl to FILE (default build/layout/params.tcl)
+  tile      place and wire the ring from the leaf GDS beside FILE (default
+            build/gds/vcro.gds) and write it to FILE
   table     print the device sizes as a Markdown table
   fit       fit the device constants and the cell at every point of the limits
             file (default signoff/vcro.limits.toml) into DIR (default build/fit)
@@ -35,6 +38,7 @@ The design is checked in full before any file or folder is written.
 
 const NETLIST_DIR: &str = "build/spice";
 const PARAMS_FILE: &str = "build/layout/params.tcl";
+const RING_FILE: &str = "build/gds/vcro.gds";
 const FIT_DIR: &str = "build/fit";
 const COMPARE_DIR: &str = "build/compare";
 const BESIDE_DIR: &str = "build/beside";
@@ -44,6 +48,7 @@ const LIMITS_FILE: &str = "signoff/vcro.limits.toml";
 enum Command {
     Netlist,
     Params,
+    Tile,
     Table,
     Fit,
     Size,
@@ -89,6 +94,7 @@ fn parse(args: &[String]) -> Result<Request, String> {
     let command = match words.next().map(String::as_str) {
         Some("netlist") => Command::Netlist,
         Some("params") => Command::Params,
+        Some("tile") => Command::Tile,
         Some("table") => Command::Table,
         Some("fit") => Command::Fit,
         Some("size") => Command::Size,
@@ -193,6 +199,20 @@ fn run(request: &Request) -> Result<(), String> {
             params::write(&design, file)
                 .map_err(|error| format!("cannot write {}: {error}", file.display()))?;
             println!("wrote {}", file.display());
+        }
+        Command::Tile => {
+            let file = out(RING_FILE);
+            let ring = tile::run(&design, file).map_err(|error| error.to_string())?;
+            let outline = ring.outline;
+            println!(
+                "wrote {}, {:.2} x {:.2} um",
+                file.display(),
+                (outline.x1 - outline.x0) as f64 / 1000.0,
+                (outline.y1 - outline.y0) as f64 / 1000.0
+            );
+            for (phase, length) in &ring.phase_length {
+                println!("{phase}: {:.2} um of ring wire", *length as f64 / 1000.0);
+            }
         }
         Command::Table => print!("{}", design.table()),
         Command::Fit => {
