@@ -121,6 +121,22 @@ proc li_m2 {x y} {
     m1_via $x $y
 }
 
+# Tap contacts and mcons of a rail, each a square placed symmetrically about
+# the cell's centre line. A cell turned about its rail then lands its
+# contacts on those of the cell below, which a centred array of Magic's own
+# misses by 5 nm when the cell is an odd number of grid steps wide.
+proc rail_contacts {tap width y} {
+    set centre [expr {round($width * 100.0) / 200.0}]
+    foreach {type pitch} [list $tap 0.34 mcon 0.36] {
+        set reach [expr {$centre - 0.3 - 0.085}]
+        for {set k 0} {$k * $pitch <= $reach + 1e-6} {incr k} {
+            foreach x [lsort -unique [list [expr {$centre - $k * $pitch}] [expr {$centre + $k * $pitch}]]] {
+                square $type $x $y 0.17
+            }
+        }
+    }
+}
+
 # RAILS
 # VSS on metal1 over a p+ tap row at the bottom, VDD on metal1 at vdd_y over an
 # n-well tap row, the n-well from well_bottom to the top of the cell
@@ -128,15 +144,13 @@ proc rails {width vdd_y well_bottom height ports} {
     rect metal1 0 0 $width 0.48
     rect psubdiff 0.18 0.035 [expr {$width - 0.18}] 0.445
     rect li 0 0.155 $width 0.325
-    rect psubdiffcont 0.3 0.155 [expr {$width - 0.3}] 0.325
-    rect mcon 0.3 0.155 [expr {$width - 0.3}] 0.325
+    rail_contacts psubdiffcont $width 0.24
 
     rect nwell 0 $well_bottom $width $height
     rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
     rect nsubdiff 0.18 [expr {$vdd_y - 0.205}] [expr {$width - 0.18}] [expr {$vdd_y + 0.205}]
     rect li 0 [expr {$vdd_y - 0.085}] $width [expr {$vdd_y + 0.085}]
-    rect nsubdiffcont 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
-    rect mcon 0.3 [expr {$vdd_y - 0.085}] [expr {$width - 0.3}] [expr {$vdd_y + 0.085}]
+    rail_contacts nsubdiffcont $width $vdd_y
 
     pin VSS metal1 0 0 $width 0.48 $ports
     pin VDD metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}] $ports

@@ -12,14 +12,14 @@ load vcro_dummy
 # fingers end from its edge, so that an end stage sees the same poly and
 # diffusion beside it as an inner one.
 set stage_margin 0.75
-set outer_margin 0.3
+set outer_margin 0.45
 proc row_width {device} {
     set l [set ::${device}_l]
     return [expr {2 * $::row_end + $::dummy_gates * $l + ($::dummy_gates - 1) * $::contacted}]
 }
 set row_n [row_width enable_n]
 set row_p [row_width enable_p]
-set cell_width [expr {$outer_margin + max($row_n, $row_p) + $stage_margin}]
+set cell_width [expr {ceil(($outer_margin + max($row_n, $row_p) + $stage_margin) * 100.0 - 1e-6) / 100.0}]
 
 rails $cell_width $vdd_y $well_bottom $cell_height $ports_vcro_dummy
 

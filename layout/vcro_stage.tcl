@@ -164,7 +164,9 @@ set inverter_x [expr {$reset_x + max(
     0.34 + 0.2 + $latch_inv_n_l / 2.0,
     $nand_reset_p_l / 2.0 + 2 * $row_end + $diff_space + $latch_inv_p_l / 2.0)}]
 set x_outp [expr {$inverter_x + $geo(N,latch_offset)}]
-set cell_width [expr {$x_outp + $geo(N,width)}]
+# The width is rounded up to 0.01 um, so that the rail contacts can sit
+# symmetrically about its centre
+set cell_width [expr {ceil(($x_outp + $geo(N,width)) * 100.0 - 1e-6) / 100.0}]
 
 proc half_x {side u} {
     if {$side eq "P"} {

@@ -53,7 +53,7 @@ const END_SPACE: i64 = 600; // well ring to the rows above and below
 const CELL_IMPLANT: i64 = 90; // implant of the leaves past their rails
 const MET2_WIRE: i64 = 140;
 const MET3_WIRE: i64 = 300;
-const MET3_PITCH: i64 = 600;
+const MET3_PITCH: i64 = 700; // leaves 0.36 um between via2 pads side by side
 const TRACK_CLEAR: i64 = 370; // first metal2 track clear of the ring pins
 const PIN_PAD_X: i64 = 370; // ring pin widened for a via2
 
@@ -296,7 +296,12 @@ impl Ring {
         let half = width / 2;
         self.add(
             layer,
-            Rect::new(from.0 - half, from.1 - half, to.0 + half, to.1 + half),
+            Rect::new(
+                from.0.min(to.0) - half,
+                from.1.min(to.1) - half,
+                from.0.max(to.0) + half,
+                from.1.max(to.1) + half,
+            ),
         );
     }
 
@@ -308,7 +313,7 @@ impl Ring {
 
     fn via2(&mut self, x: i64, y: i64) {
         self.add(VIA2, Rect::around(x, y, 200, 200));
-        self.add(MET2, Rect::around(x, y, PIN_PAD_X, 320));
+        self.add(MET2, Rect::around(x, y, PIN_PAD_X, 300));
         self.add(MET3, Rect::around(x, y, 340, 340));
     }
 
@@ -451,6 +456,12 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
     };
 
     guard_ring(&mut ring);
+    bridge_implants(
+        &mut ring,
+        &[left_dummy, column_a, column_b, right_dummy],
+        &[column_a, column_b, right_dummy],
+        (cell_y + vss_y, cell_y + vdd_y, turn_y - vss_y),
+    );
     supplies(&mut ring, cell_x, cells_end, cell_y + vss_y, cell_y + vdd_y, turn_y - vss_y);
     controls(&mut ring, left_dummy);
     phases(&mut ring, cell_y + vdd_y);
@@ -515,6 +526,23 @@ fn guard_ring(ring: &mut Ring) {
         ),
         NSDM,
     );
+}
+
+// IMPLANT BRIDGES
+// Each leaf ends its rail's tap implant 0.055 um inside its edge, so two
+// abutted leaves leave a 0.11 um gap that breaks the 0.38 um implant spacing.
+// A bridge over every junction joins them.
+fn bridge_implants(ring: &mut Ring, bottom: &[i64], top: &[i64], rails: (i64, i64, i64)) {
+    let (vss_bottom, vdd, vss_top) = rails;
+    let reach = TAP_WIDTH / 2 + IMPLANT;
+    for &x in bottom {
+        ring.add(PSDM, Rect::new(x - 300, vss_bottom - reach, x + 300, vss_bottom + reach));
+        ring.add(NSDM, Rect::new(x - 300, vdd - reach, x + 300, vdd + reach));
+    }
+    for &x in top {
+        ring.add(PSDM, Rect::new(x - 300, vss_top - reach, x + 300, vss_top + reach));
+        ring.add(NSDM, Rect::new(x - 300, vdd - reach, x + 300, vdd + reach));
+    }
 }
 
 // SUPPLIES
