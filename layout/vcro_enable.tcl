@@ -3,8 +3,8 @@ source layout/draw.tcl
 source layout/rows.tcl
 
 # SIZES THE DRAWING TAKES
-# The design reader refuses every other size. These guards only catch a
-# params.tcl written by hand.
+# The design reader refuses every other size, so these guards only catch a
+# params.tcl that did not come from it.
 set enable_devices {enb_driver_n enb_driver_p en_driver_n en_driver_p}
 foreach device $enable_devices {
     if {[set ${device}_m] != 1 || [set ${device}_nf] != 1} {
@@ -125,9 +125,8 @@ foreach kind {n p} {
         set x [expr {$x + $l + $contacted}]
     }
 
-    # Shared source: one contact, one beside each gate where the row was
-    # stretched far enough for two, or two separate ends where the diffusion
-    # between them can be left out
+    # Shared source. A stretched row gets a contact beside each gate, and a
+    # stretch long enough for two row ends and a diffusion space is left out.
     set wide_span [expr {$row($kind,enb_driver,w) >= $row($kind,en_driver,w) ? $enb_span : $en_span}]
     set near_left [expr {$left_end + $row($kind,left_offset)}]
     set near_right [expr {$right_start - $row($kind,right_offset)}]

@@ -4,7 +4,7 @@ source layout/rows.tcl
 
 # SIZES THE DRAWING TAKES
 # The design reader refuses every other size. These guards only catch a
-# params.tcl written by hand.
+# params.tcl that alytune did not write.
 foreach device $stage_devices {
     if {[set ${device}_m] != 1} {
         error "vcro_stage: $device is drawn with m = 1"

@@ -80,6 +80,40 @@ pub const DEVICES: [&str; 17] = [
 pub const ENABLE_DEVICES: [&str; 4] =
     ["enb_driver_p", "enb_driver_n", "en_driver_p", "en_driver_n"];
 
+// Devices of the stage's nfet and pfet rows, whose widest finger sets each
+// row's height (the floor nfet lies between the rows)
+pub const STAGE_ROW_N: [&str; 6] = [
+    "enable_n",
+    "input_n",
+    "tune_n",
+    "nand_data_n",
+    "nand_reset_n",
+    "latch_inv_n",
+];
+pub const STAGE_ROW_P: [&str; 6] = [
+    "enable_p",
+    "input_p",
+    "tune_p",
+    "nand_data_p",
+    "nand_reset_p",
+    "latch_inv_p",
+];
+
+/// Fingers and finger width of an enable-cell device of width w in a row of
+/// the given height, as layout/vcro_enable.tcl draws it
+pub fn enable_split(w: f64, height: f64, min_w: f64) -> Option<(u32, f64)> {
+    let mut fingers = 1;
+    while w / f64::from(fingers) >= min_w - WIDTH_SLACK {
+        let finger = w / f64::from(fingers);
+        let steps = finger * 200.0;
+        if finger <= height + WIDTH_SLACK && (steps - steps.round()).abs() < 1e-6 {
+            return Some((fingers, steps.round() / 200.0));
+        }
+        fingers += 1;
+    }
+    None
+}
+
 // One of each per stage, where the other stage devices come once in each half
 pub const LATCH_DEVICES: &[&str] = DEVICES.split_at(7).1.split_at(6).0;
 
@@ -396,6 +430,7 @@ impl Checker<'_> {
         let corners = self.corners(self.required(table, "", "corners")?)?;
         let ports = self.ports(self.required(table, "", "ports")?, stages)?;
         let devices = self.devices(self.required(table, "", "device")?, kit)?;
+        self.enable_fingers(&devices, kit)?;
 
         Ok(Design {
             path: self.path.to_string(),
@@ -534,6 +569,33 @@ impl Checker<'_> {
             return Err(self.error(key, format!("missing port {missing}{hint}")));
         }
         Ok(names)
+    }
+
+    // The enable cell shares the stage's rows, so each of its devices is drawn
+    // as the fewest equal fingers that fit the row of its kind and fall on the
+    // 5 nm grid. A width with no such split cannot be drawn.
+    fn enable_fingers(&self, devices: &[Device], kit: &Kit) -> Result<(), Error> {
+        let width = |name: &str| {
+            let device = devices.iter().find(|device| device.name == name).unwrap();
+            device.w / f64::from(device.nf)
+        };
+        for (kind, row) in [("n", &STAGE_ROW_N), ("p", &STAGE_ROW_P)] {
+            let height = row.iter().map(|name| width(name)).fold(0.0, f64::max);
+            for name in ENABLE_DEVICES.iter().filter(|name| name.ends_with(kind)) {
+                let w = width(name);
+                if enable_split(w, height, kit.min_w).is_none() {
+                    return Err(self.error(
+                        &format!("device.{name}.w"),
+                        format!(
+                            "{w} um has no split into equal fingers of {} um or more on the 5 nm grid \
+                             that fit the stage's {height} um {kind}fet row",
+                            kit.min_w
+                        ),
+                    ));
+                }
+            }
+        }
+        Ok(())
     }
 
     fn devices(&self, value: &Value, kit: &Kit) -> Result<Vec<Device>, Error> {
@@ -1315,6 +1377,38 @@ mod tests {
             &table,
             "device.tune_p.w",
             "6.01 um is over the layout's maximum of 6 um a finger",
+        );
+    }
+
+    #[test]
+    fn enable_devices_split_to_fit_the_rows() {
+        assert_eq!(enable_split(3.0, 1.5, 0.42), Some((2, 1.5)));
+        assert_eq!(enable_split(1.5, 1.5, 0.42), Some((1, 1.5)));
+        assert_eq!(enable_split(6.0, 3.5, 0.42), Some((2, 3.0)));
+        // 0.43 um fits no 0.42 um row as one finger, and two would be too narrow
+        assert_eq!(enable_split(0.43, 0.42, 0.42), None);
+        // 0.85 um in two fingers of 0.425 um, which a 0.42 um row cannot hold
+        assert_eq!(enable_split(0.85, 0.43, 0.42), Some((2, 0.425)));
+        assert_eq!(enable_split(0.85, 0.42, 0.42), None);
+        // 1.01 um has no split on the 5 nm grid under 0.5 um
+        assert_eq!(enable_split(1.01, 0.5, 0.42), None);
+    }
+
+    #[test]
+    fn enable_device_that_fits_no_row_is_refused() {
+        let mut table = good();
+        for name in STAGE_ROW_N {
+            set_device(&mut table, name, "w", Value::Float(0.42));
+        }
+        set_device(&mut table, "enable_n", "nf", Value::Integer(1));
+        set_device(&mut table, "enb_driver_n", "w", Value::Float(0.84));
+        set_device(&mut table, "en_driver_n", "w", Value::Float(0.42));
+        assert!(check(&table).is_ok());
+        set_device(&mut table, "en_driver_n", "w", Value::Float(0.43));
+        fails(
+            &table,
+            "device.en_driver_n.w",
+            "0.43 um has no split into equal fingers of 0.42 um or more",
         );
     }
 
