@@ -714,7 +714,11 @@ mod tests {
                 assert_eq!(fields[1..5], [rail; 4], "{line}");
                 assert!(fields[5].ends_with(subckt), "{line}");
                 assert_eq!(fields[6], format!("w={}", number(width)), "{line}");
-                assert_eq!(fields[7], format!("l={}", number(design.device(device).l)), "{line}");
+                assert_eq!(
+                    fields[7],
+                    format!("l={}", number(design.device(device).l)),
+                    "{line}"
+                );
             }
         }
         assert_eq!(text.lines().last(), Some(".ends vcro_dummy"));

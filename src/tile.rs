@@ -3,8 +3,7 @@ use std::fmt;
 use std::path::{Path, PathBuf};
 
 use gds21::{
-    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-    GdsTextElem,
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
 };
 
 use crate::design::{phase, Design};
@@ -35,7 +34,9 @@ pub const ENABLE: &str = "vcro_enable";
 pub const DUMMY: &str = "vcro_dummy";
 pub const TOP: &str = "vcro";
 
-const STAGE_PINS: [&str; 10] = ["INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS"];
+const STAGE_PINS: [&str; 10] = [
+    "INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS",
+];
 const ENABLE_PINS: [&str; 5] = ["EN", "ENI", "ENB", "VDD", "VSS"];
 const DUMMY_PINS: [&str; 2] = ["VDD", "VSS"];
 
@@ -174,9 +175,11 @@ impl Leaf {
         let mut shapes = Vec::new();
         for element in &top.elems {
             match element {
-                GdsElement::GdsTextElem(text) => {
-                    texts.push((text.string.clone(), (text.layer, text.texttype), text.xy.clone()))
-                }
+                GdsElement::GdsTextElem(text) => texts.push((
+                    text.string.clone(),
+                    (text.layer, text.texttype),
+                    text.xy.clone(),
+                )),
                 GdsElement::GdsBoundary(boundary) => {
                     if let Some(rect) = bounds(&boundary.xy) {
                         shapes.push(((boundary.layer, boundary.datatype), rect));
@@ -203,14 +206,20 @@ impl Leaf {
         }
         for pin in expected {
             if !pins.contains_key(*pin) {
-                return Err(error(name, format!("no label {pin} on a pin shape in {}", path.display())));
+                return Err(error(
+                    name,
+                    format!("no label {pin} on a pin shape in {}", path.display()),
+                ));
             }
         }
 
         let vss = pins["VSS"];
         let vdd = pins["VDD"];
         if vss.x0 != 0 || vdd.x0 != 0 || vss.x1 != vdd.x1 {
-            return Err(error(name, "the VSS and VDD rails do not span the cell from x = 0".to_string()));
+            return Err(error(
+                name,
+                "the VSS and VDD rails do not span the cell from x = 0".to_string(),
+            ));
         }
         Ok(Leaf {
             name: name.to_string(),
@@ -343,15 +352,35 @@ impl Ring {
             }
         };
         let li = if horizontal {
-            Rect::new(along0 + 100, across - CONTACT / 2, along1 - 100, across + CONTACT / 2)
+            Rect::new(
+                along0 + 100,
+                across - CONTACT / 2,
+                along1 - 100,
+                across + CONTACT / 2,
+            )
         } else {
-            Rect::new(across - CONTACT / 2, along0 + 100, across + CONTACT / 2, along1 - 100)
+            Rect::new(
+                across - CONTACT / 2,
+                along0 + 100,
+                across + CONTACT / 2,
+                along1 - 100,
+            )
         };
         self.add(LI, li);
         let metal = if horizontal {
-            Rect::new(along0, across - RING_METAL / 2, along1, across + RING_METAL / 2)
+            Rect::new(
+                along0,
+                across - RING_METAL / 2,
+                along1,
+                across + RING_METAL / 2,
+            )
         } else {
-            Rect::new(across - RING_METAL / 2, along0, across + RING_METAL / 2, along1)
+            Rect::new(
+                across - RING_METAL / 2,
+                along0,
+                across + RING_METAL / 2,
+                along1,
+            )
         };
         self.add(MET1, metal);
         let mut along = along0 + 300;
@@ -372,10 +401,22 @@ impl Ring {
     fn tap_ring(&mut self, centre: Rect, implant: Layer) {
         let half = TAP_WIDTH / 2;
         let Rect { x0, y0, x1, y1 } = centre;
-        self.tap_strip(Rect::new(x0 - half, y0 - half, x1 + half, y0 + half), implant);
-        self.tap_strip(Rect::new(x0 - half, y1 - half, x1 + half, y1 + half), implant);
-        self.tap_strip(Rect::new(x0 - half, y0 + half, x0 + half, y1 - half), implant);
-        self.tap_strip(Rect::new(x1 - half, y0 + half, x1 + half, y1 - half), implant);
+        self.tap_strip(
+            Rect::new(x0 - half, y0 - half, x1 + half, y0 + half),
+            implant,
+        );
+        self.tap_strip(
+            Rect::new(x0 - half, y1 - half, x1 + half, y1 + half),
+            implant,
+        );
+        self.tap_strip(
+            Rect::new(x0 - half, y0 + half, x0 + half, y1 - half),
+            implant,
+        );
+        self.tap_strip(
+            Rect::new(x1 - half, y0 + half, x1 + half, y1 - half),
+            implant,
+        );
     }
 }
 
@@ -444,7 +485,14 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
 
     check_overlaps(&leaves, &placed)?;
 
-    let top = turn_y - vss_y + 240 + CELL_IMPLANT + END_SPACE + WELL_RING + TAP_TO_WELL + TAP_WIDTH + IMPLANT;
+    let top = turn_y - vss_y
+        + 240
+        + CELL_IMPLANT
+        + END_SPACE
+        + WELL_RING
+        + TAP_TO_WELL
+        + TAP_WIDTH
+        + IMPLANT;
     let right = cells_end + WELL_SPACE + WELL_RING + TAP_TO_WELL + TAP_WIDTH + IMPLANT;
     let mut ring = Ring {
         leaves,
@@ -462,7 +510,14 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
         &[column_a, column_b, right_dummy],
         (cell_y + vss_y, cell_y + vdd_y, turn_y - vss_y),
     );
-    supplies(&mut ring, cell_x, cells_end, cell_y + vss_y, cell_y + vdd_y, turn_y - vss_y);
+    supplies(
+        &mut ring,
+        cell_x,
+        cells_end,
+        cell_y + vss_y,
+        cell_y + vdd_y,
+        turn_y - vss_y,
+    );
     controls(&mut ring, left_dummy);
     phases(&mut ring, cell_y + vdd_y);
     Ok(ring)
@@ -536,11 +591,17 @@ fn bridge_implants(ring: &mut Ring, bottom: &[i64], top: &[i64], rails: (i64, i6
     let (vss_bottom, vdd, vss_top) = rails;
     let reach = TAP_WIDTH / 2 + IMPLANT;
     for &x in bottom {
-        ring.add(PSDM, Rect::new(x - 300, vss_bottom - reach, x + 300, vss_bottom + reach));
+        ring.add(
+            PSDM,
+            Rect::new(x - 300, vss_bottom - reach, x + 300, vss_bottom + reach),
+        );
         ring.add(NSDM, Rect::new(x - 300, vdd - reach, x + 300, vdd + reach));
     }
     for &x in top {
-        ring.add(PSDM, Rect::new(x - 300, vss_top - reach, x + 300, vss_top + reach));
+        ring.add(
+            PSDM,
+            Rect::new(x - 300, vss_top - reach, x + 300, vss_top + reach),
+        );
         ring.add(NSDM, Rect::new(x - 300, vdd - reach, x + 300, vdd + reach));
     }
 }
@@ -571,8 +632,16 @@ fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: 
         }
     }
 
-    ring.label("VSS", MET1, Rect::around(left_tap, outline.centre().1, 400, 400));
-    ring.label("VDD", MET1, Rect::around(left_well, outline.centre().1, 400, 400));
+    ring.label(
+        "VSS",
+        MET1,
+        Rect::around(left_tap, outline.centre().1, 400, 400),
+    );
+    ring.label(
+        "VDD",
+        MET1,
+        Rect::around(left_well, outline.centre().1, 400, 400),
+    );
 }
 
 // CONTROLS
@@ -587,17 +656,29 @@ fn controls(ring: &mut Ring, left_dummy: i64) {
         let high = ring.pin_centre("XSTAGE2", pin).1;
         ring.via2(x, low);
         ring.via2(x, high);
-        let from = if *name == "ENI" || *name == "ENB" { low } else { bottom };
+        let from = if *name == "ENI" || *name == "ENB" {
+            low
+        } else {
+            bottom
+        };
         ring.wire(MET3, MET3_WIRE, (x, from), (x, high));
         if from == bottom {
-            ring.label(name, MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
+            ring.label(
+                name,
+                MET3,
+                Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
+            );
         }
     }
 
     let (x, y) = ring.pin_centre("XENABLE", "EN");
     ring.via2(x, y);
     ring.wire(MET3, MET3_WIRE, (x, bottom), (x, y));
-    ring.label("EN", MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
+    ring.label(
+        "EN",
+        MET3,
+        Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
+    );
 }
 
 // PHASES
@@ -614,7 +695,10 @@ fn phases(ring: &mut Ring, jog_y: i64) {
         if k == stages {
             ("XSTAGE1".to_string(), if positive { "INN" } else { "INP" })
         } else {
-            (format!("XSTAGE{}", k + 1), if positive { "INP" } else { "INN" })
+            (
+                format!("XSTAGE{}", k + 1),
+                if positive { "INP" } else { "INN" },
+            )
         }
     };
 
@@ -633,7 +717,11 @@ fn phases(ring: &mut Ring, jog_y: i64) {
             let name = phase(if positive { k - 1 } else { k - 1 + stages });
             let length = (from.1 - jog_y).abs() + (from.0 - to.0).abs() + (to.1 - jog_y).abs();
             ring.phase_length.insert(name.clone(), length);
-            ring.label(&name, MET3, Rect::around((from.0 + to.0) / 2, jog_y, 300, 300));
+            ring.label(
+                &name,
+                MET3,
+                Rect::around((from.0 + to.0) / 2, jog_y, 300, 300),
+            );
         }
     }
 
@@ -650,7 +738,10 @@ fn phases(ring: &mut Ring, jog_y: i64) {
         // The row's outward direction from its pins, towards its tracks' middle
         let row_y = pairs[0].1 .1;
         let direction = if k == 2 { 1 } else { -1 };
-        let spans: Vec<i64> = pairs.iter().map(|(_, from, to)| (from.0 - to.0).abs()).collect();
+        let spans: Vec<i64> = pairs
+            .iter()
+            .map(|(_, from, to)| (from.0 - to.0).abs())
+            .collect();
         let longest = spans[0].max(spans[1]);
         for (index, (positive, from, to)) in pairs.iter().enumerate() {
             // The longer wire takes the track beside the pins on one side, the
@@ -743,7 +834,10 @@ pub fn run(design: &Design, out: &Path) -> Result<Ring, Error> {
     if design.stages != 4 {
         return Err(error(
             TOP,
-            format!("the floorplan places 4 stages, and the design has {}", design.stages),
+            format!(
+                "the floorplan places 4 stages, and the design has {}",
+                design.stages
+            ),
         ));
     }
     let dir: PathBuf = out.parent().map(Path::to_path_buf).unwrap_or_default();

@@ -40,7 +40,11 @@ fn variant(changes: &[(&str, &str, Value)]) -> String {
 
 fn fault_design(patch: &str, dir: &Path) -> String {
     fs::create_dir_all(dir.join("designs")).unwrap();
-    fs::copy(root().join("designs/vcro.toml"), dir.join("designs/vcro.toml")).unwrap();
+    fs::copy(
+        root().join("designs/vcro.toml"),
+        dir.join("designs/vcro.toml"),
+    )
+    .unwrap();
     let status = Command::new("patch")
         .args(["-p1", "-s", "-i"])
         .arg(root().join("tests/faults").join(patch))
@@ -55,7 +59,9 @@ fn fault_design(patch: &str, dir: &Path) -> String {
 // cell's count of Magic DRC errors. A script that stops or a log without the
 // count fails the test.
 fn draw(name: &str, design: &str) -> Vec<(String, usize)> {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("layout").join(name);
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("layout")
+        .join(name);
     let _ = fs::remove_dir_all(&dir);
     fs::create_dir_all(dir.join("layout")).unwrap();
     fs::write(dir.join("design.toml"), design).unwrap();
@@ -87,10 +93,15 @@ fn draw(name: &str, design: &str) -> Vec<(String, usize)> {
         let log = String::from_utf8_lossy(&output.stdout).into_owned();
         let line = log
             .lines()
-            .find(|line| line.starts_with(&format!("{cell}: ")) && line.ends_with("magic DRC errors"))
+            .find(|line| {
+                line.starts_with(&format!("{cell}: ")) && line.ends_with("magic DRC errors")
+            })
             .unwrap_or_else(|| panic!("{name}: {cell} did not finish:\n{log}"));
         let count = line.split_whitespace().nth(1).unwrap().parse().unwrap();
-        assert!(dir.join(format!("build/gds/{cell}.gds")).is_file(), "{name}: {cell}");
+        assert!(
+            dir.join(format!("build/gds/{cell}.gds")).is_file(),
+            "{name}: {cell}"
+        );
         counts.push((cell.to_string(), count));
     }
     counts
@@ -120,7 +131,9 @@ fn design_draws_clean() {
 fn fault_sizes_draw_clean() {
     for patch in ["tg_nfet_min.patch", "oversized_latch.patch"] {
         let name = patch.trim_end_matches(".patch");
-        let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("layout_faults").join(name);
+        let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+            .join("layout_faults")
+            .join(name);
         let _ = fs::remove_dir_all(&dir);
         let design = fault_design(patch, &dir);
         clean(name, &design);
@@ -241,7 +254,9 @@ fn resized_candidate_draws_clean() {
 // with the device named, and the log says so
 #[test]
 fn stage_script_stops_on_a_multiplier() {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("layout").join("multiplier");
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("layout")
+        .join("multiplier");
     let _ = fs::remove_dir_all(&dir);
     fs::create_dir_all(dir.join("layout")).unwrap();
     fs::create_dir_all(dir.join("build/layout")).unwrap();
@@ -258,7 +273,9 @@ fn stage_script_stops_on_a_multiplier() {
         .unwrap();
     assert!(output.status.success());
     let params = dir.join("build/layout/params.tcl");
-    let text = fs::read_to_string(&params).unwrap().replace("set tune_n_m 1", "set tune_n_m 2");
+    let text = fs::read_to_string(&params)
+        .unwrap()
+        .replace("set tune_n_m 1", "set tune_n_m 2");
     fs::write(&params, text).unwrap();
 
     let output = Command::new("magic")
@@ -273,7 +290,10 @@ fn stage_script_stops_on_a_multiplier() {
         String::from_utf8_lossy(&output.stdout),
         String::from_utf8_lossy(&output.stderr)
     );
-    assert!(log.contains("vcro_stage: tune_n is drawn with m = 1"), "{log}");
+    assert!(
+        log.contains("vcro_stage: tune_n is drawn with m = 1"),
+        "{log}"
+    );
     assert!(!log.contains("magic DRC errors"), "{log}");
     assert!(!dir.join("build/gds/vcro_stage.gds").exists());
 }

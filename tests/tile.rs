@@ -4,10 +4,14 @@ use std::process::{Command, Output};
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 
-const STAGE_PINS: [&str; 10] = ["INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS"];
+const STAGE_PINS: [&str; 10] = [
+    "INP", "INN", "OUTP", "OUTN", "EN", "ENB", "R", "TUNE", "VDD", "VSS",
+];
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("tile").join(name);
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("tile")
+        .join(name);
     let _ = fs::remove_dir_all(&dir);
     fs::create_dir_all(&dir).unwrap();
     dir
@@ -103,12 +107,22 @@ fn leaf_without_its_cell_names_the_cell() {
 #[test]
 fn leaf_without_a_pin_label_names_the_pin() {
     let dir = scratch("no_label");
-    let pins: Vec<&str> = STAGE_PINS.iter().copied().filter(|pin| *pin != "TUNE").collect();
+    let pins: Vec<&str> = STAGE_PINS
+        .iter()
+        .copied()
+        .filter(|pin| *pin != "TUNE")
+        .collect();
     write_leaf(&dir, "vcro_stage.gds", "vcro_stage", &pins, 10115);
     fails_naming(&dir, "vcro_stage", "no label TUNE");
 
     write_leaf(&dir, "vcro_stage.gds", "vcro_stage", &STAGE_PINS, 10115);
-    write_leaf(&dir, "vcro_enable.gds", "vcro_enable", &["EN", "ENB", "VDD", "VSS"], 10115);
+    write_leaf(
+        &dir,
+        "vcro_enable.gds",
+        "vcro_enable",
+        &["EN", "ENB", "VDD", "VSS"],
+        10115,
+    );
     fails_naming(&dir, "vcro_enable", "no label ENI");
 }
 
@@ -116,7 +130,13 @@ fn leaf_without_a_pin_label_names_the_pin() {
 fn leaf_rails_off_the_stage_rows_name_the_cell() {
     let dir = scratch("rails");
     write_leaf(&dir, "vcro_stage.gds", "vcro_stage", &STAGE_PINS, 10115);
-    write_leaf(&dir, "vcro_enable.gds", "vcro_enable", &["EN", "ENI", "ENB", "VDD", "VSS"], 11300);
+    write_leaf(
+        &dir,
+        "vcro_enable.gds",
+        "vcro_enable",
+        &["EN", "ENI", "ENB", "VDD", "VSS"],
+        11300,
+    );
     write_leaf(&dir, "vcro_dummy.gds", "vcro_dummy", &["VDD", "VSS"], 10115);
     fails_naming(&dir, "vcro_enable", "do not line up with the stage's");
 }

@@ -3,7 +3,7 @@
 alytune sizes, netlists and lays out a per-pixel voltage-controlled ring oscillator (VCRO) for the fine bits of a SPAD d-ToF TDC on SKY130. The ring has four pseudo-differential delay cells, each with clocked input inverters, a tune element on TUNE (a transmission gate and an always-on floor nfet) and a NAND2 and inverter latch. Every size lives in `designs/vcro.toml`, and the netlists, the Magic layout parameters and the layouts are built from it.
 
 ```
-make        # builds the netlists, layout parameters and leaf GDS, then prints the device table
+make        # builds the netlists, layout parameters, leaf GDS and the tiled ring, then prints the device table
 make test   # runs cargo test, rebuilds every view from source, fits the model and runs the whole sign-off, as CI does
 ```
 
@@ -75,7 +75,9 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is painted in two rows, nfets below and pfets above, at 10.97 um by 10.51 um with the sizes of `designs/vcro.toml`. In each row the input device shares its AP contact with the tune element, and the tune element shares its output contact with the latch. VSS runs on metal1 along the bottom with the TUNE, VSS, EN and R tracks on metal2 above it, so a VSS track lies between TUNE and EN. ENB (metal2) and VDD (metal1) run along the top, and cells placed side by side share every rail and track. The four ring pins are metal2 pads between the rows, each on the one via of its node. `doc/layout.md` gives the floorplan of the ring and the wiring of every node.
 
-Two more leaves are drawn from the same sizes. `vcro_enable` holds the EN buffer and the ENB driver. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
+Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer and the ENB driver, and passes ENI and ENB out on the EN and ENB tracks. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail and carries the tracks through, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
+
+`alytune tile designs/vcro.toml` places the leaves into the ring, two rows of two stages that share their VDD rail, with a dummy at each end of both rows and a guard ring around them, and writes `build/gds/vcro.gds`. The ring passes drc, lvs and pex in a scratch sign-off, but sign-off in CI does not judge it yet, because a bench on its rc netlist runs about 75 times longer than on the schematic (`doc/layout.md`). Until then every row holds the schematic.
 
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |

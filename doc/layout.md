@@ -1,8 +1,8 @@
 # Layout of the ring
 
-The ring is placed as two rows of two stages that face each other across a shared VDD rail. Stages 1 and 2 form the left column and stages 4 and 3 the right one. The bottom row is drawn as the leaf cell is, and the top row is turned by 180 degrees. A dummy closes each end of both rows, the enable cell stands at the left end, and a guard ring goes around everything. The outline is 31.15 um by 23.23 um (724 um2). Every phase wire, with its branch to the phase pin at the top edge, is between 17.3 and 28.6 um long, and PH[k] and PH[k+4] have the same length.
+The ring is placed as two rows of two stages that face each other across a shared VDD rail. Stages 1 and 2 form the left column and stages 4 and 3 the right one. The bottom row is placed as the leaf cell is drawn, and the top row is turned by 180 degrees. A dummy closes each end of both rows, the enable cell starts the bottom row, and a guard ring goes around everything. Every phase wire is between 10.5 and 14.6 um long, and PH[k] and PH[k+4] have the same length.
 
-We chose this floorplan from the wire length and capacitance of every phase, estimated from pin coordinates for four placements. No layout of the ring has been drawn or extracted yet, so every figure below is an estimate. The lengths were summed by a scratch Python script that is not kept in the repository, from the pins and rules given here.
+We chose this floorplan from the wire length and capacitance of every phase, estimated from pin coordinates for four placements before the tiler existed. The estimates were summed by a scratch Python script that is not kept in the repository, from the pins and rules given here. The section on the ring as tiled gives what `alytune tile` built.
 
 ## Leaf cells
 
@@ -158,92 +158,45 @@ The outline counts the guard ring, the enable cell and two dummies for every row
 
 The 2x2 has the least wire on every measure, about 1 fF per phase less than either row, which is worth about 22 MHz at ss, 1.62 V, -40 C. Its worst spacing error is a little above that of (b), because PH3 and PH7 carry the long branches. The branches to the top edge are a large part of every placement. In the 2x2 they are 6.4 to 8.8 um for the three pairs that reach the top row and 16.1 to 17.1 um for PH3 and PH7, which stay in the bottom row. If the encoder could take PH3 and PH7 from the bottom edge, their branches would be about 9 um shorter (about 1.2 fF), and the spread of the pair loads would halve.
 
-## Chosen floorplan
+## The ring as tiled
 
-Coordinates are in um from the lower left corner of the guard ring's outer edge, and every y of a pin or wire is its centre line.
+`alytune tile designs/vcro.toml` (src/tile.rs, run by `make layout`) reads the three leaf GDS with gds21, places them as chosen above and writes build/gds/vcro.gds. It takes every pin position from the leaves' labels, so it follows any size of the design, and it stops with the cell named, writing no GDS, when a leaf is missing or unreadable, lacks a pin label, has rails off the stage's rows, or would overlap another cell. The ring differs from the paper floorplan where the leaves or the rules asked for it:
 
-```
-               PH4 PH7 PH0 PH1       PH5 PH2 PH3 PH6
-  +---------+-----+-----------------+-----------------+-----+
-  |         |dummy|     XSTAGE2     |     XSTAGE3     |dummy|  top row, turned 180 degrees
-  +---------+     |                 |                 |     |
-  |         +-----+-----------------+-----------------+-----+  shared VDD, y = 11.615
-  | XENABLE |dummy|     XSTAGE1     |     XSTAGE4     |dummy|  bottom row, as drawn
-  |         |     |                 |                 |     |
-  +---------+-----+-----------------+-----------------+-----+
-     EN      R                                         TUNE
-```
+- vcro_enable is drawn on the stage's rows, 1.95 um wide, and starts the bottom row. Its ENI and ENB outputs run to its right edge on the EN and ENB tracks, and every dummy carries all five metal2 tracks, so EN and ENB reach the bottom row by abutment.
+- The dummies are 2.36 um wide. Their far edge keeps 0.45 um clear of diffusion, so that the enable cell's implants stay 0.38 um away.
+- TUNE, R, ENI and ENB of the two rows are joined by metal3 lines over the left dummies at a 0.7 um pitch, which keeps their via2 pads 0.36 um apart. TUNE, R and EN reach the bottom edge as metal3 pins.
+- Each phase is labelled on its own wire, on metal3 at the jog of a column hop and on metal2 on a row hop's track. The 3 fF external load of every phase already counts the encoder's gate and wire, and a branch to the top edge would add 6 to 17 um of metal3 to it.
+- The guard ring is a p+ tap ring 0.41 um wide on VSS, then 0.3 um of space and an n-well ring 0.84 um wide with its own n+ tap on VDD. The well ring keeps 1.3 um from the cells' n-wells at the sides, over the 1.27 um well spacing, and 0.6 um from the rows above and below. The shared VDD rail runs into the well ring on metal1, and each VSS rail steps up to metal2 to cross it into the tap ring.
+- Two more fixes came from sign-off's DRC of the tiled ring. The taps of abutted leaves leave a 0.11 um gap in their implants, so the tiler bridges every junction of the rails with psdm or nsdm. And the top row lies on the bottom row's VDD rail turned by 180 degrees, so the rail contacts of the leaves are now placed symmetrically about each cell's centre line, with the cell widths rounded to 0.01 um (the stage is 10.98 um wide). Magic's own centred contact arrays missed each other by 5 nm there.
 
-| Instance | Cell | Orientation | x (um) | y (um) |
+| Instance | Cell | Orientation | x (um) | y of its VSS rail (um) |
 | --- | --- | --- | --- | --- |
-| guard ring | p+ tap on VSS outside an n-well ring on VDD | | 0 to 31.15, 1.5 wide | 0 to 23.23, 1.5 wide |
-| XENABLE | vcro_enable | as drawn | 1.50 to 3.70 | 1.50 to 13.20 |
-| left dummies | dummy | as its row | 3.70 to 5.70 | bottom and top row |
-| XSTAGE1 | vcro_stage | as drawn | 5.70 to 16.675 | 1.50 to 12.01 |
-| XSTAGE4 | vcro_stage | as drawn | 16.675 to 27.65 | 1.50 to 12.01 |
-| XSTAGE2 | vcro_stage | mirrored in x and flipped in y | 5.70 to 16.675 | 11.22 to 21.73 |
-| XSTAGE3 | vcro_stage | mirrored in x and flipped in y | 16.675 to 27.65 | 11.22 to 21.73 |
-| right dummies | dummy | as its row | 27.65 to 29.65 | bottom and top row |
+| XENABLE | vcro_enable | as drawn | 2.975 to 4.925 | 2.605 |
+| XDUMMY_BL | vcro_dummy | as drawn | 4.925 to 7.285 | 2.605 |
+| XSTAGE1 | vcro_stage | as drawn | 7.285 to 18.265 | 2.605 |
+| XSTAGE4 | vcro_stage | as drawn | 18.265 to 29.245 | 2.605 |
+| XDUMMY_BR | vcro_dummy | mirrored in x | 29.245 to 31.605 | 2.605 |
+| XDUMMY_TL | vcro_dummy | flipped in y | 4.925 to 7.285 | 22.355 |
+| XSTAGE2 | vcro_stage | turned by 180 degrees | 7.285 to 18.265 | 22.355 |
+| XSTAGE3 | vcro_stage | turned by 180 degrees | 18.265 to 29.245 | 22.355 |
+| XDUMMY_TR | vcro_dummy | turned by 180 degrees | 29.245 to 31.605 | 22.355 |
 
-The top row is flipped about the centre of the VDD rail (y = 11.615), so a point at y in the cell lies at 21.73 - y in that row, and a point at x at 16.675 - x in stage 2 or 27.65 - x in stage 3. The rails are VSS at y = 1.74, the shared VDD at 11.615 and VSS at 21.49. In the bottom row the tracks lie at TUNE 2.30, shield 2.76, EN 3.22, R 3.68 and ENB 11.05, and in the top row at ENB 12.18, R 19.55, EN 20.01, shield 20.47 and TUNE 20.93. The dummies carry both rails and all five tracks through, and keep other metal off their side edges, because the enable cell and the rail connections abut them.
+The shared VDD rail lies at y = 12.48 um. The outline is 34.58 um by 24.96 um, 863 um2 (sign-off counts 868.3 um2 with the implant), above the 800 um2 of the stretch row ring_area, because the n-well ring needs 1.3 um of space at each side.
 
-### Controls and supplies
-
-| Signal | Pin | Route |
-| --- | --- | --- |
-| EN | metal3 at the bottom edge, x = 1.77 | up on metal3 to the enable cell's EN pin at y = 5.52, via2 |
-| ENI | none, internal | metal2 from the ENI pin into the left dummies, metal3 at x = 4.10 from y = 3.22 to 20.01 with via2 on both EN tracks |
-| ENB | none, internal | metal2 from the ENB pin into the left dummies, metal3 at x = 4.70 from y = 6.00 to 12.18 with via2 on both ENB tracks |
-| R | metal3 at the bottom edge, x = 5.30 | up on metal3 to y = 19.55 with via2 on both R tracks |
-| TUNE | metal3 at the bottom edge, x = 28.65 | up on metal3 over the right dummies to y = 20.93 with via2 on both TUNE tracks |
-| VDD, VSS | metal3 stripes over the guard ring on both sides, full height | rails joined to them at both ends |
-
-TUNE enters at the far end from EN and R, and within the rows the stage's VSS shield track lies between TUNE and EN.
-
-Each metal1 rail ends at the inner edge of the guard ring in a via1 to a short metal2 jumper, which crosses the guard ring to the stripe of its supply and steps up through via2. The jumpers keep the VSS rails clear of the n-well ring. At the right end the three rails run through the dummies. At the left end the bottom VSS rail runs on through the enable cell's own VSS rail, and the top VSS rail passes over the free area above the enable cell. The shared VDD rail cannot cross the enable cell on metal1, whose ENB drain strap reaches y = 12.32. It steps up through via1 in the left dummy and crosses the enable cell on metal2 at y = 11.615, between the two ENB tracks with 0.245 um to each. The enable cell's own VDD rail (y = 12.80) has a jumper of its own.
-
-### Phase wires
-
-| Phase | From, to | Route | Layer |
+| Phase | Hop | Route | Length from output to input (um) |
 | --- | --- | --- | --- |
-| PH0 | XSTAGE1 OUTP (12.215, 6.77), XSTAGE2 INP (13.05, 16.46) | up at x = 12.215 to y = 11.615, across to 13.05, up through the pin to the top edge | metal3 |
-| PH4 | XSTAGE1 OUTN (10.16, 6.77), XSTAGE2 INN (9.325, 16.46) | mirror image of PH0 at x = 10.16 and 9.325 | metal3 |
-| PH1 | XSTAGE2 OUTP (10.16, 16.46), XSTAGE3 INP (24.025, 16.46) | track at y = 16.83, branch up from it at x = 14.875 | metal2, branch metal3 |
-| PH5 | XSTAGE2 OUTN (12.215, 16.46), XSTAGE3 INN (20.3, 16.46) | track at y = 14.41, branch up from it at x = 18.475 | metal2, branch metal3 |
-| PH2 | XSTAGE3 OUTP (21.135, 16.46), XSTAGE4 INP (20.3, 6.77) | from the top edge down at x = 21.135 through the pin to y = 11.615, across to 20.3, down | metal3 |
-| PH6 | XSTAGE3 OUTN (23.19, 16.46), XSTAGE4 INN (24.025, 6.77) | mirror image of PH2 at x = 23.19 and 24.025 | metal3 |
-| PH3 | XSTAGE4 OUTP (23.19, 6.77), XSTAGE1 INN (13.05, 6.77) | track at y = 6.09, branch up from it at x = 22.16 | metal2, branch metal3 |
-| PH7 | XSTAGE4 OUTN (21.135, 6.77), XSTAGE1 INP (9.325, 6.77) | track at y = 7.14, branch up from it at x = 11.19 | metal2, branch metal3 |
+| PH0, PH4 | stage 1 to 2 | metal3, jog over the shared VDD rail | 10.53, 10.52 |
+| PH2, PH6 | stage 3 to 4 | metal3, jog over the shared VDD rail | 10.53, 10.52 |
+| PH1, PH5 | stage 2 to 3 | metal2 tracks 0.37 um above and 3.26 um below the pins | 14.61, 14.61 |
+| PH3, PH7 | stage 4 to 1 | metal2 tracks 1.205 um above and 0.37 um below the pins | 12.55, 12.55 |
 
-Metal2 runs are 0.14 um wide and metal3 runs 0.30 um. A metal2 track leaves each pad straight up or down to its y. The two tracks farther from their pin row (PH5 at 2.05 um and PH3 at 0.68 um) are the padding that makes each pair equal. The metal3 jogs of the column hops lie over the shared VDD rail between the two ENB tracks, and they point away from the column's centre line, which carries the branch of PH7 or PH3.
+The lengths are those that `alytune tile` prints at commit @TILE@. PH4 and PH6 are 10 nm shorter than their partners because the stage's width was rounded up by 5 nm on one side.
 
-No pair crosses. The odd hop that the crossed closing hop forces is the one from stage 2 to stage 3, whose stages have the same orientation. Its wires differ by 5.78 um before padding. Taking it on a column hop instead, as a crossing, costs the same length.
+### Sign-off of the ring
 
-The pads are 0.32 um square, less than via2's metal2 enclosure in one direction, and Magic's DRC flags via2.4a on a via2 centred on one. Every pad that takes a via2 is therefore widened to 0.37 um in x, which keeps the 0.14 um spacing to the tracks at 0.37 um from the pin row. Where a branch leaves a metal2 track, the track is widened to a via2 landing 0.28 um by 0.37 um, clear of the pads.
+In a scratch copy of commit @TILE@ with vcro listed among the cells of signoff/vcro.toml, `signoff run signoff/vcro.toml --only drc,lvs,pex` passed drc (the kit's KLayout deck and Magic), lvs (84 devices and 13 ports match, the dummies dropped as shorted devices) and pex for the ring. Its rc netlist carries 183.7 fF of wiring and 4307 resistors, 3618 of them on VDD and VSS.
 
-The phase pins are on metal3 at the top edge (y = 23.23), where the wires above end.
-
-| Pin | PH4 | PH7 | PH0 | PH1 | PH5 | PH2 | PH3 | PH6 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| x (um) | 9.325 | 11.19 | 13.05 | 14.875 | 18.475 | 21.135 | 22.16 | 23.19 |
-
-### Estimate
-
-| Phase | 2x2 metal2 (um) | 2x2 metal3 (um) | 2x2 total (um) | 2x2 (fF) | Row 1, 4, 2, 3 (um) | Row 1, 4, 2, 3 (fF) |
-| --- | --- | --- | --- | --- | --- | --- |
-| PH0 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 5.00 |
-| PH4 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 4.98 |
-| PH1 | 14.61 | 6.40 | 21.01 | 3.41 | 20.98 | 3.40 |
-| PH5 | 12.19 | 8.82 | 21.01 | 3.32 | 20.98 | 3.39 |
-| PH2 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 5.00 |
-| PH6 | 0 | 17.30 | 17.30 | 2.39 | 30.18 | 4.98 |
-| PH3 | 11.50 | 17.14 | 28.64 | 4.35 | 18.92 | 3.03 |
-| PH7 | 12.55 | 16.09 | 28.64 | 4.39 | 18.92 | 3.05 |
-| mean | | | 21.1 | 3.13 | 25.1 | 4.10 |
-
-These are estimates from the pin coordinates of the leaf GDS at commit 8dcb31d, with the Magic test wire figures over a metal1 plane and without vias. PH1 and PH5 are the same length but differ by 0.09 fF, because PH5 has more of its length on metal3. PH0, which also clocks the ripple counter, has the shortest wire.
-
-The two wires of a pair run at least 0.91 um apart (the PH3 and PH7 tracks, over 8.1 um) and elsewhere 1.75 um or more. Counting their coupling twice adds about 0.3 to 0.4 fF to every phase by the coupling figures above, which the tables leave out. Without that coupling, the ring wire alone takes 2.4 to 4.4 fF of the 5 fF phase allowance, before the stages' own pin wiring is counted.
+The ring is not yet signed off in CI. `signoff sim signoff/vcro.toml fmax --corner ss --at vdd=1.62 --at temp=-40 --samples 0` took 317 s on the extracted ring against 4.2 s on the schematic, so the spec check of every row on the rc netlist cannot run within CI's 60 minutes on two cores. The same run read f(1.7 V) = 461.6 MHz with the bench's 5 fF wiring allowance still on every phase. Without the allowance (deleted from build/spice/vcro_bench.spice in a scratch copy), the run took 330 s and read 585.2 MHz, and f at TUNE = 1.62 - 0.15 V read 514.1 MHz. We also merged every piece of VDD and of VSS in that rc netlist into one node each, a scratch edit that drops 3618 of its 4307 resistors, and ran the same deck with ngspice alone. It took 22.6 s and read 609.5 MHz, so the resistance of the supply rails and their contacts costs about 24 MHz at this point, and the supply resistors, not the signal nets, make the extracted ring slow to simulate. These runs are not kept, and CI repeats none of them.
 
 ## Drawing of the leaf cells
 
