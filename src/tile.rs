@@ -518,7 +518,7 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
         cell_y + vdd_y,
         turn_y - vss_y,
     );
-    controls(&mut ring, left_dummy);
+    controls(&mut ring, left_dummy, right_dummy);
     phases(&mut ring, cell_y + vdd_y);
     Ok(ring)
 }
@@ -645,40 +645,34 @@ fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: 
 }
 
 // CONTROLS
-// TUNE, R, ENI and ENB of the two rows are joined on metal3 over the left
-// dummies, and TUNE, R and EN reach the bottom edge as pins
-fn controls(ring: &mut Ring, left_dummy: i64) {
+// R, ENI and ENB of the two rows are joined on metal3 over the left dummies,
+// and TUNE over the right ones, so that no other control runs beside it. TUNE,
+// R and EN reach the bottom edge as pins.
+fn controls(ring: &mut Ring, left_dummy: i64, right_dummy: i64) {
     let bottom = ring.outline.y0;
-    let tracks = [("TUNE", "TUNE"), ("R", "R"), ("ENI", "EN"), ("ENB", "ENB")];
-    for (k, (name, pin)) in tracks.iter().enumerate() {
-        let x = left_dummy + MET3_PITCH / 2 + k as i64 * MET3_PITCH;
+    let lines = [
+        ("R", "R", left_dummy, 0, true),
+        ("ENI", "EN", left_dummy, 1, false),
+        ("ENB", "ENB", left_dummy, 2, false),
+        ("TUNE", "TUNE", right_dummy, 0, true),
+    ];
+    for (name, pin, start, k, to_edge) in lines {
+        let x = start + MET3_PITCH / 2 + k * MET3_PITCH;
         let low = ring.pin_centre("XSTAGE1", pin).1;
         let high = ring.pin_centre("XSTAGE2", pin).1;
         ring.via2(x, low);
         ring.via2(x, high);
-        let from = if *name == "ENI" || *name == "ENB" {
-            low
-        } else {
-            bottom
-        };
+        let from = if to_edge { bottom } else { low };
         ring.wire(MET3, MET3_WIRE, (x, from), (x, high));
-        if from == bottom {
-            ring.label(
-                name,
-                MET3,
-                Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
-            );
+        if to_edge {
+            ring.label(name, MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
         }
     }
 
     let (x, y) = ring.pin_centre("XENABLE", "EN");
     ring.via2(x, y);
     ring.wire(MET3, MET3_WIRE, (x, bottom), (x, y));
-    ring.label(
-        "EN",
-        MET3,
-        Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
-    );
+    ring.label("EN", MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
 }
 
 // PHASES

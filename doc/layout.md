@@ -164,7 +164,7 @@ The 2x2 has the least wire on every measure, about 1 fF per phase less than eith
 
 - vcro_enable is drawn on the stage's rows, 1.95 um wide, and starts the bottom row. Its ENI and ENB outputs run to its right edge on the EN and ENB tracks, and every dummy carries all five metal2 tracks, so EN and ENB reach the bottom row by abutment.
 - The dummies are 2.36 um wide. Their far edge keeps 0.45 um clear of diffusion, so that the enable cell's implants stay 0.38 um away.
-- TUNE, R, ENI and ENB of the two rows are joined by metal3 lines over the left dummies at a 0.7 um pitch, which keeps their via2 pads 0.36 um apart. TUNE, R and EN reach the bottom edge as metal3 pins.
+- R, ENI and ENB of the two rows are joined by metal3 lines over the left dummies at a 0.7 um pitch, which keeps their via2 pads 0.36 um apart, and TUNE by a metal3 line over the right dummies, so that no other control runs beside it. With TUNE at the left beside R, the tiled ring read 2.17 fF from TUNE to R. TUNE, R and EN reach the bottom edge as metal3 pins.
 - Each phase is labelled on its own wire, on metal3 at the jog of a column hop and on metal2 on a row hop's track. The 3 fF external load of every phase already counts the encoder's gate and wire, and a branch to the top edge would add 6 to 17 um of metal3 to it.
 - The guard ring is a p+ tap ring 0.41 um wide on VSS, then 0.3 um of space and an n-well ring 0.84 um wide with its own n+ tap on VDD. The well ring keeps 1.3 um from the cells' n-wells at the sides, over the 1.27 um well spacing, and 0.6 um from the rows above and below. The shared VDD rail runs into the well ring on metal1, and each VSS rail steps up to metal2 to cross it into the tap ring.
 - Two more fixes came from sign-off's DRC of the tiled ring. The taps of abutted leaves leave a 0.11 um gap in their implants, so the tiler bridges every junction of the rails with psdm or nsdm. And the top row lies on the bottom row's VDD rail turned by 180 degrees, so the rail contacts of the leaves are now placed symmetrically about each cell's centre line, with the cell widths rounded to 0.01 um (the stage is 10.98 um wide). Magic's own centred contact arrays missed each other by 5 nm there.
@@ -195,6 +195,22 @@ The lengths are those that `alytune tile` prints at commit @TILE@. PH4 and PH6 a
 ### Sign-off of the ring
 
 In a scratch copy of commit @TILE@ with vcro listed among the cells of signoff/vcro.toml, `signoff run signoff/vcro.toml --only drc,lvs,pex` passed drc (the kit's KLayout deck and Magic), lvs (84 devices and 13 ports match, the dummies dropped as shorted devices) and pex for the ring. Its rc netlist carries 183.7 fF of wiring and 4307 resistors, 3618 of them on VDD and VSS.
+
+The wiring of the extracted ring per node, summed as for the stage above (one stage's inner nodes, and TUNE's coupling over the whole ring):
+
+| Node | Extracted (fF) | Allowance (fF) | Estimate (fF) |
+| --- | --- | --- | --- |
+| PH0, PH4 | 4.03, 3.92 | 5.0 | 3.97 |
+| PH1, PH5 | 4.09, 4.16 | 5.0 | 3.67 to 5.05 |
+| PH2, PH6 | 4.03, 3.93 | 5.0 | 3.97 |
+| PH3, PH7 | 3.84, 3.92 | 5.0 | 3.51 to 4.69 |
+| AP, AN of stage 1 | 1.45, 1.46 | 2.7 | 1.40 |
+| PUP, PUN of stage 1 | 2.60, 2.71 | | 2.54 |
+| PDP, PDN of stage 1 | 1.38, 1.39 | | 1.37 |
+| TUNE to EN (ENI), ENB and R | 0.28, 0.20, 0.30 | | |
+| TUNE in all | 17.37 | | |
+
+The estimate adds the stage's own wiring (2.52 fF per phase, table above) to the tiled length of each phase at the test-wire figures: 0.138 fF/um for the metal3 of the column hops, and from 0.079 fF/um (alone over substrate) to 0.173 fF/um (over a metal1 plane) for the metal2 of the row hops, which cross the stages' empty band with metal1 only near the pins. The column hops land within 0.06 fF of their estimate and the row hops inside their range, and every phase stays under the 5 fF allowance.
 
 The ring is not yet signed off in CI. `signoff sim signoff/vcro.toml fmax --corner ss --at vdd=1.62 --at temp=-40 --samples 0` took 317 s on the extracted ring against 4.2 s on the schematic, so the spec check of every row on the rc netlist cannot run within CI's 60 minutes on two cores. The same run read f(1.7 V) = 461.6 MHz with the bench's 5 fF wiring allowance still on every phase. Without the allowance (deleted from build/spice/vcro_bench.spice in a scratch copy), the run took 330 s and read 585.2 MHz, and f at TUNE = 1.62 - 0.15 V read 514.1 MHz. We also merged every piece of VDD and of VSS in that rc netlist into one node each, a scratch edit that drops 3618 of its 4307 resistors, and ran the same deck with ngspice alone. It took 22.6 s and read 609.5 MHz, so the resistance of the supply rails and their contacts costs about 24 MHz at this point, and the supply resistors, not the signal nets, make the extracted ring slow to simulate. These runs are not kept, and CI repeats none of them.
 
