@@ -3,7 +3,7 @@ Design review of the VCRO
 
 The plan was reviewed once before design work started. Each finding below came with a failing
 case, and the plan was changed before any cell was drawn. The figures in the cases and fixes of
-R1 to R13 are the ones the reviewers gave with their cases, and this project keeps no run that
+R1 to R13 are the figures of each case as it was raised, and this project keeps no run that
 made them. The last column names the test or run that covers the finding at commit f878663.
 Where a part of it is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
@@ -11,7 +11,8 @@ Figures of the sign-off run in the last column come from ``signoff run signoff/v
 inside ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit f878663 (the CI run at
 f878663 below). The ``alytune size`` and ``alytune compare`` figures named with that run come
 from its ``make model`` step. Tests are named by function and file, and every one of them
-passed in that run.
+passed in the CI run at @FINAL@ (``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of that
+commit).
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +71,8 @@ passed in that run.
        first-cut sizes, so a check of f_max alone lets the swap through.
      - The tuning ratio is the figure that catches the swap, and a unit test shows the swapped
        model failing predict.
-     - Not built yet: the mobility_swap fault and the unit test of the swapped model, both of
-       which need predict (faults:vcro:mobility_swap in signoff/pending).
+     - Nothing covers this yet. The mobility_swap fault and the unit test of the swapped model
+       both need predict, which is not built (faults:vcro:mobility_swap in signoff/pending).
    * - R5
      - high
      - About 4 fF of extracted ring wiring on a 9 fF phase node turns the first cut's 160 ps stage
@@ -121,8 +122,9 @@ passed in that run.
        checkout and in the copy that signoff makes for a fault.
      - CI runs signoff extract, then predict, then signoff run. predict keeps its values in
        build/predict, which the fault copy carries.
-     - Not built yet: predict and its CI step. .ci/run at f878663 runs ``make test``, which has
-       no extract or predict step (model:vcro:prediction in signoff/pending).
+     - Nothing covers this yet, because predict and its CI step are not built. .ci/run runs
+       ``make test``, which has no extract or predict step (model:vcro:prediction in
+       signoff/pending).
    * - R8
      - high
      - A stopped ring voided the tune run, because its edge measurements failed. The 4x latch and
@@ -186,8 +188,9 @@ passed in that run.
      - The pending rows faults:vcro:NAME were read as rows that signoff never retires.
      - No change. These are the project's own keys, and each is removed when its fault entry is
        added.
-     - signoff/pending. The rows of tg_nfet_min and oversized_latch left it in commits 3baa353
-       and 019cd79, once their fault entries were in signoff/vcro.toml (89873d1 and 019cd79).
+     - signoff/pending. The rows of tg_nfet_min and oversized_latch were renamed to signoff's
+       keys in commits 3baa353 and 019cd79, once their fault entries were in signoff/vcro.toml
+       (89873d1 and 019cd79), and both left the list at 4e02c23.
        cut_poly_spacing's entry came with the first commit, 42c5bae, and no commit holds a row
        for it. The rows of mobility_swap, open_ring_net, no_guard_ring and no_dummy stand until
        those faults are written.
@@ -229,13 +232,15 @@ shortest run that shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 35 30
+   :widths: 5 8 28 33 26
 
    * - ID
+     - Severity
      - Case
      - Finding and fix
      - Covered by
    * - S1
+     - high
      - The phases drive the encoder, and PH0 also drives the ripple counter, but no bench or
        model carries that load, so the ring is signed off faster than it runs in a pixel.
      - Holds. 3 fF more on every phase slowed a lumped ring of the first cut at ss, 1.62 V,
@@ -250,6 +255,7 @@ shortest run that shows it.
        adds it to the phase node (sizes_from_the_design_file in src/model.rs). Every figure of
        the CI run at f878663 carries it.
    * - S2
+     - medium
      - start_mismatch runs only at ss, 1.62 V, but the falling edge has less margin at sf,
        1.98 V, where the latch pfet has its most gate drive.
      - Holds in the model. Its start margin at three sigma is 1.94 at sf, 1.98 V, -40 C. At
@@ -264,6 +270,7 @@ shortest run that shows it.
        lowest margin at three sigma at ss, 1.62 V, 125 C (1.51), a point that no mismatch start
        row runs.
    * - S3
+     - high
      - R_V left out the clocked inverter, so the model overstated the tuning ratio and printed a
        start margin for a ring that is stopped.
      - Fixed. R_V holds the inverter's two on devices for each edge, in the delay and in the stop

@@ -27,9 +27,9 @@ The kit's mismatch acts on V_t alone. The fitted abeta is what remains of the cu
 
 The tune element has three devices: the tune nfet (gate on TUNE), the tune pfet (gate on VSS) and the floor nfet (gate on VDD, 0.42/1.2 um). Eq. 6 has a term for each. The floor nfet's term has the tune nfet's form with VDD in place of TUNE, and its beta is taken per width at the fit's 0.15 um and scaled by 0.15 um over its length, which is an approximation for a long device. On each side it adds its junction, its overlap and half its channel, which its static gate holds on. Gate capacitances scale with each device's length from the fit's 0.15 um, which matters for the latch inverter's 0.3 um nfet.
 
-R_V is the tune element's resistance over the first half of the output swing, weighted as the node charges, with the clocked inverter's two devices in series. The inverter term follows the second review of the plan (case 3). The tune element is carried into weak inversion by a smoothed overdrive, because at -40 C the tune nfet's threshold is near 0.85 V and the ring still runs at TUNE = 0.8 V. Each edge also waits for its inverter output node (an Elmore term) and for its input ramp to pass the input device's threshold, with the coefficient of the alpha-power inverter delay (Sakurai and Newton, "Alpha-power law MOSFET model and its applications to CMOS inverter delay and other formulas", Section III).
+R_V is the tune element's resistance over the first half of the output swing, weighted as the node charges, with the clocked inverter's two devices in series. The inverter term answers row S3 of doc/design_review.rst. The tune element is carried into weak inversion by a smoothed overdrive, because at -40 C the tune nfet's threshold is near 0.85 V and the ring still runs at TUNE = 0.8 V. Each edge also waits for its inverter output node (an Elmore term) and for its input ramp to pass the input device's threshold, with the coefficient of the alpha-power inverter delay (Sakurai and Newton, "Alpha-power law MOSFET model and its applications to CMOS inverter delay and other formulas", Section III).
 
-The plan treats the latch as one opposing resistance per edge, so the ring stops once R_eq <= R_V. The cell is pseudo-differential, and its two halves push against the latch together. The fit's delay chain shows what follows from that:
+A single-ended view treats the latch as one opposing resistance per edge, so the ring stops once R_eq <= R_V (row R1 of doc/design_review.rst). The cell is pseudo-differential, and its two halves push against the latch together. The fit's delay chain shows what follows from that:
 
 - The half that gets past its latch device first (the leader) crosses VDD/2 with the paper's form, C_L (R_V || R_eq) ln(2 R_eq/(R_eq - R_V)).
 - That crossing removes the gate drive of the latch device holding the other half (the follower). The follower then finishes through R_V alone, from the level where its fight had left it.
