@@ -29,7 +29,7 @@ pub fn find_kit(name: &str) -> Option<&'static Kit> {
 }
 
 // DESIGN RULES
-// Sizes that the hand-drawn cells of layout/ can draw
+// Drawn limits of the leaves
 pub const DRAWN_M: u32 = 1; // every device, the cells draw one copy of each
 pub const DRAWN_NF: u32 = 1; // every device but the FINGERED_DEVICES
 pub const FINGERED_DEVICES: [&str; 2] = ["enable_p", "enable_n"]; // the stage's only fingers
@@ -49,8 +49,7 @@ pub const TUNE_PORTS: [&str; 5] = ["A", "Y", "TUNE", "VDD", "VSS"];
 
 pub const ENABLE_PORTS: [&str; 5] = ["EN", "ENI", "ENB", "VDD", "VSS"];
 
-// The end dummy has its rails only, and each of its rows holds DUMMY_GATES
-// gates of the enable fingers' size, every terminal on the row's rail.
+// End dummy ports and gates per row
 pub const DUMMY_PORTS: [&str; 2] = ["VDD", "VSS"];
 pub const DUMMY_GATES: u32 = 2;
 
@@ -358,7 +357,7 @@ impl Design {
     }
 }
 
-// Count in one vcro_stage, none for the enable buffer
+// Devices per stage
 fn per_stage(name: &str) -> Option<u32> {
     if ENABLE_DEVICES.contains(&name) {
         None
@@ -684,7 +683,7 @@ impl Checker<'_> {
         })
     }
 
-    // Sizes that layout/ cannot draw, refused here rather than by Magic half way
+    // Drawn limits
     fn drawable(&self, name: &str, w: f64, l: f64, nf: u32, m: u32) -> Result<(), Error> {
         let key = |field: &str| format!("device.{name}.{field}");
         if m != DRAWN_M {
@@ -790,7 +789,7 @@ impl Checker<'_> {
             .ok_or_else(|| self.wrong_type(value, key, "an integer"))
     }
 
-    // Integers are taken as numbers, so w = 2 reads the same as w = 2.0.
+    // Integers read as numbers
     fn number(&self, value: &Value, key: &str) -> Result<f64, Error> {
         let number = match value {
             Value::Float(number) => *number,

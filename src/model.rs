@@ -2,10 +2,10 @@ use crate::design::Design;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
 
-// Extension of a contacted diffusion past the gate, the netlister's, in metres
+// Netlister's contacted diffusion (m)
 const DIFFUSION_EXTENSION: f64 = crate::netlist::DIFFUSION_LENGTH * 1e-6;
 
-// Length at which the fit measures beta and the gate capacitance, in metres
+// Fit length for beta and gate C (m)
 const FIT_LENGTH: f64 = crate::fit::deck::LENGTH * 1e-6;
 
 // Switched capacitance of one flip-flop of the ripple counter on PH0. No counter is
@@ -13,7 +13,7 @@ const FIT_LENGTH: f64 = crate::fit::deck::LENGTH * 1e-6;
 pub const COUNTER_BIT_CAPACITANCE: f64 = 10e-15;
 pub const COUNTER_BITS: u32 = 8;
 
-// Points over the first half of an output swing for the averaged resistance
+// Points of the averaged resistance
 const SWING_STEPS: usize = 64;
 
 // DEVICE PARAMETERS
@@ -553,7 +553,7 @@ pub fn edge_delays(point: &Point, sizes: &Sizes, tune: f64) -> Option<(f64, f64)
     let settled = low;
     let fight_tau = capacitance * resistance * latch / (resistance + latch);
 
-    // Time left from each point of the swing to VDD/2, running free
+    // Free run to VDD/2
     let step = half_swing / SWING_STEPS as f64;
     let mut remaining = vec![0.0; SWING_STEPS + 1];
     for index in (0..SWING_STEPS).rev() {
@@ -828,7 +828,7 @@ pub fn power(point: &Point, sizes: &Sizes, tune: f64) -> Option<Power> {
             direct += gain / 12.0 * window.powi(3) * ramp * ring.frequency;
         }
 
-        // Tune element against the latch while the edge lasts
+        // Latch fight current
         direct += vdd * vdd / (tune_r + latch) * delay * ring.frequency;
     }
     let direct_path = halves * direct;

@@ -9,7 +9,6 @@ use gds21::{
 use crate::design::{phase, Design};
 
 // LAYERS
-// sky130 GDS layer and datatype
 type Layer = (i16, i16);
 const NWELL: Layer = (64, 20);
 const TAP: Layer = (65, 44);
@@ -24,7 +23,7 @@ const MET2: Layer = (69, 20);
 const VIA2: Layer = (69, 44);
 const MET3: Layer = (70, 20);
 
-// Label text and pin shape of each metal, by its drawing layer
+// Label and pin layers of a metal
 fn label_of(metal: Layer) -> (Layer, Layer) {
     ((metal.0, 5), (metal.0, 16))
 }
@@ -115,7 +114,7 @@ impl Rect {
     }
 }
 
-// Placement of a leaf: the cell's point (x, y) lands at the point below
+// Leaf orientations
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Orient {
     AsDrawn,
@@ -189,7 +188,7 @@ impl Leaf {
             }
         }
 
-        // Each pin is the pin shape of its metal that holds the label
+        // Pins from labels on pin shapes
         let mut pins = BTreeMap::new();
         for (text, layer, point) in texts {
             if layer.1 != 5 {
@@ -231,7 +230,7 @@ impl Leaf {
         })
     }
 
-    // Between the two rails, where no other cell may reach
+    // Core between the rails
     fn core(&self) -> Rect {
         Rect::new(0, self.vss_y, self.width, self.vdd_y)
     }
@@ -281,7 +280,7 @@ impl Ring {
         (placed, &self.leaves[placed.leaf])
     }
 
-    // A pin of a placed cell in the ring's coordinates
+    /// A pin of a placed cell in the ring's coordinates
     pub fn pin(&self, instance: &str, pin: &str) -> Rect {
         let (placed, leaf) = self.leaf_of(instance);
         transform(placed, &leaf.pins[pin])
@@ -326,7 +325,7 @@ impl Ring {
         self.add(MET3, Rect::around(x, y, 340, 340));
     }
 
-    // A tap strip with its contacts, li and metal1 along a rectangle's long side
+    // Tap strip with contacts
     fn tap_strip(&mut self, strip: Rect, implant: Layer) {
         self.add(TAP, strip);
         self.add(
@@ -397,7 +396,7 @@ impl Ring {
         }
     }
 
-    // Ring of four tap strips whose centre lines run on the rectangle's edges
+    // Tap ring on a centre line
     fn tap_ring(&mut self, centre: Rect, implant: Layer) {
         let half = TAP_WIDTH / 2;
         let Rect { x0, y0, x1, y1 } = centre;
@@ -427,10 +426,6 @@ fn transform(placed: &Placed, rect: &Rect) -> Rect {
 }
 
 // FLOORPLAN
-// Two rows of two stages face each other across a shared VDD rail, stages 1
-// and 2 in the left column and 4 and 3 in the right one (doc/layout.md). The
-// bottom row is placed as drawn and the top row turned by 180 degrees. A dummy
-// ends each row on both sides, and the enable cell starts the bottom row.
 pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
     let stage = leaves.iter().position(|leaf| leaf.name == STAGE).unwrap();
     let enable = leaves.iter().position(|leaf| leaf.name == ENABLE).unwrap();
@@ -453,7 +448,7 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
     let vss_y = leaves[stage].vss_y;
     let vdd_y = leaves[stage].vdd_y;
 
-    // Cells start inside the p+ tap ring, the well ring and the spaces between
+    // Cell origin inside the rings
     let well_ring_x = IMPLANT + TAP_WIDTH + TAP_TO_WELL;
     let cell_x = well_ring_x + WELL_RING + WELL_SPACE;
     let cell_y = well_ring_x + WELL_RING + END_SPACE + CELL_IMPLANT + (vss_y - 240).max(0);
@@ -540,7 +535,6 @@ fn check_overlaps(leaves: &[Leaf], placed: &[Placed]) -> Result<(), Error> {
 }
 
 // GUARD RING
-// A p+ tap ring on VSS outside, an n-well ring on VDD inside it
 fn guard_ring(ring: &mut Ring) {
     let outline = ring.outline;
     let tap_centre = IMPLANT + TAP_WIDTH / 2;
@@ -607,8 +601,7 @@ fn bridge_implants(ring: &mut Ring, bottom: &[i64], top: &[i64], rails: (i64, i6
 }
 
 // SUPPLIES
-// The shared VDD rail runs on metal1 into the well ring at both ends. Each VSS
-// rail steps up to metal2 to cross the well ring into the tap ring.
+// Each VSS rail steps up to metal2 to cross the well ring into the tap ring.
 fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: i64, vss_top: i64) {
     let outline = ring.outline;
     let tap_x = IMPLANT + TAP_WIDTH / 2;
@@ -645,9 +638,8 @@ fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: 
 }
 
 // CONTROLS
-// R, ENI and ENB of the two rows are joined on metal3 over the left dummies,
-// and TUNE over the right ones, so that no other control runs beside it. TUNE,
-// R and EN reach the bottom edge as pins.
+// TUNE joins its two rows over the right dummies, so that no other control
+// runs beside it.
 fn controls(ring: &mut Ring, left_dummy: i64, right_dummy: i64) {
     let bottom = ring.outline.y0;
     let lines = [
@@ -676,9 +668,8 @@ fn controls(ring: &mut Ring, left_dummy: i64, right_dummy: i64) {
 }
 
 // PHASES
-// Column hops run on metal3 with a jog over the shared VDD rail. Row hops run
-// on metal2 tracks clear of the pins, the shorter wire of each pair moved out
-// until both are equal. Each phase is labelled on its own wire.
+// The shorter row hop of each pair is moved out until both wires are equally
+// long, because PH[k] and PH[k+4] must carry the same load.
 fn phases(ring: &mut Ring, jog_y: i64) {
     let stages = 4;
     let output = |k: u32, positive: bool| -> (String, &'static str) {
@@ -696,7 +687,7 @@ fn phases(ring: &mut Ring, jog_y: i64) {
         }
     };
 
-    // Column hops: 1 to 2 and 3 to 4
+    // Column hops
     for k in [1, 3] {
         for positive in [true, false] {
             let (from_cell, from_pin) = output(k, positive);
@@ -719,7 +710,7 @@ fn phases(ring: &mut Ring, jog_y: i64) {
         }
     }
 
-    // Row hops: 2 to 3 in the top row and 4 to 1 in the bottom row
+    // Row hops
     for k in [2, 4] {
         let mut pairs = Vec::new();
         for positive in [true, false] {
@@ -729,7 +720,7 @@ fn phases(ring: &mut Ring, jog_y: i64) {
             let to = ring.pin_centre(&to_cell, to_pin);
             pairs.push((positive, from, to));
         }
-        // The row's outward direction from its pins, towards its tracks' middle
+        // Track side of the row
         let row_y = pairs[0].1 .1;
         let direction = if k == 2 { 1 } else { -1 };
         let spans: Vec<i64> = pairs
@@ -738,8 +729,7 @@ fn phases(ring: &mut Ring, jog_y: i64) {
             .collect();
         let longest = spans[0].max(spans[1]);
         for (index, (positive, from, to)) in pairs.iter().enumerate() {
-            // The longer wire takes the track beside the pins on one side, the
-            // shorter the other side, padded by half the difference each way
+            // Shorter wire padded on the far side
             let longer = spans[index] == longest && (spans[0] != spans[1] || index == 0);
             let offset = if longer {
                 direction * TRACK_CLEAR
@@ -823,7 +813,7 @@ pub fn load_leaves(dir: &Path) -> Result<Vec<Leaf>, Error> {
     ])
 }
 
-// Reads the leaves beside the output, places and wires the ring and writes it
+/// Reads the leaves beside the output, places and wires the ring and writes it
 pub fn run(design: &Design, out: &Path) -> Result<Ring, Error> {
     if design.stages != 4 {
         return Err(error(

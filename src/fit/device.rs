@@ -221,7 +221,7 @@ pub fn fit_conductance(curves: &Curves, vdd: f64) -> Result<Conductance, String>
     })
 }
 
-// Residual at one V_t with beta and the exponent held
+// Residual at one V_t
 fn held(vgs: &[f64], conductance: &[f64], law: &PowerLaw, vt: f64, top: f64) -> Option<PowerLaw> {
     let mut sum = 0.0;
     let mut points = 0;
