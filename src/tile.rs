@@ -50,7 +50,7 @@ const WELL_RING: i64 = 840;
 const TAP_TO_WELL: i64 = 300;
 const WELL_SPACE: i64 = 1300; // to the n-well of the cells, over the 1.27 um rule
 const END_SPACE: i64 = 600; // well ring to the rows above and below
-const CELL_IMPLANT: i64 = 90; // implant of the leaves past their rails
+const CELL_IMPLANT: i64 = 90; // implant of the leaves past their bottom edge
 const MET2_WIRE: i64 = 140;
 const MET3_WIRE: i64 = 300;
 const MET3_PITCH: i64 = 700; // leaves 0.36 um between via2 pads side by side
@@ -451,7 +451,7 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
     // Cell origin inside the rings
     let well_ring_x = IMPLANT + TAP_WIDTH + TAP_TO_WELL;
     let cell_x = well_ring_x + WELL_RING + WELL_SPACE;
-    let cell_y = well_ring_x + WELL_RING + END_SPACE + CELL_IMPLANT + (vss_y - 240).max(0);
+    let cell_y = well_ring_x + WELL_RING + END_SPACE + CELL_IMPLANT;
     let left_dummy = cell_x + enable_width;
     let column_a = left_dummy + dummy_width;
     let column_b = column_a + stage_width;
@@ -480,14 +480,7 @@ pub fn floorplan(leaves: Vec<Leaf>) -> Result<Ring, Error> {
 
     check_overlaps(&leaves, &placed)?;
 
-    let top = turn_y - vss_y
-        + 240
-        + CELL_IMPLANT
-        + END_SPACE
-        + WELL_RING
-        + TAP_TO_WELL
-        + TAP_WIDTH
-        + IMPLANT;
+    let top = turn_y + CELL_IMPLANT + END_SPACE + WELL_RING + TAP_TO_WELL + TAP_WIDTH + IMPLANT;
     let right = cells_end + WELL_SPACE + WELL_RING + TAP_TO_WELL + TAP_WIDTH + IMPLANT;
     let mut ring = Ring {
         leaves,
@@ -657,14 +650,22 @@ fn controls(ring: &mut Ring, left_dummy: i64, right_dummy: i64) {
         let from = if to_edge { bottom } else { low };
         ring.wire(MET3, MET3_WIRE, (x, from), (x, high));
         if to_edge {
-            ring.label(name, MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
+            ring.label(
+                name,
+                MET3,
+                Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
+            );
         }
     }
 
     let (x, y) = ring.pin_centre("XENABLE", "EN");
     ring.via2(x, y);
     ring.wire(MET3, MET3_WIRE, (x, bottom), (x, y));
-    ring.label("EN", MET3, Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500));
+    ring.label(
+        "EN",
+        MET3,
+        Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
+    );
 }
 
 // PHASES
