@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 use std::thread;
 
-use crate::design::Design;
+use crate::design::{Design, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
 use crate::fit::deck::{self, Deck, Models, MAX_STEP, RAMP, RESET_END};
 use crate::fit::{self, spice, Error, Point};
 use crate::limits::Limits;
@@ -10,7 +10,7 @@ use crate::model::{self, Sizes};
 use crate::netlist;
 use crate::size;
 
-pub const TUNES: [f64; 3] = [0.8, 1.2, 1.7];
+pub const TUNES: [f64; 3] = [TUNE_LOW, TUNE_MISMATCH, TUNE_HIGH];
 
 // RING TRANSIENT
 // R and EN ramp as in the fit's decks, EN one nanosecond after R. Periods are
@@ -263,7 +263,7 @@ mod tests {
     fn agreement_bounds_in_both_directions() {
         let line = |model: Option<f64>, spice: f64| Line {
             point: "tt".into(),
-            tune: 1.2,
+            tune: TUNE_MISMATCH,
             model,
             spice,
         };

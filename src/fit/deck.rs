@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::{Error, Point};
-use crate::design::{Design, Kind};
+use crate::design::{Design, Kind, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
 use crate::netlist::{self, number};
 
 pub const LENGTH: f64 = 0.15; // um, every fitted device
@@ -14,9 +14,16 @@ pub const GATE_STEP: f64 = 0.01; // V
 pub const GATE_OVERDRIVE: f64 = 0.2; // sweep ends at VDD + 0.2 V
 pub const JUNCTION_AREA: f64 = 1.0; // um2 added for cj_area
 pub const JUNCTION_PERIMETER: f64 = 4.0; // um added for cj_perimeter
-pub const LATCH_TUNE: f64 = 1.2; // V
+pub const LATCH_TUNE: f64 = TUNE_MISMATCH; // V
 pub const LATCH_STEP: f64 = 0.01; // V
-pub const TUNES: [f64; 5] = [0.8, 1.0, 1.2, 1.4, 1.7]; // V
+pub const INNER_TUNES: [f64; 2] = [1.0, 1.4]; // V, fit points inside the spec's range
+pub const TUNES: [f64; 5] = [
+    TUNE_LOW,
+    INNER_TUNES[0],
+    TUNE_MISMATCH,
+    INNER_TUNES[1],
+    TUNE_HIGH,
+];
 pub const RESET_END: f64 = 1e-9; // s
 pub const RAMP: f64 = 50e-12; // s
 pub const FIRST_SWAP: f64 = 3e-9; // s
