@@ -12,7 +12,47 @@ fail() {
     exit 1
 }
 
-[ $# -gt 0 ] || { echo "usage: [SWEEP_DIR=DIR] $0 FACTOR..." >&2; exit 2; }
+usage() {
+    echo "usage: [SWEEP_DIR=DIR] $0 FACTOR..." >&2
+    echo "       [ALYTUNE=PROGRAM] $0 --widths FACTOR" >&2
+    exit 2
+}
+
+# SCALED LATCH WIDTHS
+# Widths are rounded to 0.01 um in integer hundredths, which keeps them on the
+# layout's 0.005 um grid and keeps nand_data_x and nand_reset_x equal. A product
+# that lands halfway between two steps rounds up.
+scale_latch() {
+    local factor=$1 design=$2 widths=$3
+    : > "$widths"
+    awk -v f="$factor" -v names="${latch[*]}" -v widths="$widths" '
+        BEGIN { n = split(names, list, " "); for (i = 1; i <= n; i++) wanted["[device." list[i] "]"] = list[i] }
+        /^\[/ { section = $1 }
+        section in wanted && /^w *=/ {
+            hundredths = int(int($3 * 100 + 0.5) * f + 0.5)
+            printf "w = %.2f\n", hundredths / 100
+            printf "%s %.2f\n", wanted[section], hundredths / 100 > widths
+            next
+        }
+        { print }
+    ' "$root/designs/vcro.toml" > "$design" || fail "scaling the latch widths failed"
+    [ "$(wc -l < "$widths")" -eq ${#latch[@]} ] ||
+        fail "found $(wc -l < "$widths") of ${#latch[@]} latch widths in designs/vcro.toml"
+    for name in "${latch[@]}"; do
+        grep -q "^$name " "$widths" || fail "no width for $name"
+    done
+}
+
+# arguments
+# --widths prints the scaled widths of one factor and runs no simulation, so
+# that the rounding can be tested on its own.
+widths_only=false
+if [ "${1:-}" = --widths ]; then
+    widths_only=true
+    shift
+    [ $# -eq 1 ] || usage
+fi
+[ $# -gt 0 ] || usage
 
 for factor in "$@"; do
     [[ $factor =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v f="$factor" 'BEGIN { exit !(f > 0) }' ||
@@ -20,22 +60,48 @@ for factor in "$@"; do
 done
 
 # tools
-for tool in cargo make signoff ngspice rsync awk; do
+alytune=$root/target/release/alytune
+build=true
+tools="cargo make signoff ngspice rsync awk sed"
+if $widths_only; then
+    tools="cargo awk sed"
+    if [ -n "${ALYTUNE:-}" ]; then
+        alytune=$ALYTUNE
+        build=false
+        tools="awk sed"
+    fi
+fi
+for tool in $tools; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
-[ -d "$PDK_ROOT/sky130A" ] || fail "no sky130A under PDK_ROOT=$PDK_ROOT"
+$widths_only || [ -d "$PDK_ROOT/sky130A" ] || fail "no sky130A under PDK_ROOT=$PDK_ROOT"
 
 # alytune, once for every copy
-(cd "$root" && cargo build --release --locked) > /dev/null 2>&1 ||
-    fail "cargo build --release --locked failed in $root"
+# With --widths, ALYTUNE can name a program that is already built (a test passes the
+# one cargo test built), and then nothing is built here.
+if $build; then
+    (cd "$root" && cargo build --release --locked) > /dev/null 2>&1 ||
+        fail "cargo build --release --locked failed in $root"
+fi
+[ -x "$alytune" ] || fail "$alytune is not a program"
 
+if $widths_only; then
+    work=$(mktemp -d)
+    trap 'rm -rf "$work"' EXIT
+fi
 mkdir -p "$work"
 
 # latch devices, as the design reader lists them
-"$root/target/release/alytune" params "$root/designs/vcro.toml" --out "$work/params.tcl" > /dev/null ||
+"$alytune" params "$root/designs/vcro.toml" --out "$work/params.tcl" > /dev/null ||
     fail "alytune params failed on $root/designs/vcro.toml"
 read -r -a latch < <(sed -n 's/^set latch_devices {\(.*\)}$/\1/p' "$work/params.tcl")
 [ ${#latch[@]} -gt 0 ] || fail "no latch_devices in $work/params.tcl"
+
+if $widths_only; then
+    scale_latch "$1" "$work/vcro.toml" "$work/widths.txt"
+    cat "$work/widths.txt"
+    exit 0
+fi
 
 printf '%-8s %-6s %-8s %s\n' factor w_um started worst
 for factor in "$@"; do
@@ -50,26 +116,8 @@ for factor in "$@"; do
     ln -s "$root/target" "$copy/target"
 
     # scaled latch widths
-    # Widths are rounded to 0.01 um in integer hundredths, which keeps them on
-    # the layout's 0.005 um grid and keeps nand_data_x and nand_reset_x equal.
-    awk -v f="$factor" -v names="${latch[*]}" '
-        BEGIN { n = split(names, list, " "); for (i = 1; i <= n; i++) wanted["[device." list[i] "]"] = list[i] }
-        /^\[/ { section = $1 }
-        section in wanted && /^w *=/ {
-            hundredths = int(int($3 * 100 + 0.5) * f + 0.5)
-            printf "w = %.2f\n", hundredths / 100
-            printf "%s %.2f\n", wanted[section], hundredths / 100 > "/dev/stderr"
-            next
-        }
-        { print }
-    ' "$root/designs/vcro.toml" > "$copy/designs/vcro.toml" 2> "$copy/widths.txt" ||
-        fail "scaling the latch widths failed"
-    [ "$(wc -l < "$copy/widths.txt")" -eq ${#latch[@]} ] ||
-        fail "found $(wc -l < "$copy/widths.txt") of ${#latch[@]} latch widths in designs/vcro.toml"
+    scale_latch "$factor" "$copy/designs/vcro.toml" "$copy/widths.txt"
     widths=$(awk '{ print $2 }' "$copy/widths.txt" | sort -u | paste -sd/)
-    for name in "${latch[@]}"; do
-        grep -q "^$name " "$copy/widths.txt" || fail "no width for $name"
-    done
 
     # netlists
     (cd "$copy" && make netlist) > "$copy/netlist.log" 2>&1 ||
