@@ -6,7 +6,7 @@ The factor belongs to the sizes it was found on. After every resizing of the rin
 
 ## Sweep on the sized ring
 
-The sized latch is 0.42 um wide throughout, with latch_inv_n at 0.3 um long and the others at 0.15 um. `scripts/latch_sweep.sh` copies the working tree for each factor, multiplies the six widths by it and rounds them to 0.01 um, keeps the lengths, runs `make netlist` in the copy and then `signoff sim signoff/vcro.toml startup --schematic --samples 0`. It counts the 20 points with start_ok = 1 and names the worst point, which is one that does not start, or else the one with the latest first PH0 edge. A failed build, a void run or a missing value stops the script with a non-zero exit.
+The sized latch is 0.42 um wide throughout, with latch_inv_n at 0.3 um long and the others at 0.15 um. `scripts/latch_sweep.sh` copies the working tree for each factor, multiplies the six widths by it and rounds them to 0.01 um, keeps the lengths, runs `make netlist` in the copy and then `signoff sim signoff/vcro.toml startup --schematic --samples 0`. It counts the 20 points with start_ok = 1 and names the worst point, which is one that does not start, or else the one with the latest first PH0 edge. A failed build, a void run or a missing value stops the script with a non-zero exit. `scripts/latch_sweep.sh --widths FACTOR` prints the six widths that a factor gives, through the same rounding and without a sweep, and `tests/latch_sweep.rs` holds that rounding at 1, 3.25 and the halfway cases.
 
 The runs were made on an uncommitted tree before commit c999af0 was made, with the sized ring that c999af0 holds.
 
