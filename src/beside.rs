@@ -5,26 +5,30 @@ use std::thread;
 
 use crate::design::Design;
 use crate::fit::{self, Error, Point};
-use crate::limits::Limits;
+use crate::limits::{Limits, Sense};
 use crate::size;
 
-/// Rows the sizing is steered by, with the sense of their worst value
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Worst {
-    Least,
-    Greatest,
-}
-
-pub const ROWS: [(&str, Worst); 8] = [
-    ("f_max", Worst::Least),
-    ("tuning_ratio", Worst::Least),
-    ("linearity", Worst::Greatest),
-    ("duty_low", Worst::Least),
-    ("duty_high", Worst::Greatest),
-    ("supply_current", Worst::Greatest),
-    ("period_jitter", Worst::Greatest),
-    ("period_jitter_0v8", Worst::Greatest),
+/// Rows the sizing is steered by, each with the row of the limits whose sense its
+/// worst value takes. period_jitter_0v8 is the project's row in signoff/vcro.toml that
+/// carries the locked period_jitter bound to TUNE = 0.8 V; the limits file does not
+/// hold it, so it takes the sense of period_jitter.
+pub const ROWS: [(&str, &str); 8] = [
+    ("f_max", "f_max"),
+    ("tuning_ratio", "tuning_ratio"),
+    ("linearity", "linearity"),
+    ("duty_low", "duty_low"),
+    ("duty_high", "duty_high"),
+    ("supply_current", "supply_current"),
+    ("period_jitter", "period_jitter"),
+    ("period_jitter_0v8", "period_jitter"),
 ];
+
+/// Each steering row in the order of ROWS with the sense of its row in the limits
+pub fn senses(limits: &Limits) -> Result<Vec<(&'static str, Sense)>, String> {
+    ROWS.iter()
+        .map(|&(row, of)| Ok((row, limits.bound(of)?.sense)))
+        .collect()
+}
 
 /// One figure of signoff's spec/values.csv
 #[derive(Debug, Clone, PartialEq)]
@@ -126,21 +130,17 @@ pub fn parse_point(text: &str) -> Option<Point> {
     })
 }
 
-/// Worst value of each steering row, in the order of ROWS. A row with no value is
-/// an error, since the bench that gives it did not run.
-pub fn worst(values: &[Value]) -> Result<Vec<Value>, String> {
-    ROWS.iter()
+/// Worst value of each steering row in its sense, in the order of `senses`. A row with
+/// no value is an error, since the bench that gives it did not run.
+pub fn worst(values: &[Value], senses: &[(&str, Sense)]) -> Result<Vec<Value>, String> {
+    senses
+        .iter()
         .map(|&(row, sense)| {
             values
                 .iter()
                 .filter(|value| value.row == row)
                 .fold(None::<&Value>, |best, value| match best {
-                    Some(best)
-                        if (sense == Worst::Least && value.value >= best.value)
-                            || (sense == Worst::Greatest && value.value <= best.value) =>
-                    {
-                        Some(best)
-                    }
+                    Some(best) if !sense.worse(value.value, best.value) => Some(best),
                     _ => Some(value),
                 })
                 .cloned()
@@ -151,8 +151,10 @@ pub fn worst(values: &[Value]) -> Result<Vec<Value>, String> {
 
 /// Fits the model at the worst point of each row and prints it beside the bench
 pub fn run(design: &Design, limits: &Limits, values: &Path, out: &Path) -> Result<String, Error> {
-    let worst =
-        worst(&read(values, &limits.corners)?).map_err(|message| Error::new(values, message))?;
+    let senses = senses(limits)
+        .map_err(|message| Error::new(values, format!("cannot steer by the limits: {message}")))?;
+    let worst = worst(&read(values, &limits.corners)?, &senses)
+        .map_err(|message| Error::new(values, message))?;
     let mut points: Vec<Point> = Vec::new();
     for value in &worst {
         let point = limits
@@ -237,6 +239,16 @@ pub fn run(design: &Design, limits: &Limits, values: &Path, out: &Path) -> Resul
 mod tests {
     use super::*;
 
+    const LIMITS: &str = "signoff/vcro.limits.toml";
+
+    fn limits() -> Limits {
+        Limits::read(Path::new(LIMITS)).unwrap()
+    }
+
+    fn senses(limits: &Limits) -> Vec<(&'static str, Sense)> {
+        super::senses(limits).unwrap()
+    }
+
     fn value(row: &str, point: &str, number: f64) -> Value {
         Value {
             row: row.to_string(),
@@ -280,6 +292,7 @@ mod tests {
             value("period_jitter", "ss temp=125 vdd=1.62", 0.3),
             value("period_jitter_0v8", "tt temp=27 vdd=1.8", 0.4),
         ];
+        let senses = senses(&limits());
         for reverse in [false, true] {
             let mut values = vec![
                 low.clone(),
@@ -293,7 +306,7 @@ mod tests {
             if reverse {
                 values.reverse();
             }
-            let worst = worst(&values).unwrap();
+            let worst = worst(&values, &senses).unwrap();
             assert_eq!(worst[0], slow);
             assert_eq!(worst[2], large);
             assert_eq!(worst[3], low);
@@ -301,7 +314,7 @@ mod tests {
         }
 
         // A row that the benches never gave is an error
-        let error = worst(std::slice::from_ref(&slow)).unwrap_err();
+        let error = worst(std::slice::from_ref(&slow), &senses).unwrap_err();
         assert!(error.contains("tuning_ratio"), "{error}");
     }
 
@@ -390,5 +403,50 @@ period_jitter,tt,0.1935,ps rms,schematic
         );
         assert_eq!(fields("\"say \"\"hi\"\"\",1"), ["say \"hi\"", "1"]);
         assert!(split_csv("f_max,\"tt, open,1").is_none());
+    }
+
+    #[test]
+    fn senses_come_from_the_limits() {
+        let limits = limits();
+        let found = senses(&limits);
+        let names: Vec<&str> = found.iter().map(|(row, _)| *row).collect();
+        assert_eq!(names, ROWS.map(|(row, _)| row));
+        for (row, sense) in &found {
+            let of = ROWS.iter().find(|(name, _)| name == row).unwrap().1;
+            assert_eq!(*sense, limits.bound(of).unwrap().sense, "{row}");
+        }
+        assert_eq!(found[0].1, Sense::Min);
+        assert_eq!(found[2].1, Sense::Max);
+        assert_eq!(found[7], ("period_jitter_0v8", Sense::Max));
+
+        // A row whose sense the file turns picks its worst on the other side
+        let mut turned = limits.clone();
+        let linearity = turned.specs.iter_mut().find(|s| s.name == "linearity");
+        let linearity = linearity.unwrap();
+        (linearity.min, linearity.max) = (linearity.max, None);
+        let senses = senses(&turned);
+        let mut values: Vec<Value> = ROWS
+            .iter()
+            .filter(|(row, _)| *row != "linearity")
+            .map(|(row, _)| value(row, "tt temp=27 vdd=1.8", 1.0))
+            .collect();
+        let small = value("linearity", "ss temp=-40 vdd=1.62", 2.2);
+        let large = value("linearity", "ff temp=125 vdd=1.98", 15.8);
+        values.extend([small.clone(), large]);
+        assert_eq!(worst(&values, &senses).unwrap()[2], small);
+
+        // A steering row that the limits do not hold to one bound is an error
+        let mut both = limits.clone();
+        let jitter = both.specs.iter_mut().find(|s| s.name == "period_jitter");
+        jitter.unwrap().min = Some(0.1);
+        let error = super::senses(&both).unwrap_err();
+        assert!(
+            error.contains("period_jitter has both min and max"),
+            "{error}"
+        );
+        let mut none = limits;
+        none.specs.retain(|s| s.name != "period_jitter");
+        let error = super::senses(&none).unwrap_err();
+        assert!(error.contains("no period_jitter"), "{error}");
     }
 }

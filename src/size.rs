@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 
 use crate::design::{Design, TUNE_HIGH, TUNE_LOW, TUNE_MISMATCH};
 use crate::fit::{DeviceFit, PointFit};
-use crate::limits::Bounds;
+use crate::limits::{Bound, Bounds, Sense};
 use crate::model::{self, Edge, Point, Sizes};
 
 pub const ELEMENTARY_CHARGE: f64 = 1.602176634e-19; // C
@@ -367,31 +367,46 @@ pub fn format_row(row: &Row) -> String {
 }
 
 // MARGINS
-/// Relative distance of each predicted figure from its limit, negative where the
-/// limit is missed and -1 where the ring stops. The latch margin at three sigma is
-/// held to 1, and mismatch is only a row at the typical corner.
-pub fn margins(row: &Row, point: &crate::fit::Point, bounds: &Bounds) -> Vec<(&'static str, f64)> {
-    let above = |name: &str, limit: f64| figure(row, name).map_or(-1.0, |v| (v - limit) / limit);
-    let below = |name: &str, limit: f64| figure(row, name).map_or(-1.0, |v| (limit - v) / limit);
-    let mut margins = vec![
-        ("f_max", above("f_max", bounds.f_max)),
-        ("tuning_ratio", above("tuning_ratio", bounds.tuning_ratio)),
-        ("linearity", below("linearity", bounds.linearity)),
-        ("duty_low", above("duty_low", bounds.duty_low)),
-        ("duty_high", below("duty_high", bounds.duty_high)),
-        (
-            "supply_current",
-            below("supply_current", bounds.supply_current),
-        ),
-        (
-            "start at 3 sigma",
-            row.margin_three_sigma.map_or(-1.0, |margin| margin - 1.0),
-        ),
-    ];
-    if point.process == "tt" {
-        margins.push(("mismatch", below("mismatch", bounds.mismatch)));
+/// Name of the start margin at three sigma among the margins
+pub const START_MARGIN: &str = "start at 3 sigma";
+
+/// The start margin at three sigma is held to 1, a bound of the model that no row of
+/// the limits states
+pub fn start_bound() -> Bound {
+    Bound {
+        name: START_MARGIN.to_string(),
+        value: 1.0,
+        sense: Sense::Min,
+        corners: None,
     }
-    margins
+}
+
+/// Relative distance of each predicted figure from its limit in the limit's sense,
+/// negative where the limit is missed and -1 where the ring stops. A row is left out at
+/// a point whose corner it does not hold at (mismatch is only a row at the typical
+/// corner).
+pub fn margins(row: &Row, point: &crate::fit::Point, bounds: &Bounds) -> Vec<(String, f64)> {
+    let start = start_bound();
+    let held = [
+        &bounds.f_max,
+        &bounds.tuning_ratio,
+        &bounds.linearity,
+        &bounds.duty_low,
+        &bounds.duty_high,
+        &bounds.supply_current,
+        &start,
+        &bounds.mismatch,
+    ];
+    held.into_iter()
+        .filter(|bound| bound.holds_at(&point.process))
+        .map(|bound| {
+            let value = match bound.name.as_str() {
+                START_MARGIN => row.margin_three_sigma,
+                name => figure(row, name),
+            };
+            (bound.name.clone(), value.map_or(-1.0, |v| bound.margin(v)))
+        })
+        .collect()
 }
 
 /// The least margin of all, with the figure and point it belongs to. The first of
@@ -568,6 +583,18 @@ pub(crate) mod tests {
         assert!(!margins(&row(700e6, 600e-6), &slow, &limits)
             .iter()
             .any(|m| m.0 == "mismatch"));
+
+        // The corners come from the limits: a mismatch row at ss holds there alone
+        let mut moved = limits.clone();
+        moved.mismatch.corners = Some(vec!["ss".to_string()]);
+        let has = |point: &fit::Point| {
+            margins(&row(700e6, 600e-6), point, &moved)
+                .iter()
+                .any(|m| m.0 == "mismatch")
+        };
+        assert!(has(&slow));
+        assert!(!has(&fit.point));
+        assert_eq!(limits.mismatch.corners, Some(vec!["tt".to_string()]));
     }
 
     #[test]
