@@ -523,44 +523,47 @@ pub(crate) mod tests {
             assert!(value > 0.0, "{name} fails on the base row");
         }
 
-        // Each case: the figure, a row just inside its limit and one just past it
-        type Change = fn(&mut Row, bool);
-        let cases: [(&str, Change); 8] = [
-            ("f_max", |row, past| {
-                row.f_high = Some(if past { 599.4e6 } else { 600.6e6 })
+        // Each case: the bound, and the change that sets its figure on a row. The row
+        // is moved 0.1 % of the bound inside it and past it, in the bound's own sense.
+        type Change = fn(&mut Row, f64);
+        let limits = bounds();
+        let cases: [(Bound, Change); 8] = [
+            (limits.f_max.clone(), |row, mhz| {
+                row.f_high = Some(mhz * 1e6)
             }),
-            ("tuning_ratio", |row, past| {
-                row.f_low = Some(700e6 / if past { 1.499 } else { 1.501 })
+            (limits.tuning_ratio.clone(), |row, ratio| {
+                row.f_low = Some(row.f_high.unwrap() / ratio)
             }),
-            ("linearity", |row, past| {
-                row.linearity = Some(if past { 6.01 } else { 5.99 })
+            (limits.linearity.clone(), |row, pct| {
+                row.linearity = Some(pct)
             }),
-            ("duty_low", |row, past| {
-                row.duty_min = Some(if past { 44.99 } else { 45.01 })
+            (limits.duty_low.clone(), |row, pct| row.duty_min = Some(pct)),
+            (limits.duty_high.clone(), |row, pct| {
+                row.duty_max = Some(pct)
             }),
-            ("duty_high", |row, past| {
-                row.duty_max = Some(if past { 55.01 } else { 54.99 })
+            (limits.supply_current.clone(), |row, ua| {
+                row.current = Some(ua * 1e-6)
             }),
-            ("supply_current", |row, past| {
-                row.current = Some(if past { 700.1e-6 } else { 699.9e-6 })
+            (start_bound(), |row, margin| {
+                row.margin_three_sigma = Some(margin)
             }),
-            ("start at 3 sigma", |row, past| {
-                row.margin_three_sigma = Some(if past { 0.999 } else { 1.001 })
-            }),
-            ("mismatch", |row, past| {
-                row.spread = Some(if past { 0.0301 } else { 0.0299 })
+            (limits.mismatch.clone(), |row, spread| {
+                row.spread = Some(spread)
             }),
         ];
-        for (figure, change) in cases {
+        for (bound, change) in cases {
+            let figure = bound.name.as_str();
             for past in [false, true] {
                 let mut changed = base.clone();
-                change(&mut changed, past);
+                change(&mut changed, bound.beyond(if past { 1e-3 } else { -1e-3 }));
                 let margin = margin_of(&changed, &fit.point, figure);
                 assert_eq!(margin < 0.0, past, "{figure}, past {past}: {margin}");
                 assert!(
                     margin.abs() < 0.005,
                     "{figure}: {margin} is not just at the limit"
                 );
+                let expected = if past { -1e-3 } else { 1e-3 };
+                assert!((margin - expected).abs() < 1e-9, "{figure}: {margin}");
             }
         }
     }
