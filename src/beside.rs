@@ -183,25 +183,39 @@ pub fn run(design: &Design, limits: &Limits, values: &Path, out: &Path) -> Resul
             .collect()
     });
 
-    // A point whose fit fails keeps its place in the table with the reason, and the
-    // command fails once the table is printed
-    let mut rows = Vec::new();
-    let mut failures = Vec::new();
-    for (point, fitted) in points.iter().zip(fits) {
-        let row = fitted.and_then(|fitted| {
-            size::evaluate(&fitted, design)
-                .map(|(row, _, _)| row)
-                .map_err(|error| Error::new(out, error.to_string()))
-        });
-        if let Err(error) = &row {
-            failures.push(error.message.clone());
-        }
-        rows.push((point.clone(), row));
-    }
+    let rows: Vec<(Point, Result<size::Row, Error>)> = points
+        .iter()
+        .zip(fits)
+        .map(|(point, fitted)| {
+            let row = fitted.and_then(|fitted| {
+                size::evaluate(&fitted, design)
+                    .map(|(row, _, _)| row)
+                    .map_err(|error| Error::new(out, error.to_string()))
+            });
+            (point.clone(), row)
+        })
+        .collect();
+    table(&worst, &rows, out)
+}
+
+/// The table of each worst value beside the model's figure at its point, from the
+/// model's row (or the reason it has none) at every worst point. A point whose fit
+/// failed keeps its place in the table with "no fit", and the table is then an error
+/// that gives the reasons.
+pub fn table(
+    worst: &[Value],
+    rows: &[(Point, Result<size::Row, Error>)],
+    out: &Path,
+) -> Result<String, Error> {
+    let failures: Vec<&str> = rows
+        .iter()
+        .filter_map(|(_, row)| row.as_ref().err())
+        .map(|error| error.message.as_str())
+        .collect();
 
     let mut text =
         String::from("| Row | Worst point | Bench | Model |\n| --- | --- | --- | --- |\n");
-    for value in &worst {
+    for value in worst {
         let (_, row) = rows
             .iter()
             .find(|(point, _)| {
@@ -238,6 +252,7 @@ pub fn run(design: &Design, limits: &Limits, values: &Path, out: &Path) -> Resul
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::size::tests::row;
 
     const LIMITS: &str = "signoff/vcro.limits.toml";
 
@@ -448,5 +463,68 @@ period_jitter,tt,0.1935,ps rms,schematic
         none.specs.retain(|s| s.name != "period_jitter");
         let error = super::senses(&none).unwrap_err();
         assert!(error.contains("no period_jitter"), "{error}");
+    }
+
+    // The table fails exactly when a worst point has no fit, wherever that point
+    // stands among the fitted ones and among the worst values
+    #[test]
+    fn table_fails_where_a_worst_point_has_no_fit() {
+        let out = Path::new("beside_out");
+        let slow = value("f_max", "ss temp=-40 vdd=1.62", 510.0);
+        let fast = value("duty_high", "ff temp=125 vdd=1.98", 55.4);
+        let fitted = |value: &Value, f_high: f64| (value.point.clone(), Ok(row(f_high, 600e-6)));
+        let failed = |value: &Value| {
+            (
+                value.point.clone(),
+                Err(Error::new(out, "the ring form misses the delays")),
+            )
+        };
+        for reverse in [false, true] {
+            let mut worst = vec![slow.clone(), fast.clone()];
+            if reverse {
+                worst.reverse();
+            }
+
+            // Every worst point has a fit
+            for mut rows in [
+                vec![fitted(&slow, 520e6), fitted(&fast, 900e6)],
+                vec![fitted(&fast, 900e6), fitted(&slow, 520e6)],
+            ] {
+                if reverse {
+                    rows.reverse();
+                }
+                let text = table(&worst, &rows, out).unwrap();
+                assert!(
+                    text.contains("| f_max | ss_1v62_m40 | 510.0000 | 520.0000 |\n"),
+                    "{text}"
+                );
+                assert!(
+                    text.contains("| duty_high | ff_1v98_125 | 55.4000 | 53.0000 |\n"),
+                    "{text}"
+                );
+                assert!(!text.contains("no fit"), "{text}");
+            }
+
+            // One of them has none, first or last
+            for mut rows in [
+                vec![failed(&slow), fitted(&fast, 900e6)],
+                vec![fitted(&fast, 900e6), failed(&slow)],
+                vec![fitted(&slow, 520e6), failed(&fast)],
+                vec![failed(&fast), fitted(&slow, 520e6)],
+            ] {
+                if reverse {
+                    rows.reverse();
+                }
+                let error = table(&worst, &rows, out).unwrap_err();
+                assert_eq!(error.path, "beside_out");
+                assert!(error.message.contains("| no fit |"), "{error}");
+                assert!(
+                    error
+                        .message
+                        .ends_with("\nthe model has no fit at the ring form misses the delays"),
+                    "{error}"
+                );
+            }
+        }
     }
 }
