@@ -183,8 +183,8 @@ fn bounds(specs: &[Spec]) -> Result<Bounds, String> {
     })
 }
 
-// Name, min, max and corners of every [[spec]] row. A row's corners are names of
-// [[corner]] rows and are kept as those corners' processes.
+/// Name, min, max and corners of every [[spec]] row, the corners kept as the
+/// processes of the [[corner]] rows they name
 fn specs(table: &Table, rows: &[Value]) -> Result<Vec<Spec>, String> {
     let named: Vec<&Value> = table
         .get("corner")
@@ -236,8 +236,8 @@ fn specs(table: &Table, rows: &[Value]) -> Result<Vec<Spec>, String> {
     Ok(specs)
 }
 
-// Every corner at each supply and temperature of the f_max row, the 20 points of a
-// binding row
+/// Every corner at each supply and temperature of the f_max row, the 20 points of
+/// a binding row
 fn points(rows: &[Value], corners: &[Point]) -> Result<Vec<Point>, String> {
     let at = row(rows, "f_max")?
         .get("at")
@@ -308,7 +308,7 @@ fn number_list(value: Option<&Value>, key: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
-// A corner without res or cap runs the nominal resistors and capacitors.
+// Nominal passives by default
 fn setting(value: Option<&Value>, key: &str) -> Result<String, String> {
     match value {
         None => Ok("nom".to_string()),

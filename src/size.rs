@@ -87,11 +87,11 @@ impl LatchFit {
     }
 }
 
-// Range of the fitted latch resistances, as multiples of the DC values
+// Latch fit range, times the DC values
 pub const LATCH_FIT_SPAN: f64 = 10.0;
 const LATCH_FIT_STEPS: usize = 24;
 
-// Grid steps from either end of the range within which a fit counts as on that end
+// Steps that count as an end
 const LATCH_FIT_EDGE: f64 = 1e-3;
 
 /// RMS error of ln(delay) of one edge over the measured TUNE points. A point where the
@@ -136,7 +136,7 @@ pub fn fit_latches(
     };
     let at = |base: f64, index: f64| base * LATCH_FIT_SPAN.powf(index / LATCH_FIT_STEPS as f64);
 
-    // Coarse grid, then golden sections along each axis in turn
+    // Grid, then golden sections
     let mut best = (0.0, 0.0, f64::INFINITY);
     for i in 0..=LATCH_FIT_STEPS {
         for j in 0..=LATCH_FIT_STEPS {

@@ -37,7 +37,7 @@ pub const CONDUCTANCE_FILE: &str = "conductance.dat";
 pub const CAPACITANCE_FILE: &str = "capacitance.txt";
 pub const MISMATCH_FILE: &str = "mismatch.txt";
 
-// Output file, forcing source, follower net and whether the sweep starts at VDD
+/// Output file, forcing source, follower net and whether the sweep starts at VDD
 pub const LATCH_SWEEPS: [(&str, &str, &str, bool); 4] = [
     ("latch_p_outn.dat", "vfn", "outp_a", true),
     ("latch_n_outn.dat", "vfn", "outp_a", false),
@@ -45,7 +45,7 @@ pub const LATCH_SWEEPS: [(&str, &str, &str, bool); 4] = [
     ("latch_n_outp.dat", "vfp", "outn_b", false),
 ];
 
-// One deck and the extra files it includes, all written to its run folder
+/// One deck and the extra files it includes, all written to its run folder
 #[derive(Debug, Clone)]
 pub struct Deck {
     pub name: String,
@@ -425,8 +425,7 @@ pub fn delay(design: &Design, models: &Models, point: &Point) -> Deck {
     for (instance, inp, inn, outp, outn) in stages {
         text += &stage_instance(design, instance, &stage_nets(inp, inn, outp, outn));
     }
-    // Each phase carries the ring's load and wiring allowance, and each inverter
-    // output its allowance, as in the benches
+    // Load and allowance as in the benches
     let load = number(design.load.phase_ff + design.allowance.phase_ff);
     for net in ["outp0", "outn0", "outp1", "outn1", "outp2", "outn2"] {
         writeln!(text, "C{} {net} 0 {load}f", net.to_uppercase()).unwrap();
