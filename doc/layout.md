@@ -212,7 +212,7 @@ The wiring of the extracted ring per node, summed as for the stage above (one st
 
 The estimate adds the stage's own wiring (2.52 fF per phase, table above) to the tiled length of each phase at the test-wire figures: 0.138 fF/um for the metal3 of the column hops, and from 0.079 fF/um (alone over substrate) to 0.173 fF/um (over a metal1 plane) for the metal2 of the row hops, which cross the stages' empty band with metal1 only near the pins. The column hops land within 0.06 fF of their estimate and the row hops inside their range, and every phase stays under the 5 fF allowance.
 
-The ring is not yet signed off in CI. On the ring of 2193fa6, whose phase wires are those of a67cf81 (only TUNE's metal3 line moved since), `signoff sim signoff/vcro.toml fmax --corner ss --at vdd=1.62 --at temp=-40 --samples 0` took 317 s on the extracted ring against 4.2 s on the schematic, so the spec check of every row on the rc netlist cannot run within CI's 60 minutes on two cores. The same run read f(1.7 V) = 461.6 MHz with the bench's 5 fF wiring allowance still on every phase. Without the allowance (deleted from build/spice/vcro_bench.spice in a scratch copy), the run took 330 s and read 585.2 MHz, and f at TUNE = 1.62 - 0.15 V read 514.1 MHz. We also merged every piece of VDD and of VSS in that rc netlist into one node each, a scratch edit that drops 3618 of its 4307 resistors, and ran the same deck with ngspice alone. It took 22.6 s and read 609.5 MHz, so the resistance of the supply rails and their contacts costs about 24 MHz at this point, and the supply resistors, not the signal nets, make the extracted ring slow to simulate. These runs are not kept, and CI repeats none of them.
+The ring is not yet signed off in CI. On the ring of 2193fa6, whose phase wires are those of a67cf81 (only TUNE's metal3 line moved since), `signoff sim signoff/vcro.toml fmax --corner ss --at vdd=1.62 --at temp=-40 --samples 0` took 317 s on the extracted ring against 4.2 s on the schematic, so the spec check of every row on the rc netlist cannot run within CI's 60 minutes on two cores. The same run read f(1.7 V) = 461.6 MHz with the bench's 5 fF wiring allowance still on every phase. Without the allowance (deleted from build/spice/vcro_bench.spice in a scratch copy), the run took 330 s and read 585.2 MHz, and f at TUNE = 1.62 - 0.15 V read 514.1 MHz. We also merged every piece of VDD and of VSS in that rc netlist into one node each, a scratch edit that drops 3618 of its 4307 resistors, and ran the same deck with ngspice alone. It took 22.6 s and read 609.5 MHz, so the resistance of the supply rails and their contacts costs about 24 MHz at this point, and the supply resistors, not the signal nets, make the extracted ring slow to simulate. The same rc deck with `.options klu` added, run with ngspice alone, took 70 s and gave the same two figures to seven digits. ngspice-45 on this machine is built with the KLU solver, and sign-off's `[spice] options` can set it. KLU with the rc netlist is still about 17 times the schematic's time, so signing the ring off in CI also needs a supply network that costs fewer resistors, which would also win back the 24 MHz. These runs are not kept, and CI repeats none of them.
 
 ## Drawing of the leaf cells
 
