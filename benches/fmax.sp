@@ -14,10 +14,10 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 set num_threads=1
 
 * TUNE POINTS
-* 1.7 V first, then VDD - 0.15 V where that is lower. Both runs skip three periods
-* of the slowest ring expected at 1.7 V and count PH0 over the next eight.
-let skip = 0.55e-9 + 3/slowest_1v7
-let stop = skip + 8/slowest_1v7
+* 1.7 V first, then VDD - 0.15 V where that is lower. Both runs take the window of
+* the slowest ring expected at 1.7 V.
+let skip = 0.55e-9 + settle_periods/slowest_1v7
+let stop = skip + count_periods/slowest_1v7
 let freq = 0*vector(2)
 let k = 0
 while k < 2

@@ -14,10 +14,8 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 set num_threads=1
 
 * WINDOW
-* Three periods of the slowest ring expected at this TUNE, then eight
-let slowest = slowest_0v8 + slowest_slope*(tune_mismatch - tune_low)
-let skip = 0.55e-9 + 3/slowest
-let stop = skip + 8/slowest
+let skip = 0.55e-9 + settle_periods/slowest_now
+let stop = skip + count_periods/slowest_now
 tran 20p $&stop
 let end = vecmax(time)
 if end < stop - 1e-12

@@ -6,8 +6,8 @@
 * EN rises at 0.5 ns and falls after four periods of the slowest ring expected at
 * this TUNE
 .param tune={tune_low}
-.param slowest={slowest_0v8 + slowest_slope*(tune - tune_low)}
-.param freeze={0.55e-9 + 4/slowest}
+.param freeze={0.55e-9 + 4/slowest(tune)}
+.csparam freeze={freeze}
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune}
 VR r 0 PWL(0 0 0.2n 0 0.25n {vdd})
@@ -25,9 +25,7 @@ while k < 2
   let tune_now = tunes[k]
   alterparam tune = $&tune_now
   reset
-  let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
-  let freeze = 0.55e-9 + 4/slowest
-  let hold_from = freeze + 1/slowest
+  let hold_from = freeze + 1/slowest_now
   let stop = hold_from + 100e-9
   tran 50p $&stop
   let end = vecmax(time)

@@ -14,9 +14,6 @@ XRING tune en r ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro
 set num_threads=1
 
 * TUNE POINTS
-* Each point skips three periods of the slowest ring expected at its TUNE and
-* counts over the next eight. A slower ring is still measured while two of its
-* rising edges fall in the window.
 let tunes = tune_low + tune_step*vector(tune_count)
 let points = length(tunes)
 let freq = 0*vector(points)
@@ -27,11 +24,10 @@ let idd_1v7_ua = 0
 let k = 0
 while k < points
   let tune_now = tunes[k]
-  let slowest = slowest_0v8 + slowest_slope*(tune_now - tune_low)
-  let skip = 0.55e-9 + 3/slowest
-  let stop = skip + 8/slowest
   alterparam tune = $&tune_now
   reset
+  let skip = 0.55e-9 + settle_periods/slowest_now
+  let stop = skip + count_periods/slowest_now
   tran 20p $&stop
   let end = vecmax(time)
   if end < stop - 1e-12

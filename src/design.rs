@@ -260,7 +260,8 @@ impl Sweep {
             .collect()
     }
 
-    /// Hz at one TUNE value
+    /// Hz at one TUNE value, for the tests. The benches read the same line as
+    /// slowest(tune) from the bench include, and tests/benches.rs holds the two equal.
     pub fn slowest(&self, tune: f64) -> f64 {
         let slope = (self.slowest_1v7_mhz - self.slowest_0v8_mhz) / (TUNE_HIGH - TUNE_LOW);
         1e6 * (self.slowest_0v8_mhz + slope * (tune - TUNE_LOW))

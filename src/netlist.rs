@@ -176,9 +176,21 @@ pub fn vcro_bench(design: &Design) -> String {
     )
     .unwrap();
     text += ".param slowest_slope={(slowest_1v7 - slowest_0v8)/(tune_high - tune_low)}\n";
+
+    text += "\n* WINDOWS\n";
+    writeln!(
+        text,
+        ".param settle_periods={SETTLE_PERIODS} count_periods={COUNT_PERIODS}"
+    )
+    .unwrap();
+    text += ".func slowest(tune) {slowest_0v8 + slowest_slope*(tune - tune_low)}\n";
+
+    text += "\n* COPIES FOR .CONTROL\n";
     for name in SWEEP_PARAMS {
         writeln!(text, ".csparam {name}={{{name}}}").unwrap();
     }
+    text += "* Evaluated again at every reset, at the deck's own tune\n";
+    text += ".csparam slowest_now={slowest(tune)}\n";
 
     text += "\n* TRANSISTORS BY KIND\n.control\n";
     for (name, cell, kind) in [
@@ -198,8 +210,8 @@ pub fn vcro_bench(design: &Design) -> String {
     text
 }
 
-/// Parameters of the sweep that the benches read in .control
-pub const SWEEP_PARAMS: [&str; 8] = [
+/// Parameters of the sweep and the windows that the benches read in .control
+pub const SWEEP_PARAMS: [&str; 10] = [
     "tune_low",
     "tune_high",
     "tune_step",
@@ -208,7 +220,13 @@ pub const SWEEP_PARAMS: [&str; 8] = [
     "slowest_0v8",
     "slowest_1v7",
     "slowest_slope",
+    "settle_periods",
+    "count_periods",
 ];
+
+// BENCH WINDOWS
+pub const SETTLE_PERIODS: u32 = 3; // of the slowest expected ring, skipped after EN rises
+pub const COUNT_PERIODS: u32 = 8; // counted after those
 
 /// Paths of the transistors of one kind inside a subcircuit, in lower case, with
 /// those of each vcro_tune instance below it
@@ -627,6 +645,21 @@ mod tests {
         assert_eq!(number(-0.0), "0");
         assert_eq!(number(-1.98 / 2.0), "-0.99");
         assert_eq!(number(-40.0), "-40");
+    }
+
+    // BENCH INCLUDE
+    #[test]
+    fn bench_include_states_the_window_once() {
+        let text = vcro_bench(&design());
+        for line in [
+            ".param settle_periods=3 count_periods=8",
+            ".func slowest(tune) {slowest_0v8 + slowest_slope*(tune - tune_low)}",
+            ".csparam slowest_now={slowest(tune)}",
+        ] {
+            let count = text.lines().filter(|written| *written == line).count();
+            assert_eq!(count, 1, "{line}");
+        }
+        assert_eq!(text.matches("slowest_slope*").count(), 1, "{text}");
     }
 
     // DIFFUSION

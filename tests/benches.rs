@@ -1,7 +1,10 @@
 mod common;
 
-use alytune::fit::{self, spice};
-use alytune::model;
+use std::fs;
+
+use alytune::design::Design;
+use alytune::fit::{self, deck, spice};
+use alytune::{model, netlist};
 use common::*;
 
 // TUNE BENCH ON THE STAND-IN
@@ -345,4 +348,80 @@ fn fmax_and_mc_runs_cut_short_are_errors() {
             .unwrap();
         assert!(error.message.contains("before"), "{bench}: {error}");
     }
+}
+
+// SLOWEST EXPECTED RING
+// The tests take their windows from Sweep::slowest, so it must give the line of the
+// bench include at any TUNE. Both are read at two points between the ends, for the
+// design and for one with other ends.
+const INCLUDE_TUNES: [f64; 2] = [0.95, 1.55];
+
+// slowest_now before and after a reset, as the benches read it. rshunt ties the
+// include's capacitors, which float without a ring, and the op is there because
+// ngspice -b fails a deck that runs no analysis.
+fn include_slowest(name: &str, design: &Design, tune_line: &str) -> Result<Run, fit::Error> {
+    let dir = scratch(name);
+    let text = format!(
+        "* slowest ring of the bench include
+.include {}
+{tune_line}.option rshunt=1e9
+V1 a 0 1
+R1 a 0 1k
+.control
+set numdgt=12
+let low = slowest_now
+alterparam tune = {}
+reset
+let high = slowest_now
+op
+print low high
+.endc
+.end
+",
+        netlist::BENCH_FILE,
+        INCLUDE_TUNES[1]
+    );
+    spice::run(
+        &dir,
+        &deck::Deck {
+            name: name.to_string(),
+            text,
+            files: vec![(netlist::BENCH_FILE.to_string(), netlist::vcro_bench(design))],
+        },
+    )?;
+    let log = fs::read_to_string(dir.join(spice::LOG)).unwrap();
+    Ok(Run {
+        dir,
+        figures: figures(&log),
+    })
+}
+
+#[test]
+fn slowest_ring_of_the_include_matches_the_design() {
+    let mut other = design();
+    other.sweep.slowest_0v8_mhz = 120.0;
+    other.sweep.slowest_1v7_mhz = 500.0;
+    let tune_line = format!(".param tune={}\n", INCLUDE_TUNES[0]);
+    for (name, design) in [("slowest_design", design()), ("slowest_other", other)] {
+        let run = include_slowest(name, &design, &tune_line).unwrap();
+        for (figure, tune) in ["low", "high"].into_iter().zip(INCLUDE_TUNES) {
+            let expected = design.sweep.slowest(tune);
+            println!("{name} at {tune} V: {} Hz", run.figure(figure));
+            close(
+                run.figure(figure),
+                expected,
+                1e-9 * expected,
+                &format!("{name} at {tune} V"),
+            );
+        }
+    }
+}
+
+// The line is read at the deck's own tune, so a deck without one is an error
+#[test]
+fn slowest_ring_without_a_tune_is_an_error() {
+    let error = include_slowest("slowest_no_tune", &design(), "")
+        .err()
+        .unwrap();
+    assert!(error.message.contains("[tune]"), "{error}");
 }

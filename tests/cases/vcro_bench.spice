@@ -32,6 +32,12 @@ CWIRE_AN4 xring.xstage4.an 0 2.7f
 .param tune_low=0.8 tune_high=1.7 tune_step=0.15 tune_count=7 tune_mismatch=1.2
 .param slowest_0v8=150e6 slowest_1v7=450e6
 .param slowest_slope={(slowest_1v7 - slowest_0v8)/(tune_high - tune_low)}
+
+* WINDOWS
+.param settle_periods=3 count_periods=8
+.func slowest(tune) {slowest_0v8 + slowest_slope*(tune - tune_low)}
+
+* COPIES FOR .CONTROL
 .csparam tune_low={tune_low}
 .csparam tune_high={tune_high}
 .csparam tune_step={tune_step}
@@ -40,6 +46,10 @@ CWIRE_AN4 xring.xstage4.an 0 2.7f
 .csparam slowest_0v8={slowest_0v8}
 .csparam slowest_1v7={slowest_1v7}
 .csparam slowest_slope={slowest_slope}
+.csparam settle_periods={settle_periods}
+.csparam count_periods={count_periods}
+* Evaluated again at every reset, at the deck's own tune
+.csparam slowest_now={slowest(tune)}
 
 * TRANSISTORS BY KIND
 .control
