@@ -41,8 +41,7 @@ while k < points
   end
 
   * WINDOW
-  * The wave is taken as straight between samples. A step belongs to the window
-  * when it starts inside it.
+  * A step belongs to the window when it starts inside it.
   let level = 0.5*vecmax(v(vdd))
   let n = length(time)
   let start = time[0,n-2]
@@ -58,9 +57,17 @@ while k < points
   foreach phase ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
     let a = v($phase)[0,n-2]
     let b = v($phase)[1,n-1]
+
+    * Share of each step above VDD/2
+    * The 1e-9 V in the divisor keeps a flat step from dividing by zero. The share is
+    * then clamped to 0 and 1 with abs, because .control has no min or max of two
+    * vectors.
     let above = (0.5*(a + b + abs(b - a)) - level)/(abs(b - a) + 1e-9)
     let above = 0.5*(above + abs(above))
     let above = 0.5*(above + 1 - abs(above - 1))
+
+    * Rising crossings
+    * 1 - up in the divisor keeps a step that does not cross from dividing by zero.
     let up = inside*(a lt level)*(b ge level)
     let at = start + (level - a)*dt/(b - a + 1 - up)
     let count = mean(up)*(n - 1)
