@@ -6,7 +6,7 @@
 
 * EN and R are held high until start is set, because the sizing needs the ring at its
 * trip point. The timed runs then start the ring as the other benches do.
-.param tune=1.7 noise_scale=1 noise_set=1 start=0
+.param tune={tune_high} noise_scale=1 noise_set=1 start=0
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune} ac 1
 VR r 0 PWL(0 {vdd*(1 - start)} 0.2n {vdd*(1 - start)} 0.25n {vdd})
@@ -44,14 +44,15 @@ let set_value = 1
 
 * TUNE POINTS
 alterparam start = 1
-foreach tune_now 1.7 0.8
+foreach tune_now $&tune_high $&tune_low
   alterparam tune = $tune_now
   let set_value = 1 - point
   alterparam noise_set = $&set_value
   reset
 
   * Each run is long enough for a ring 12 to 14 % under the typical one (750 MHz at
-  * 1.7 V and 400 MHz at 0.8 V).
+  * 1.7 V and 400 MHz at 0.8 V). The deck keeps these in place of the slowest ring of
+  * the bench include, which would make its runs up to 2.7 times longer.
   let slowest = 750e6
   if point = 1
     let slowest = 400e6

@@ -87,7 +87,7 @@ let density_pup = 0
 let na_pup = 0
 alterparam hold = 1
 set noise_set = high
-foreach tune_now 1.7 0.8
+foreach tune_now $&tune_high $&tune_low
   alterparam tune = $tune_now
   reset
   op
@@ -182,7 +182,7 @@ foreach tune_now 1.7 0.8
   let first = 0
   set noise_set = low
 end
-alterparam tune = 1.7
+alterparam tune = $&tune_high
 alterparam hold = 1e-21
 reset
 .endc

@@ -6,7 +6,7 @@
 
 * Two ideal followers take the place of stage 4 and feed stage 1 its own outputs.
 * Stage 1 then sits at its trip point with stage 2 as its load.
-.param tune=1.7 noise_scale=1 noise_set=1
+.param tune={tune_high} noise_scale=1 noise_set=1
 VDD vdd 0 {vdd}
 VTUNE tune 0 {tune} ac 1
 XRING tune vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vcro

@@ -20,13 +20,13 @@ fn short_jitter(deck: &str, periods: usize, scale: f64) -> String {
     );
     let deck = edit(
         &deck,
-        "foreach tune_now 1.7 0.8\n",
-        "foreach tune_now 1.7\n",
+        "foreach tune_now $&tune_high $&tune_low\n",
+        "foreach tune_now $&tune_high\n",
     );
     edit(
         &deck,
-        ".param tune=1.7 noise_scale=1 ",
-        &format!(".param tune=1.7 noise_scale={scale} "),
+        ".param tune={tune_high} noise_scale=1 ",
+        &format!(".param tune={{tune_high}} noise_scale={scale} "),
     )
 }
 
@@ -452,8 +452,8 @@ fn static_variance_doubles_with_twice_the_density() {
         let deck = edit(deck, "let run = 200e-9\n", "let run = 20e-9\n");
         edit(
             &deck,
-            ".param tune=1.7 noise_scale=1 ",
-            &format!(".param tune=1.7 noise_scale={scale} "),
+            ".param tune={tune_high} noise_scale=1 ",
+            &format!(".param tune={{tune_high}} noise_scale={scale} "),
         )
     };
     let once = run_edited("noise_static", "static_once", &ring_netlist(), |deck| {
