@@ -146,6 +146,30 @@ fn jitter_rises_by_root_two_with_twice_the_density() {
     );
 }
 
+// SUPPLY CURRENT
+// The jitter deck takes the current over its counted periods alone, so it must read
+// what the tune bench reads at 1.7 V. A window that also takes in the start of the
+// ring reads high.
+#[test]
+fn jitter_current_matches_the_tune_bench() {
+    let jitter = run_edited("jitter", "jitter_current", &ring_netlist(), |deck| {
+        short_jitter(deck, 40, 1.0)
+    })
+    .unwrap();
+    let tune = run("tune", "jitter_current_tune", &ring_netlist(), &[]).unwrap();
+    let expected = tune.figure("idd_1v7_ua");
+    println!(
+        "idd_jitter_ua {} uA against idd_1v7_ua {expected} uA",
+        jitter.figure("idd_jitter_ua")
+    );
+    close(
+        jitter.figure("idd_jitter_ua"),
+        expected,
+        0.005 * expected,
+        "idd_jitter_ua",
+    );
+}
+
 // Sources of one stage, nodes to ground then pairs, in the order the sizing prints them
 const GROUND_SOURCES: [&str; 9] = [
     "ap", "an", "pup", "pdp", "pun", "pdn", "mid", "outp", "outn",
