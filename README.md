@@ -52,7 +52,7 @@ Four delay cells form the ring, with the closing pair of wires crossed, and an e
 | PH0 to PH7 | output | eight phases, each loaded by at most 3 fF outside the ring (encoder gate and wire), PH0 by at most 6 fF because it also clocks the ripple counter |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-Every bench and the model carry the load outside the ring and, until the ring is laid out, a wiring allowance on every phase and on each inverter output inside a stage. The tune bench and the model also take the same TUNE points, and every bench window allows for the same slowest ring. Their values are set in `designs/vcro.toml` (`[load]`, `[allowance]` and `[sweep]`), and `alytune netlist` writes them for the benches as `build/spice/vcro_bench.spice`. The ring's layout must stay within the allowance.
+Every bench and the model carry the load outside the ring and, until the ring is laid out, a wiring allowance on every phase and on each inverter output inside a stage. The tune bench and the model also take the same TUNE points, and the windows of the tune, fmax, startup and mc benches allow for the same slowest ring. Their values are set in `designs/vcro.toml` (`[load]`, `[allowance]` and `[sweep]`), and `alytune netlist` writes them for the benches as `build/spice/vcro_bench.spice`, with the window rule. The ring's layout must stay within the allowance. The jitter bench keeps its own slowest ring (750 MHz at TUNE = 1.7 V and 400 MHz at 0.8 V) and runs long enough for it.
 
 ## Benches
 

@@ -61,6 +61,7 @@ One run of the jitter bench took 528 and 554 s of CPU time (seeds 3 and 2), and 
 - With every source off the ring reads 0.0117 ps rms over 40 periods at 1.7 V (cycle to cycle 0.023 ps), the simulator's floor with 5 ps steps.
 - Twice the density scales the same draws by sqrt(2), and the jitter follows within the sampling error of 40 periods. In noise_static the transient variance doubles within 5 %.
 - The period list, f and cycle-to-cycle figure agree within 1 % with a second reading from the printed PH0 wave.
+- The supply current is taken over the counted periods alone, so over 40 periods at 1.7 V it must read the tune bench's idd_1v7_ua within 0.5 %. It reads 459.09 uA against 458.52 uA (`cargo test --release --locked --test noise jitter_current -- --nocapture` at commit 962816c). With the window's `ge` made `le`, which takes the start and the settling periods in place of the counted ones, the same test reads 464.31 uA and fails.
 - A `.noise` run without an input source, a transient cut short, and a ring whose EN falls after the start are errors, never a zero.
 - Each TUNE point must run on the sources sized at its own TUNE. After each reset the amplitudes of all 64 sources are read from their instances and held within 1e-4 against sqrt(S/(2T)) of the densities that the sizing printed at that TUNE. The run covers both points over 40 periods. The two sets differ most on the pairs from AP to PH4 and from AN to PH0, which are 25 to 40 % smaller at 0.8 V.
 - The flicker terms of the input nfet and pfet of stage 1 are held against their own `.noise` figures. Both devices carry about 40 uA at the trip point. A second run zeroes their 1/f figures after every `.noise`, and every density of the sizing and noise_var must rise by exactly the sum of the two. Note that the input nfet's 1/f at AP is still a fifth of the white density at 1 GHz (3.2e-24 against 1.5e-23 A2/Hz at 1.7 V, `cargo test --release --locked --test noise flicker -- --nocapture` at commit 2898dc0).
