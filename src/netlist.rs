@@ -14,11 +14,10 @@ pub const DUMMY_FILE: &str = "vcro_dummy.spice";
 pub const RING_FILE: &str = "vcro.spice";
 pub const BENCH_FILE: &str = "vcro_bench.spice";
 
-// Instance name of the ring in every bench, which the allowance's inner nets follow
+// Ring instance of every bench
 pub const BENCH_RING: &str = "XRING";
 
 // DIFFUSION GEOMETRY
-// Both values follow the diffusion drawn by the kit's device generator.
 pub const DIFFUSION_LENGTH: f64 = 0.29; // um, contacted diffusion past the gate edge
 const SHARED_PART: f64 = 0.5; // of a diffusion between two stacked gates
 
@@ -290,11 +289,11 @@ fn tune_subckt(design: &Design) -> String {
     text
 }
 
-// Shared diffusions are those of the layout, where each input device sits
-// in one diffusion with its enable device and the two NAND devices of a row
-// share theirs. The enable devices sit at the rails, so their drains are on a
-// node that stays near the rail while the ring runs, and only the input
-// devices' drains load the inverter output.
+// Shared diffusions are those of the stage that the sizing was done on: each
+// input device shares one with its enable device, and the two NAND devices of
+// a row share theirs. The painted stage also shares AP between the input
+// device and the tune element, and each output between the tune element and
+// the latch, which only its extraction carries.
 fn stage_subckt(design: &Design) -> String {
     let mut text = format!(".subckt vcro_stage {}\n", design.ports.vcro_stage.join(" "));
 
