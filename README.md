@@ -73,7 +73,7 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 ## The delay cell
 
-Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is painted in two rows, nfets below and pfets above, at 10.97 um by 10.51 um with the sizes of `designs/vcro.toml`. In each row the input device shares its AP contact with the tune element, and the tune element shares its output contact with the latch. VSS runs on metal1 along the bottom with the TUNE, VSS, EN and R tracks on metal2 above it, so a VSS track lies between TUNE and EN. ENB (metal2) and VDD (metal1) run along the top, and cells placed side by side share every rail and track. The four ring pins are metal2 pads between the rows, each on the one via of its node. `doc/layout.md` gives the floorplan of the ring and the wiring of every node.
+Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is painted in two rows, nfets below and pfets above, at 10.98 um by 10.51 um with the sizes of `designs/vcro.toml`. In each row the input device shares its AP contact with the tune element, and the tune element shares its output contact with the latch. VSS runs on metal1 along the bottom with the TUNE, VSS, EN and R tracks on metal2 above it, so a VSS track lies between TUNE and EN. ENB (metal2) and VDD (metal1) run along the top, and cells placed side by side share every rail and track. The four ring pins are metal2 pads between the rows, each on the one via of its node. `doc/layout.md` gives the floorplan of the ring and the wiring of every node.
 
 Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer and the ENB driver, and passes ENI and ENB out on the EN and ENB tracks. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail and carries the tracks through, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
 
