@@ -244,18 +244,18 @@ pub fn point(fit: &PointFit, design: &Design) -> Result<(Point, LatchFit, LatchF
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub name: String,
-    pub f_low: Option<f64>,  // Hz at TUNE = 0.8 V
-    pub f_high: Option<f64>, // Hz at TUNE = 1.7 V
-    pub margin: f64,         // R_eq/R_V at 0.8 V, stronger half
+    pub f_low: Option<f64>,  // Hz at TUNE_LOW
+    pub f_high: Option<f64>, // Hz at TUNE_HIGH
+    pub margin: f64,         // R_eq/R_V at TUNE_LOW, stronger half
     pub margin_three_sigma: Option<f64>,
     pub margin_lower_bound: bool, // a latch fit is unbounded, so the margin is at least this
     pub duty_min: Option<f64>,    // percent over the tune points
     pub duty_max: Option<f64>,
     pub linearity: Option<f64>,  // percent of span
-    pub current: Option<f64>,    // A at 1.7 V
-    pub jitter: Option<f64>,     // s rms at 1.7 V
-    pub jitter_low: Option<f64>, // s rms at 0.8 V
-    pub spread: Option<f64>,     // sigma(f)/f at 1.2 V
+    pub current: Option<f64>,    // A at TUNE_HIGH
+    pub jitter: Option<f64>,     // s rms at TUNE_HIGH
+    pub jitter_low: Option<f64>, // s rms at TUNE_LOW
+    pub spread: Option<f64>,     // sigma(f)/f at TUNE_MISMATCH
 }
 
 /// Least and greatest of a list, None for an empty one
@@ -337,7 +337,15 @@ fn show(value: Option<f64>, scale: f64, decimals: usize) -> String {
     }
 }
 
-pub const HEADER: &str = "| Point | f 0.8 V (MHz) | f 1.7 V (MHz) | Ratio | R_eq/R_V 0.8 V | 3 sigma | Duty (%) | Linearity (% span) | IDD 1.7 V (uA) | Jitter 0.8 V (ps rms) | Jitter 1.7 V (ps rms) | sigma(f)/f 1.2 V (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+pub fn header() -> String {
+    let (low, high, mismatch) = (TUNE_LOW, TUNE_HIGH, TUNE_MISMATCH);
+    format!(
+        "| Point | f {low} V (MHz) | f {high} V (MHz) | Ratio | R_eq/R_V {low} V | 3 sigma | Duty (%) \
+         | Linearity (% span) | IDD {high} V (uA) | Jitter {low} V (ps rms) | Jitter {high} V (ps rms) \
+         | sigma(f)/f {mismatch} V (%) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- \
+         | --- | --- |\n"
+    )
+}
 
 pub fn format_row(row: &Row) -> String {
     let ratio = match (row.f_low, row.f_high) {
@@ -426,8 +434,9 @@ pub fn weakest(margins: &[(String, f64)]) -> Option<(String, f64)> {
 /// point of all
 pub fn report(design: &Design, fits: &[PointFit], bounds: &Bounds) -> Result<String, Error> {
     let mut text = format!(
-        "{}: model at every point of the limits\n\n{HEADER}",
-        design.path
+        "{}: model at every point of the limits\n\n{}",
+        design.path,
+        header()
     );
     let mut fitted = String::from(
         "| Point | Reqn (ohm) | rms (%) | Reqp (ohm) | rms (%) |\n| --- | --- | --- | --- | --- |\n",
