@@ -75,10 +75,6 @@ signoff sim signoff/vcro.toml tune --schematic --corner ss --samples 0
 
 Each half of `vcro_stage` is a clocked inverter, with the EN nfet and the ENB pfet at the rails and the input devices at the inverter output, followed by the tune element. The sizes and the study that chose them are in `doc/sizing.md`. The cell is painted in two rows, nfets below and pfets above, at 10.98 um by 10.51 um with the sizes of `designs/vcro.toml`. In each row the input device shares its AP contact with the tune element, and the tune element shares its output contact with the latch. VSS runs on metal1 along the bottom with the TUNE, VSS, EN and R tracks on metal2 above it, so a VSS track lies between TUNE and EN. ENB (metal2) and VDD (metal1) run along the top, and cells placed side by side share every rail and track. The four ring pins are metal2 pads between the rows, each on the one via of its node. `doc/layout.md` gives the floorplan of the ring and the wiring of every node.
 
-Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer and the ENB driver, and passes ENI and ENB out on the EN and ENB tracks. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail and carries the tracks through, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
-
-`alytune tile designs/vcro.toml` places the leaves into the ring, two rows of two stages that share their VDD rail, with a dummy at each end of both rows and a guard ring around them, and writes `build/gds/vcro.gds`. The ring passes drc, lvs and pex in a scratch sign-off, but sign-off in CI does not judge it yet, because a bench on its rc netlist runs about 75 times longer than on the schematic (`doc/layout.md`). Until then every row holds the schematic.
-
 | Port | Direction | Layer | Description |
 | --- | --- | --- | --- |
 | INP, INN | input | metal2 | ring inputs from the previous cell |
@@ -90,3 +86,7 @@ Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer an
 | VDD, VSS | supply | metal1 | 1.62 to 1.98 V |
 
 The design reader refuses any size that these cells cannot draw, with the key named. The drawn limits (multiplier, fingers, widest finger, longest gate and grid) are the `DRAWN_` constants of `src/design.rs`, and `tests/layout.rs` draws every leaf at those limits and at the sizes of the planted faults.
+
+Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer and the ENB driver, and passes ENI and ENB out on the EN and ENB tracks. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail and carries the tracks through, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
+
+`alytune tile designs/vcro.toml` places the leaves into the ring, two rows of two stages that share their VDD rail, with a dummy at each end of both rows and a guard ring around them, and writes `build/gds/vcro.gds`. The ring passes drc, lvs and pex in a scratch sign-off, but sign-off in CI does not judge it yet, because a bench on its rc netlist runs about 75 times longer than on the schematic (`doc/layout.md`). Until then every row holds the schematic.
