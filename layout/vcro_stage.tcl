@@ -66,11 +66,10 @@ proc half_row {tune input enable start} {
         lappend fingers [list $u [expr {$u + $le}]]
         set u [expr {$u + $le}]
         set node [expr {$k % 2 ? "stack" : "rail"}]
+        lappend contacts [list [expr {$u + 0.14}] $node]
         if {$k == $nf - 1} {
-            lappend contacts [list [expr {$u + 0.14}] $node]
             set u [expr {$u + $::row_end}]
         } else {
-            lappend contacts [list [expr {$u + 0.14}] $node]
             set u [expr {$u + $::contacted}]
         }
     }
@@ -81,8 +80,6 @@ proc half_row {tune input enable start} {
     return $row
 }
 
-# The INP gate is one poly from the nfet to the pfet. Where the two rows put
-# it at different offsets the poly jogs between the rows.
 proc centre {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
@@ -149,8 +146,6 @@ proc side_values {side} {
 # OUTN, a break, VDD, inverter, OUTP. The n row's VSS diffusion is widened so
 # that the inverter gate lines up in both rows.
 set x_outn $geo(P,width)
-set reset_l [expr {max($nand_reset_n_l, $nand_reset_p_l)}]
-set inverter_l [expr {max($latch_inv_n_l, $latch_inv_p_l)}]
 
 set data_x [expr {$x_outn + $geo(P,latch_offset)}]
 set mid_n [gap_width $nand_data_n_w $nand_reset_n_w]
@@ -224,14 +219,14 @@ proc half {side input output} {
         # each gap as wide as the wider of its two gates, pulled back 0.075 from
         # the narrower gate's poly
         half_rect $diff $side 0 {*}[lrange $span_y 0 0] $t1 [lindex $span_y 1]
-        paint_gap $diff $side $t1 $i0 $span_y $input_y $kind
+        paint_gap $diff $side $t1 $i0 $span_y $input_y
         half_rect $diff $side $i0 [lindex $input_y 0] $i1 [lindex $input_y 1]
         set fingers [dict get $row fingers]
         set previous_end $i1
         set previous_y $input_y
         foreach finger $fingers {
             lassign $finger f0 f1
-            paint_gap $diff $side $previous_end $f0 $previous_y $finger_y $kind
+            paint_gap $diff $side $previous_end $f0 $previous_y $finger_y
             half_rect $diff $side $f0 [lindex $finger_y 0] $f1 [lindex $finger_y 1]
             set previous_end $f1
             set previous_y $finger_y
@@ -240,7 +235,6 @@ proc half {side input output} {
 
         # AP contact and the contacts of the fingers
         set ap_u [dict get $row ap]
-        set short_y [narrower $span_y $input_y]
         half_contact $contact $side $ap_u {*}[wider $span_y $input_y]
         set rail_x {}
         set stack_x {}
@@ -255,8 +249,8 @@ proc half {side input output} {
     }
 
     # GATES
-    # Tune nfet gate taken down to the TUNE track, tune pfet gate up into the
-    # gap where its VSS tie runs, INP across the gap
+    # Tune nfet gate down to the TUNE track, tune pfet gate down into the gap
+    # where its VSS tie runs
     lassign [dict get $row_n tune] t0 t1 wt
     half_rect poly $side $t0 [expr {$tune_y - 0.165}] $t1 [expr {$n_top + $endcap}]
     set x [half_x $side [expr {($t0 + $t1) / 2.0}]]
@@ -273,6 +267,8 @@ proc half {side input output} {
     poly_contact [half_x $side $tie_u] $vss_line_y y
     dict set ::vss_ties $side [half_x $side $tie_u]
 
+    # The INP gate is one poly from the nfet to the pfet, with a jog where the
+    # two rows put it at different offsets
     lassign [dict get $row_n input] n0 n1 wi_n
     lassign [dict get $row_p input] p0 p1 wi_p
     set jog_y [expr {$pin_y + 0.165}]
@@ -287,8 +283,7 @@ proc half {side input output} {
     pin $input metal2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}] \
         $ports_vcro_stage
 
-    # Enable gates joined by a poly bar outside each row, contacted once on the
-    # stack side and taken to EN or ENB
+    # Enable gates joined by a poly bar outside each row
     foreach kind {n p} track_y [list $en_y $enb_y] {
         set row [set row_$kind]
         set we [dict get $row finger_w]
@@ -298,11 +293,9 @@ proc half {side input output} {
         if {$kind eq "n"} {
             set edge [expr {$n_top - $we}]
             set bar [list [expr {$edge - $endcap - 0.2}] [expr {$edge - $endcap}]]
-            set reach [list [expr {$track_y - 0.165}] $n_top]
         } else {
             set edge [expr {$p_bottom + $we}]
             set bar [list [expr {$edge + $endcap}] [expr {$edge + $endcap + 0.2}]]
-            set reach [list $p_bottom [expr {$track_y + 0.165}]]
         }
         foreach finger $fingers {
             lassign $finger f0 f1
@@ -327,12 +320,7 @@ proc half {side input output} {
     }
 }
 
-proc narrower {a b} {
-    if {[lindex $a 1] - [lindex $a 0] <= [lindex $b 1] - [lindex $b 0]} {
-        return $a
-    }
-    return $b
-}
+
 proc wider {a b} {
     if {[lindex $a 1] - [lindex $a 0] > [lindex $b 1] - [lindex $b 0]} {
         return $a
@@ -341,9 +329,9 @@ proc wider {a b} {
 }
 
 # Diffusion between two gates at u0 and u1 whose channels span y ranges a and b.
-# The common part is full width; the part only the wider channel has is
-# pulled back 0.075 from the narrower gate.
-proc paint_gap {diff side u0 u1 a b kind} {
+# The common part is full width, and the part that only the wider channel has
+# is pulled back 0.075 from the narrower gate.
+proc paint_gap {diff side u0 u1 a b} {
     set lo [expr {max([lindex $a 0], [lindex $b 0])}]
     set hi [expr {min([lindex $a 1], [lindex $b 1])}]
     half_rect $diff $side $u0 $lo $u1 $hi
