@@ -127,6 +127,51 @@ fn design_draws_clean() {
     clean("design", &variant(&[]));
 }
 
+// The tiler places the leaves just drawn, and PH[k] and PH[k + 4] get the same
+// length of ring wire, within the 10 nm that the stage's rounded width leaves
+#[test]
+fn tiled_pairs_are_equally_long() {
+    let design = variant(&[]);
+    clean("tiled", &design);
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("layout")
+        .join("tiled");
+    let output = Command::new(env!("CARGO_BIN_EXE_alytune"))
+        .args(["tile", "design.toml", "--out", "build/gds/vcro.gds"])
+        .current_dir(&dir)
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!(dir.join("build/gds/vcro.gds").is_file());
+    let length = |phase: u32| -> f64 {
+        let start = format!("PH{phase}: ");
+        let line = text
+            .lines()
+            .find(|line| line.starts_with(&start))
+            .unwrap_or_else(|| panic!("no length for PH{phase}:\n{text}"));
+        line[start.len()..]
+            .split_whitespace()
+            .next()
+            .unwrap()
+            .parse()
+            .unwrap()
+    };
+    for k in 0..4 {
+        let (a, b) = (length(k), length(k + 4));
+        assert!(a > 5.0, "PH{k} is {a} um");
+        assert!(
+            (a - b).abs() <= 0.0101,
+            "PH{k} {a} um against PH{} {b} um",
+            k + 4
+        );
+    }
+}
+
 #[test]
 fn fault_sizes_draw_clean() {
     for patch in ["tg_nfet_min.patch", "oversized_latch.patch"] {
