@@ -11,7 +11,7 @@ Figures of the sign-off run in the last column come from ``signoff run signoff/v
 inside ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit f878663 (the CI run at
 f878663 below). The ``alytune size`` and ``alytune compare`` figures named with that run come
 from its ``make model`` step. Tests are named by function and file, and every one of them
-passed in the CI run at @FINAL@ (``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of that
+passed in the CI run at 8f8915f (``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of that
 commit).
 
 .. list-table::
