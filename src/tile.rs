@@ -597,6 +597,8 @@ fn bridge_implants(ring: &mut Ring, bottom: &[i64], top: &[i64], rails: (i64, i6
 // Each VSS rail steps up to metal2 to cross the well ring into the tap ring.
 fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: i64, vss_top: i64) {
     let outline = ring.outline;
+    let rail = ring.pin("XSTAGE1", "VSS");
+    let half = (rail.y1 - rail.y0) / 2;
     let tap_x = IMPLANT + TAP_WIDTH / 2;
     let well_x = IMPLANT + TAP_WIDTH + TAP_TO_WELL + WELL_RING / 2;
     let left_tap = outline.x0 + tap_x;
@@ -604,14 +606,17 @@ fn supplies(ring: &mut Ring, cell_x: i64, cells_end: i64, vss_bottom: i64, vdd: 
     let left_well = outline.x0 + well_x;
     let right_well = outline.x1 - well_x;
 
-    ring.add(MET1, Rect::new(left_well, vdd - 240, cell_x, vdd + 240));
-    ring.add(MET1, Rect::new(cells_end, vdd - 240, right_well, vdd + 240));
+    ring.add(MET1, Rect::new(left_well, vdd - half, cell_x, vdd + half));
+    ring.add(
+        MET1,
+        Rect::new(cells_end, vdd - half, right_well, vdd + half),
+    );
 
     let top_row_start = ring.pin("XDUMMY_TL", "VSS").x0;
     for (y, start) in [(vss_bottom, cell_x), (vss_top, top_row_start)] {
         for (end, tap, inward) in [(start, left_tap, 1), (cells_end, right_tap, -1)] {
             let step = end + inward * 400;
-            ring.add(MET1, Rect::new(end, y - 240, step, y + 240));
+            ring.add(MET1, Rect::new(end, y - half, step, y + half));
             ring.via1(step, y);
             ring.via1(tap, y);
             ring.wire(MET2, 320, (tap.min(step), y), (tap.max(step), y));
@@ -650,19 +655,21 @@ fn controls(ring: &mut Ring, left_dummy: i64, right_dummy: i64) {
         let from = if to_edge { bottom } else { low };
         ring.wire(MET3, MET3_WIRE, (x, from), (x, high));
         if to_edge {
-            ring.label(
-                name,
-                MET3,
-                Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
-            );
+            edge_pin(ring, name, x);
         }
     }
 
     let (x, y) = ring.pin_centre("XENABLE", "EN");
     ring.via2(x, y);
     ring.wire(MET3, MET3_WIRE, (x, bottom), (x, y));
+    edge_pin(ring, "EN", x);
+}
+
+// Pin at the bottom edge on a metal3 line
+fn edge_pin(ring: &mut Ring, name: &str, x: i64) {
+    let bottom = ring.outline.y0;
     ring.label(
-        "EN",
+        name,
         MET3,
         Rect::new(x - MET3_WIRE / 2, bottom, x + MET3_WIRE / 2, bottom + 500),
     );
