@@ -49,9 +49,10 @@ while k < 2
   * EVERY PHASE
   * The ring must sit in its reset state when EN rises, PH0 to PH3 low and PH4 to
   * PH7 high. first holds each phase's first rising crossing after EN, and moved
-  * its first crossing of either sense. An edge that EN catches on its way is
-  * finished by the latch, so each phase must hold within a tenth of VDD of one
-  * rail from one slowest period after EN falls, for 100 ns.
+  * its first crossing of either sense. Each phase must hold within a tenth of
+  * VDD of one rail from one slowest period after EN falls, for 100 ns. The latch
+  * can take longer than that to finish an edge that EN catches at TUNE = 1.7 V,
+  * so the result depends on this deck's EN timing (doc/benches.md).
   let first = 0*vector(8)
   let moved = 0*vector(8)
   let index = 0

@@ -89,4 +89,4 @@ The design reader refuses any size that these cells cannot draw, with the key na
 
 Two more leaves are drawn on the same rows. `vcro_enable` holds the EN buffer and the ENB driver, and passes ENI and ENB out on the EN and ENB tracks. `vcro_dummy` repeats two enable fingers of each row with every terminal on its rail and carries the tracks through, so that a stage at the end of a row sees the same poly and diffusion beside it as an inner one.
 
-`alytune tile designs/vcro.toml` places the leaves into the ring, two rows of two stages that share their VDD rail, with a dummy at each end of both rows and a guard ring around them, and writes `build/gds/vcro.gds`. The ring passes drc, lvs and pex in a scratch sign-off, but sign-off in CI does not judge it yet, because a bench on its rc netlist runs about 75 times longer than on the schematic (`doc/layout.md`). Until then every row holds the schematic.
+`alytune tile designs/vcro.toml` places the leaves into the ring, two rows of two stages that share their VDD rail, with a dummy at each end of both rows and a guard ring around them, and writes `build/gds/vcro.gds`. The ring passes drc, lvs and pex in a scratch sign-off, but sign-off in CI does not judge it yet, because a bench on its rc netlist runs about 75 times longer than on the schematic (`doc/layout.md`). Until then every row holds the schematic. The extracted ring already fails f_max, the tuning ratio and duty_low (`signoff/pending`).

@@ -1,6 +1,6 @@
 # Benches of the ring
 
-Every binding row of the specification is measured by one of four ngspice decks in `benches/`, and the jitter rows by two more (`doc/jitter.md`). Each deck instantiates the ring as `XRING`, takes its supply from `{vdd}`, sweeps TUNE in its `.control` block and prints its figures as `name = number`. signoff runs each deck at the 20 points of the limits (tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40 and 125 C), with the kit's combined models, and holds the figures to the rows. Until the ring is laid out, signoff simulates its schematic (items ROW/schematic).
+Every binding row of the specification is measured by one of four ngspice decks in `benches/`, and the jitter rows by two more (`doc/jitter.md`). Each deck instantiates the ring as `XRING`, takes its supply from `{vdd}`, sweeps TUNE in its `.control` block and prints its figures as `name = number`. signoff runs each deck at the 20 points of the limits (tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40 and 125 C), with the kit's combined models, and holds the figures to the rows. Until `signoff/vcro.toml` gives the ring its layout, signoff simulates its schematic (items ROW/schematic).
 
 | Bench | TUNE (V) | Figures | Rows |
 | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ The slowest expected ring is `slowest(tune)` in the bench include, a straight li
 - The supply current is the mean of the VDD current over the whole periods of PH0 at TUNE = 1.7 V.
 - Linearity is the largest deviation of the f values from their least-squares line, in percent of f(1.7 V) - f(0.8 V). Kvco is the slope of that line.
 - Phase spacing takes the first rising crossing of each phase in the window and gives the worst interval between neighbouring phases against T/8.
-- startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, and after one period of the slowest expected ring every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch, which takes a few nanoseconds at TUNE = 0.8 V.
+- startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, four periods of the slowest expected ring after it rose, and after one more such period (2.22 ns at TUNE = 1.7 V, from the 450 MHz of `[sweep]`) every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch. At TUNE = 1.7 V and 1.62 V the latch can take longer than that one-period wait, so whether the bench passes depends on where its EN edge falls in the period, and its pass holds for the bench's own EN timing only. An encoder that reads the frozen phases must allow the latch longer than one slowest period.
 
 A run that ends before its stop time prints an error and quits with a non-zero status, so signoff voids it.
 

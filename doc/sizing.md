@@ -1,6 +1,6 @@
 # Sizing of the ring
 
-The ring in `designs/vcro.toml` meets every binding row on the schematic at all 20 points of the specification, with the load outside the ring (3 fF on every phase, 6 fF on PH0) and the wiring allowance (5 fF per phase, 2.7 fF per inverter output). The margins are thin, and the layout of the ring has still to keep its wiring inside the allowance.
+The ring in `designs/vcro.toml` meets every binding row on the schematic at all 20 points of the specification, with the load outside the ring (3 fF on every phase, 6 fF on PH0) and the wiring allowance (5 fF per phase, 2.7 fF per inverter output). The margins are thin. Keeping the layout's wiring inside the allowance is not enough, because the tiled ring does keep inside it (`doc/layout.md`) and its extracted netlist still fails f_max, the tuning ratio and duty_low (`signoff/pending`).
 
 | Row | Limit | Worst on the schematic | Point |
 | --- | --- | --- | --- |
@@ -11,7 +11,7 @@ The ring in `designs/vcro.toml` meets every binding row on the schematic at all 
 | duty_high | 55 % or less | 52.64 % | fs, 1.62 V, 125 C |
 | supply_current | 700 uA or less | 690.5 uA | ff, 1.98 V, 125 C |
 | mismatch | 3 % or less | 0.50 % | tt, 40 samples |
-| startup, freeze | pass | pass at 20 points | |
+| startup, freeze | pass | pass at 20 points (freeze with the bench's EN timing) | |
 | start_mismatch (ss, and the project's sf and fs rows) | pass | pass in 40 samples each | |
 
 These come from candidate zf1 below, whose sizes are those of the design file. We ran `scripts/candidate.sh` with the fmax and tune benches, then `signoff sim signoff/vcro.toml startup --schematic` and `signoff sim signoff/vcro.toml mc --schematic` in the candidate's copy. The runs were made on an uncommitted tree before commit c999af0 was made, and c999af0 is the first commit that holds zf1's sizes and the netlister's floor nfet. We aimed for 640 MHz, 660 uA, 5 % and a duty cycle within 46 to 54 %, so that the layout would have room. Only linearity reached its aim.
@@ -126,5 +126,5 @@ The model is within its agreement bands here, but it did not steer this search. 
 
 ## Left open
 
-- The margins that the layout needs are not there. f_max has 5.7 MHz and the tuning ratio 0.025 to spare, so the ring's layout must keep its wiring inside the allowance, or the sizing has to be repeated on the extracted ring.
+- The margins that the layout needs are not there. On the schematic f_max has 5.7 MHz and the tuning ratio 0.025 to spare. The tiled ring keeps its wiring inside the allowance and still fails f_max, the tuning ratio and duty_low. The allowance is a capacitance only, so it stands in neither for the resistance of the ring's wires and rails nor for inverter outputs that carry less than it (1.45 against 2.7 fF, `doc/layout.md`). The sizing has to be repeated on the extracted ring.
 - The oversized_latch fault was swept again for these sizes (doc/latch_sweep.md).
