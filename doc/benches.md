@@ -40,7 +40,7 @@ The slowest expected ring is `slowest(tune)` in the bench include, a straight li
 - The supply current is the mean of the VDD current over the whole periods of PH0 at TUNE = 1.7 V.
 - Linearity is the largest deviation of the f values from their least-squares line, in percent of f(1.7 V) - f(0.8 V). Kvco is the slope of that line.
 - Phase spacing takes the first rising crossing of each phase in the window and gives the worst interval between neighbouring phases against T/8.
-- startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, four periods of the slowest expected ring after it rose, and after one more such period (2.22 ns at TUNE = 1.7 V, from the 450 MHz of `[sweep]`) every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch. At TUNE = 1.7 V and 1.62 V the latch can take longer than that one-period wait, so whether the bench passes depends on where its EN edge falls in the period, and its pass holds for the bench's own EN timing only. An encoder that reads the frozen phases must allow the latch longer than one slowest period.
+- startup checks, at each TUNE, that the ring sits in its reset state before EN, that stage 1 moves first, that the phases rise in order PH0 to PH7, and that PH7 has risen within two periods of EN. EN then falls, four periods of the slowest expected ring after it rose, and after one more such period (2.22 ns at TUNE = 1.7 V, from the 450 MHz of `[sweep]`) every phase must stay within a tenth of VDD of one rail for 100 ns. An edge that EN catches on its way is finished by the latch. At TUNE = 1.7 V and VDD = 1.62 V the latch can take longer than that one-period wait, so the pass holds for the bench's own EN timing only. An encoder that reads the frozen phases must allow the latch longer than one slowest period.
 
 A run that ends before its stop time prints an error and quits with a non-zero status, so signoff voids it.
 

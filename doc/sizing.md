@@ -1,6 +1,6 @@
 # Sizing of the ring
 
-The ring in `designs/vcro.toml` meets every binding row on the schematic at all 20 points of the specification, with the load outside the ring (3 fF on every phase, 6 fF on PH0) and the wiring allowance (5 fF per phase, 2.7 fF per inverter output). The margins are thin. Keeping the layout's wiring inside the allowance is not enough, because the tiled ring does keep inside it (`doc/layout.md`) and its extracted netlist still fails f_max, the tuning ratio and duty_low (`signoff/pending`).
+The ring in `designs/vcro.toml` meets every binding row on the schematic at all 20 points of the specification, with the load outside the ring (3 fF on every phase, 6 fF on PH0) and the wiring allowance (5 fF per phase, 2.7 fF per inverter output). The margins are thin, and keeping the layout's wiring inside the allowance is not enough (Left open).
 
 | Row | Limit | Worst on the schematic | Point |
 | --- | --- | --- | --- |
@@ -126,5 +126,5 @@ The model is within its agreement bands here, but it did not steer this search. 
 
 ## Left open
 
-- The margins that the layout needs are not there. On the schematic f_max has 5.7 MHz and the tuning ratio 0.025 to spare. The tiled ring keeps its wiring inside the allowance and still fails f_max, the tuning ratio and duty_low. The allowance is a capacitance only, so it stands in neither for the resistance of the ring's wires and rails nor for inverter outputs that carry less than it (1.45 against 2.7 fF, `doc/layout.md`). The sizing has to be repeated on the extracted ring.
+- The margins that the layout needs are not there. On the schematic f_max has 5.7 MHz and the tuning ratio 0.025 to spare. The tiled ring keeps its wiring inside the allowance (`doc/layout.md`) and still fails f_max, the tuning ratio and duty_low (`signoff/pending`). The allowance is a capacitance only, so it stands in neither for the resistance of the ring's wires and rails nor for inverter outputs that carry less than it (1.45 against 2.7 fF, `doc/layout.md`). The sizing has to be repeated on the extracted ring.
 - The oversized_latch fault was swept again for these sizes (doc/latch_sweep.md).
